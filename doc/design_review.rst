@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault below was shown by a worked case (hand calculation or the kit's model files; no circuit simulation at that stage). The fix is in the architecture, and the last column names the row or test that covers it. Rows not built yet are listed in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At the slow corner adjacent bands overlapped by 25 to 30% of a step, because cap_cmim +10%, thicker oxide and the smaller middle half at 2.375 V shrink a 1.5-step span.
+     - serious
+     - Each band spans two steps across the middle half (one step of overlap), KVCO 330 MHz/V at 3.2 GHz.
+     - ``band_overlap`` in the ``osc`` bench at every corner at -40, 25 and 125 C.
+   * - Thin-oxide varactors saw 1.3 to 2.1 V gate to channel with vctrl railed, and leaked into the filter.
+     - serious
+     - Thick-oxide varactors (sg13_hv_nmos, rfmode=1), because sg13_hv_svaricap stops transients above 50 C. Stress limits for every HBT and MOS.
+     - ``stress_oscillator`` (vctrl 0 to VDDA) and ``stress_loop``.
+   * - An undegenerated gyrator pair compresses to 0.25 to 0.41 of its small-signal Gm at 0.2 V swing, so f moved 28% over temperature and 5% for a 10% amplitude change.
+     - serious
+     - Emitter-degenerated transconductors (at most 5% compression), current-limited cross pair.
+     - ``osc`` bench prints f against cross-pair tail +-20% (``tail_sensitivity_pct``).
+   * - Kit flip-flop reset delay gives 0.39 to 0.6 ns of PFD overlap, and with 5% pump mismatch the static offset reached 40 to 60 ps.
+     - serious
+     - Budget 0.6 ns of overlap, pump mismatch at most 2% and skew at most 10 ps.
+     - ``pump`` bench (``pfd_overlap``, ``pump_mismatch``) and ``static_offset`` in the ``spur`` bench.
+   * - At slow and 125 C the top band reached only 3.24 to 3.3 GHz.
+     - serious
+     - Bands cover 2.45 to 4.3 GHz at the preset DAC code.
+     - ``reach_3g2``; the ``osc`` bench prints ``top_band_ghz``.
+   * - Bias noise frequency-modulates the gyrator: a plain delta-Vbe bias gives 3.3 to 6.6 ps.
+     - serious
+     - RC low-pass after the DAC, bypassed during start-up; calibration waits at least four filter time constants.
+     - ``jitter`` in the ``model`` bench, by source.
+   * - A band-indexed pump table left the loop bandwidth at 3.9 to 6.3 MHz.
+     - serious
+     - The logic measures KVCO after the search and sets icp[3:0]; rows are extremes over the calibration window.
+     - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` in the ``model`` bench.
+   * - The loop bench of about 500 devices ran past the 30-minute default, and its fallback compared the model with itself.
+     - serious
+     - ``loop`` measures only the lock point and runs 1.2 us with ``minutes`` set. CPU time is recorded for each corner, and a fallback judges model agreement on ten transistor cycles.
+     - ``doc/runtime.md``; ``model_agreement``.
+   * - A 0.5 ns phase step read 493 ps at its first edge, under the 500 ps row, and its first pulse could kick vctrl past the window top.
+     - serious
+     - 0.7 ns step placed from a deterministic pre-run, signed so the first pulse moves vctrl toward the centre; row at 400 ps.
+     - ``lock_from_step`` in the ``loop`` bench; edge tests in ``tests/test_measure.py``.
+   * - A stopped reference left ``locked`` high while the PFD pulled vctrl to the rail.
+     - moderate
+     - Feedback-domain watchdog clears ``locked``, sets ``ref_lost`` and disables the pump.
+     - Logic bench case with the reference stopped for 2 us (not built yet).
+   * - A count at 100 MHz resolution (25 MHz) could lock 85 MHz away from 3.2 GHz.
+     - moderate
+     - Count at 400 MHz resolution with the ``cmos_div4`` Gray state.
+     - Logic bench case with 3.2 GHz midway between bands (not built yet).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In lock the ``cmos_div4`` state rolls over at the feedback edge while the Gray counter changes one clock-to-output later. Where the reference-domain sample falls between the two, one window end reads the old count with the new state, so a 128-cycle count reads 508 or 516 and lock is declared lost.
+     - serious
+     - The logic keeps a second copy of the count on the falling feedback edge and lets the sampled state select the copy that is not changing, with rollover correction.
+     - Logic bench sweep of every reference-to-feedback phase with skewed delays (not built yet).
+   * - A degenerated gyrator that meets the 5% compression rule has its Gm set by the emitter resistor, so the bias DAC moves f far less than 0.3% a step at the upper codes.
+     - serious
+     - See ``doc/failures/aivco_core-dac-range.md`` for the simulation and the fix.
+     - ``osc`` bench prints ``dac_range_pct`` and ``dac_step_pct``.
+   * - After a loss of lock the search restarts with an undefined DAC code and the DAC filter still slow, so the first counts are off by about 1.7 bands.
+     - moderate
+     - Every automatic search loads DAC code 32 and asserts ``dac_fast`` for the start-up settling time before its first count.
+     - Logic bench relock case from a drifted code (not built yet).

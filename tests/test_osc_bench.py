@@ -1,0 +1,77 @@
+"""Oscillator bench measurement helpers"""
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location(
+    'osc_bench', pathlib.Path(__file__).resolve().parents[1] / 'benches' / 'osc.py')
+osc = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(osc)
+
+
+def test_sine_frequency():
+    t = np.linspace(0, 10e-9, 5001)
+    v = 0.4 * np.sin(2 * np.pi * 3.2e9 * t + 0.3)
+    _, frequency = osc.frequency_from_crossings(osc.crossing_times(t, v))
+    assert np.allclose(frequency, 3.2e9, rtol=1e-4)
+
+
+def test_rising_crossings_only():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.sin(2 * np.pi * 1e9 * t - np.pi / 2)
+    crossings = osc.crossing_times(t, v)
+    assert np.allclose(crossings, [0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9], atol=1e-12)
+
+
+def test_ramp_crossing_value():
+    control = np.linspace(0.3, 0.7, 41)
+    frequency = 3.0e9 + 1e9 * (control - 0.3)
+    assert osc.crossing_value(control, frequency, 3.2e9) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_least_overlap_either_order(order):
+    bands = [(3.00e9, 3.10e9, 3.20e9), (3.05e9, 3.15e9, 3.25e9), (3.20e9, 3.30e9, 3.40e9)][::order]
+    # steps 50 and 150 MHz, overlaps 150 and 50 MHz
+    assert osc.least_overlap_pct(bands) == pytest.approx(100.0 * 0.05 / 0.15)
+
+
+@pytest.mark.parametrize('values', [[3.1e9, 3.25e9], [3.25e9, 3.1e9]])
+def test_largest_change_either_order(values):
+    assert osc.largest_change_pct(3.2e9, values) == pytest.approx(100 * 0.1 / 3.2)
+
+
+def test_flat_waveform_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(osc.BenchError):
+        osc.crossing_times(t, np.zeros_like(t))
+
+
+def test_garbled_waveform_fails():
+    t = np.linspace(0, 1e-9, 100)
+    v = np.sin(2 * np.pi * 5e9 * t)
+    v[40] = np.nan
+    with pytest.raises(osc.BenchError):
+        osc.crossing_times(t, v)
+    with pytest.raises(osc.BenchError):
+        osc.crossing_times(t[:50], v)
+
+
+def test_unreached_target_fails():
+    with pytest.raises(osc.BenchError):
+        osc.crossing_value([0.3, 0.5, 0.7], [2.9e9, 3.0e9, 3.1e9], 3.2e9)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR'):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(osc.BenchError):
+        osc.read_environment()
+
+
+def test_mean_frequency_uneven_duty():
+    t = np.linspace(0, 5e-9, 20001)
+    v = np.sin(2 * np.pi * 2.0e9 * t) + 0.3
+    assert osc.mean_frequency(t, v, 1e-9) == pytest.approx(2.0e9, rel=1e-4)
