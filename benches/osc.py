@@ -15,9 +15,10 @@ WINDOW = (0.2, 0.8)
 MIDDLE = (0.35, 0.5, 0.65)
 REFINE = 0.02
 START = 1.2e-9
-FIXED_STOP = 3.4e-9
+FIXED_STOP = 3.0e-9
 STRESS_STOP = 3.0e-9
 TIME_STEP = 6e-12
+RETRY_STEP = 5e-12
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
@@ -169,6 +170,7 @@ def loads(netlist):
         'Ibuf vdda ibbuf 20u',
         'Xdiv1 vdda 0 outp outn div1p div1n ibdiv1 cml_div2',
         'Xdiv2 vdda 0 div1p div1n div2p div2n ibdiv2 cml_div2',
+        # wire and input of the third divider
         'XCdiv2p div2p 0 cparasitic C=20f',
         'XCdiv2n div2n 0 cparasitic C=20f',
         'Xbuf vdda 0 outp outn bufp bufn ibbuf cml_buf',
@@ -204,6 +206,17 @@ def deck(env, name, band, code, vctrl, stop, core='aivco_core', extra=''):
     return lines
 
 
+def run_ngspice(path, folder, name):
+    result = subprocess.run(['ngspice', '-b', path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f'{name}.log'), 'w') as handle:
+        handle.write(result.stdout + result.stderr)
+    return result
+
+
+def aborted(result):
+    return re.search(r'timestep too small|simulation\(s\) aborted', result.stdout + result.stderr, re.I) is not None
+
+
 def simulate(env, name, lines, vectors, stop, changes=((),)):
     """Run the deck once for each set of source changes, (source, volts) pairs, and read every run."""
     folder = env['SIGNOFF_DIR']
@@ -219,13 +232,19 @@ def simulate(env, name, lines, vectors, stop, changes=((),)):
     path = os.path.join(folder, f'{name}.sp')
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
-    result = subprocess.run(['ngspice', '-b', path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f'{name}.log'), 'w') as handle:
-        handle.write(result.stdout + result.stderr)
+    result = run_ngspice(path, folder, name)
+
+    # retry once with a finer step; some starts stop in the kit's HBT temperature limiter
+    if aborted(result):
+        print(f'  {name} stopped early, repeating with a {RETRY_STEP * 1e12:g} ps step', flush=True)
+        text = re.sub(r'^\.tran .*$', f'.tran {RETRY_STEP:g} {stop:g} 0 {RETRY_STEP:g}', '\n'.join(lines), flags=re.M)
+        with open(path, 'w') as handle:
+            handle.write(text + '\n')
+        result = run_ngspice(path, folder, name)
+    if aborted(result):
+        raise BenchError(f'{name}: transient aborted')
     if result.returncode != 0 or not all(os.path.exists(data) for data in files):
         raise BenchError(f'{name}: ngspice failed')
-    if re.search(r'timestep too small|simulation\(s\) aborted', result.stdout + result.stderr, re.I):
-        raise BenchError(f'{name}: transient aborted')
     waves = []
     for data in files:
         table = np.loadtxt(data, ndmin=2)
@@ -284,18 +303,22 @@ def target_crossing(env, band, known):
     values = [frequency(x) for x in shares]
     if not min(values) <= TARGET_HZ <= max(values):
         raise BenchError(f'band {band} does not reach {TARGET_HZ / 1e9:g} GHz inside the window')
-    guess = crossing_value(shares, values, TARGET_HZ)
 
-    # refine on two close points around the first guess
-    low, high = round(guess - REFINE, 4), round(guess + REFINE, 4)
-    missing = [x for x in (low, high) if x not in known]
-    if missing:
-        known.update(zip(missing, fixed_runs(env, 'target', band, 32, missing)))
-    slope = (frequency(high) - frequency(low)) / (high - low)
+    # narrow the bracket around the crossing, then interpolate inside it
+    for _ in range(4):
+        shares = sorted(known)
+        values = [known[x]['frequency'] for x in shares]
+        share = crossing_value(shares, values, TARGET_HZ)
+        right = min(max(int(np.searchsorted(shares, share)), 1), len(shares) - 1)
+        left = right - 1
+        if shares[right] - shares[left] <= 2 * REFINE + 1e-6:
+            break
+        points = [round(x, 4) for x in (share - REFINE, share + REFINE) if shares[left] < x < shares[right]]
+        known.update(zip(points, fixed_runs(env, 'target', band, 32, points)))
+    slope = (values[right] - values[left]) / (shares[right] - shares[left])
     if slope <= 0:
-        raise BenchError(f'band {band}: frequency does not rise with vctrl near {guess:.3f}')
-    share = low + (TARGET_HZ - frequency(low)) / slope
-    return share, slope, max(known[low]['swing'], known[high]['swing'])
+        raise BenchError(f'band {band}: frequency does not rise with vctrl near {share:.3f}')
+    return share, slope, max(known[shares[left]]['swing'], known[shares[right]]['swing'])
 
 
 def device_terminals(netlist):
@@ -327,10 +350,13 @@ def device_terminals(netlist):
 def stress_pct(env, devices):
     nodes = sorted({n for _, _, ns in devices for n in ns if n != '0'})
     worst, worst_device = 0.0, None
-    for name, fraction, band in (('stress_low', 0.0, 0b0101), ('stress_high', 1.0, 0b1010)):
-        source = f"Vctrl vctrl 0 {fraction * env['vdd']:.4f}"
-        wave = simulate(env, name, deck(env, name, band, 32, source, STRESS_STOP),
-                        [f'v({n})' for n in nodes], STRESS_STOP)[0]
+    vdd = env['vdd']
+    cases = (('vctrl 0', 0.0, 0b0101), ('vctrl VDDA', 1.0, 0b1010))
+    changes = [[('Vctrl', fraction * vdd)] + [(f'Vband{k}', vdd * ((band >> k) & 1)) for k in range(4)]
+               for _, fraction, band in cases]
+    waves = simulate(env, 'stress', deck(env, 'stress', 0, 32, 'Vctrl vctrl 0 0', STRESS_STOP),
+                     [f'v({n})' for n in nodes], STRESS_STOP, changes)
+    for (case, _, _), wave in zip(cases, waves):
         settled = wave['time'] > START
         volts = {n: wave[f'v({n})'][settled] for n in nodes}
         volts['0'] = np.zeros(np.count_nonzero(settled))
@@ -341,7 +367,7 @@ def stress_pct(env, devices):
                 pins = (a, b, c, d)
                 peak = max(np.max(np.abs(volts[x] - volts[y])) for i, x in enumerate(pins) for y in pins[i + 1:])
             if 100.0 * peak / RATING[kind] > worst:
-                worst, worst_device = 100.0 * peak / RATING[kind], f'{device} at {name}'
+                worst, worst_device = 100.0 * peak / RATING[kind], f'{device} at {case}'
     print(f'  largest stress {worst:.1f}% on {worst_device}', flush=True)
     return worst
 

@@ -75,3 +75,18 @@ def test_mean_frequency_uneven_duty():
     t = np.linspace(0, 5e-9, 20001)
     v = np.sin(2 * np.pi * 2.0e9 * t) + 0.3
     assert osc.mean_frequency(t, v, 1e-9) == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_target_crossing_stays_inside_bracket(monkeypatch):
+    # steep up to the target, nearly flat above it, as at the slow corner
+    def curve(x):
+        return 3.0e9 + 1.0e9 * min(x - 0.35, 0.2) + 0.05e9 * max(x - 0.55, 0.0)
+
+    def runs(env, name, band, code, fractions, *rest, **options):
+        return [dict(frequency=curve(x), swing=0.4) for x in fractions]
+
+    monkeypatch.setattr(osc, 'fixed_runs', runs)
+    known = {x: dict(frequency=curve(x), swing=0.4) for x in (0.35, 0.5, 0.65)}
+    share, slope, _ = osc.target_crossing({}, 3, known)
+    assert share == pytest.approx(0.55, abs=0.02)
+    assert slope > 0

@@ -29,6 +29,6 @@ A script defines `PORTS`, a list of `(name, kind)` pairs where kind is `iopin`, 
 
 Sizes are written as the strings the script formats, so you keep control of how a value reads in the netlist. The writer raises `ValueError` for a symbol missing from its pin table, a pin without a net or a net on an unknown pin, a repeated device name, and a device without a reason. A new kit symbol needs its pin offsets in `PINS`, taken from the `B 5` boxes of its `.sym` file.
 
-## Cells not yet generated here
+## Oscillator cells
 
-aivco_core and gyro_dac are still kept as drawn schematics. Their device lists use compact tuples `(kind, name, nets, sizes, reason)` with the kinds npn, res, cap, nhv and phv, which `schematic.compact` turns into devices with the same netlist. To move them here, add `aivco_core.py` and `gyro_dac.py` with a `PORTS` list and a `devices()` that returns `[compact(*entry) for entry in ...]`. The runner and the test then pick them up without further changes.
+aivco_core and gyro_dac keep their devices as compact tuples `(kind, name, nets, sizes, reason)` with the kinds npn, res, cap, nhv and phv, and their sizing parameters in a dictionary at the top of the script (`P` and `D`). `schematic.compact` turns each tuple into a device.

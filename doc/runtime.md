@@ -1,0 +1,22 @@
+# Run time of the loop bench
+
+The closed transistor loop has about 720 kit devices (354 thin-oxide and 262 thick-oxide MOS, 103 npn13G2, 144 rppd) and 5,400 circuit equations. The `loop` bench runs it with trap integration, KLU, a 6.25 ps largest step (50 points a 3.2 GHz cycle) and one ngspice thread. Larger steps stop with "timestep too small" in the HBT model with self-heating on, so the step is kept.
+
+## Measured CPU time
+
+| Run | Corner | Simulated time | Time points | CPU time | Source |
+|---|---|---|---|---|---|
+| 20 ns slice of the loop deck | typical | 20 ns | 3,232 | 153 s | schematic, loop deck with the pump off, 8-core machine with other runs |
+| 20 ns slice of the loop deck | slow | 20 ns | 3,221 | 125 s | same |
+| 20 ns slice of the loop deck | fast | 20 ns | 3,229 | 185 s | same |
+| Whole lock run | typical | 600 ns | WHOLE_POINTS | WHOLE_CPU | schematic, `loop` bench |
+
+Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes.
+
+## Method at each corner
+
+Every corner is over the 30 minutes that a whole-loop run may take, so the two-run method is the one that judges the corners: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock. That method needs the loop model, which is not built yet, so `lock_corners`, `lock_from_step`, `stress_loop` and `model_agreement` stand in `signoff/pending`.
+
+The typical corner also keeps the whole transistor run as its own figure for `lock_typical` and `power`, with the bench's `minutes` set to cover it. At slow and fast the bench finds the lock point, places the phase step and times a 20 ns slice of the same deck, and prints `slice_cpu_s` and `whole_run_minutes` in place of lock figures.
+
+The lock run is 600 ns. In the behavioural loop (`benches/loop_behavioural.spice`, typical values) the error from a 0.7 ns step falls under 50 ps by the 24th reference cycle and under 20 ps by the 40th, so the last 20 cycles of a 60-cycle run measure a settled loop.
