@@ -82,3 +82,35 @@ Second review of the plan
      - moderate
      - Every automatic search loads DAC code 32 and asserts ``dac_fast`` for the start-up settling time before its first count.
      - Logic bench relock case from a drifted code (not built yet).
+
+Review of the gyrator-bias change
+---------------------------------
+
+The plan's DAC set the gyrator bias current. After the second review the gyrator tails were made constant and ``gyr`` became a filtered voltage, referred to VDDA, on the gates of thick-oxide NMOS devices across each transconductor's degeneration resistor (``doc/failures/aivco_core-dac-range.md``). The band bank was also made non-binary to cancel the switch parasitics. That change was reviewed in the same way, with operating points and DC sweeps at the typical process and three temperatures (no transient). The fixes are not made yet, and each case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At -40 C the DAC is not monotonic: the step from code 31 to 32 is -1.34 mV and from 3 to 4 is 17.0 mV (1.8 LSB), because its bits are unlike devices in weak inversion. A 0.95% frequency step gives an estimated 210 to 340 ps of phase error, against the 300 ps ``perr`` threshold.
+     - serious
+     - Build every bit from one unit device with at least 0.2 V of overdrive, repeated, and let the model use a measured step table.
+     - DAC 64-code sweep at every corner and both temperature ends, with mismatch, and rows on DNL and the largest step (not built yet).
+   * - At 25 C the tank common mode does not follow VDDA while ``gyr`` does, so f moves about 1 GHz/V with VDDA at a fixed code.
+     - serious
+     - Refer the DAC load and its filter capacitor to a replica of the gyrator emitter common mode.
+     - df/dVDDA row at a fixed code at every corner (not built yet).
+   * - The DAC range falls from an estimated 28% at -40 C to 12% at 125 C, and at code 0 the Gm1 device's MOS is off, so the bottom codes trim only Gm2.
+     - serious
+     - Mend the core's bias headroom first, then give each MOS its own gate offset.
+     - ``dac_range`` row in the ``osc`` bench at -40, 25 and 125 C.
+   * - The MOS conductance compresses to 0.84 to 0.93 of its small-signal value over the tank swing, so about 2% of frequency follows amplitude.
+     - moderate
+     - Lengthen the MOS (2 um or more) and give it a smaller share of the degeneration.
+     - ``tail_sensitivity_pct`` of the ``osc`` bench at codes 0 and 63 (not built yet).
+
+Checked and found sound: the DAC end points (1.592 and 2.189 V, 9.48 mV a step at 25 C), the stress on the MOS devices (at most about 2.63 V gate to source), the DAC's own noise through its 318 kHz filter, and the filter time constant against the calibration wait.

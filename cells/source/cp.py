@@ -64,7 +64,10 @@ def devices():
     add(nmos("MS4", "vdum", "dnoff", "ndn", "10u", "0.45u", "DN from the dummy node", ng=1))
 
     # level shifters, one layout for up and dn so their delays match
-    for signal, on, off in (("up", "upoff", "upon"), ("dn", "dnon", "dnoff")):
+    # The latch output falls fast through its nmos and rises slowly through its weak pmos. Each switch is
+    # therefore turned on by a falling latch edge and off by a rising one, for UP (pmos switches, even
+    # inversions) and DN (nmos switches, odd inversions) alike, so both pulses stretch by the same time.
+    for signal, on, off, stages in (("up", "upon", "upoff", 2), ("dn", "dnon", "dnoff", 3)):
         add(standard("inv_2", f"x{signal}1", {"A": signal, "Y": signal + "a"}, "same input load on up and dn"))
         add(standard("inv_2", f"x{signal}2", {"A": signal + "a", "Y": signal + "b"},
                      "true copy for the second pull-down"))
@@ -72,10 +75,18 @@ def devices():
         add(nmos(f"ML{signal}2", signal + "x2", signal + "a", "vss", "4u", "0.45u", "pull-down strong at 1.14 V"))
         add(pmos(f"ML{signal}3", signal + "x1", signal + "x2", "vdda", "0.6u", "0.45u", "weak latch pmos"))
         add(pmos(f"ML{signal}4", signal + "x2", signal + "x1", "vdda", "0.6u", "0.45u", "weak latch pmos"))
-        add(pmos(f"ML{signal}5", on, signal + "x1", "vdda", "4u", "0.45u", "drives the switch gate"))
-        add(nmos(f"ML{signal}6", on, signal + "x1", "vss", "2u", "0.45u", "drives the switch gate"))
-        add(pmos(f"ML{signal}7", off, signal + "x2", "vdda", "4u", "0.45u", "drives the switch gate"))
-        add(nmos(f"ML{signal}8", off, signal + "x2", "vss", "2u", "0.45u", "drives the switch gate"))
+        for side, target in (("1", on), ("2", off)):
+            first = f"{signal}y{side}"
+            add(pmos(f"MK{signal}{side}1", first, signal + "x" + side, "vdda", "1u", "0.45u", "small first stage, light latch load"))
+            add(nmos(f"MK{signal}{side}2", first, signal + "x" + side, "vss", "0.5u", "0.45u", "small first stage, light latch load"))
+            driven = first
+            if stages == 3:
+                driven = f"{signal}z{side}"
+                add(pmos(f"MK{signal}{side}3", driven, first, "vdda", "2u", "0.45u", "third inversion for the nmos switches"))
+                add(nmos(f"MK{signal}{side}4", driven, first, "vss", "1u", "0.45u", "third inversion for the nmos switches"))
+            driver = ("5", "6") if side == "1" else ("7", "8")
+            add(pmos(f"ML{signal}{driver[0]}", target, driven, "vdda", "4u", "0.45u", "drives the switch gate"))
+            add(nmos(f"ML{signal}{driver[1]}", target, driven, "vss", "2u", "0.45u", "drives the switch gate"))
 
     # dummy-node buffer
     add(nmos("MA1", "ao", "vctrl", "at", "20u", "1u", "wide, so it works with vctrl down to 0.8 V", ng=2))
