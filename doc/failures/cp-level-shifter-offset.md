@@ -4,4 +4,4 @@ The first whole transistor loop at typical locked in frequency but settled with 
 
 Each up and dn level shifter is a latch whose output falls fast through a 4 um nmos and rises slowly through a 0.6 um pmos. Both shifters drove their switch gates through one inverter. The DN switches are nmos, so DN turned on with the fast edge and off with the slow one, and each DN pulse was stretched by the difference. The UP switches are pmos, so the same wiring turned UP on with the slow edge and off with the fast one, and each UP pulse was shortened by as much. The loop then needed a longer UP pulse, which is a static offset of twice the difference.
 
-UP now drives its switches through two inversions and DN through three, from a small first inverter that loads both latch nodes alike. Every switch is turned on by a falling latch edge and off by a rising one, so both pulses stretch by the same time. The pump bench figures at typical and slow moved by less than 0.2% (icp_ua 262.94 against 262.89 uA at typical).
+UP now drives its switches through two inversions and DN through three, from a small first inverter that loads both latch nodes alike. Every switch is turned on by a falling latch edge and off by a rising one, so both pulses stretch by the same time. In the pump bench icp_ua moved by less than 0.03% at typical and slow, the overlap by under 6 ps, and the mismatch at slow went from 1.83 to 1.65%.
