@@ -16,29 +16,30 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with the kit's models), from the run named in the last column. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Two runs are named. The block benches come from `signoff run signoff/dulgyro.toml` on a clean clone of the design before the last pump change (the change touches only the pump's switch drivers, and the pump bench was rerun after it at typical and slow with the same deck). The closed loop comes from the `loop` bench script run at the typical corner on the final netlists, with the same header and cells that `signoff run` gives it. Its lock error is still creeping up by about 0.3 ps a cycle at the end of the run, towards a static phase offset near 50 ps, so the 50 ps row holds with little margin.
 
 | Row | Specification | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`) | at most 50 ps | LOCK_ERROR ps | not run | not run | `loop` bench, whole transistor loop, 600 ns |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | INITIAL_ERROR ps | not run | not run | `loop` bench |
-| Power, both supplies (`power`) | at most 40 mW | POWER mW | | | `loop` bench, last 200 ns of the lock run |
-| Device stress in the loop (`stress_loop`) | at most 100% | STRESS % | not run | not run | `loop` bench |
-| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 56.1% | no figure at 25 and 125 C | 46.0% (25 C) | `osc` bench at -40, 25 and 125 C |
-| Band overlap (`band_overlap`) | at least 33.34% | 88.7% | 97.9% (-40 C) | 153.2% (25 C) | `osc` bench |
-| Oscillator stress (`stress_oscillator`) | at most 100% | 98.2% | 92.5% (-40 C) | 97.6% (25 C) | `osc` bench, vctrl at 0 and VDDA |
+| Lock on transistors (`lock_typical`) | at most 50 ps | 46.0 ps | two-run method, not built | two-run method, not built | `loop` bench, whole transistor loop, 600 ns |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 699.8 ps | not run | not run | `loop` bench |
+| Power, both supplies (`power`) | at most 40 mW | 30.7 mW | | | `loop` bench, last 200 ns of the lock run |
+| Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` bench |
+| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1% and no figure at 125 C | 61.6% at -40 C, no figure at 25 and 125 C | 50.1, 46.0% and no figure at 125 C | `osc` bench at -40, 25 and 125 C |
+| Band overlap (`band_overlap`) | at least 33.34% | 133.6, 88.7% | 97.9% at -40 C | 163.2, 153.2% | `osc` bench |
+| Oscillator stress (`stress_oscillator`) | at most 100% | 88.7, 98.2% | 92.5% at -40 C | 97.7, 97.6% | `osc` bench, vctrl at 0 and VDDA |
+| DAC range (`dac_range`) | at least 19.2% | 23.6, 16.5% | 22.7% at -40 C | 18.3, 13.9% | `osc` bench, codes 0 and 63 |
 | Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` bench |
 | Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.13 to 51.72% | | | `buffer` bench, 30 seeds |
 | Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` bench |
 | Bias start-up (`bias_startup`) | at most 12 us | 7.79 us | 7.74 us | 7.57 us | `bias` bench, 10 us supply ramp |
-| Pump current, code 7 (`pump_current`) | 240 to 270 uA | 262.9 uA | 257.0 uA | no operating point | `pump` bench |
-| Pump mismatch (`pump_mismatch`) | at most 2% | 0.50% | 1.83% | no operating point | `pump` bench |
+| Pump current, code 7 (`pump_current`) | 240 to 270 uA | 262.9 uA | 257.1 uA | no operating point | `pump` bench |
+| Pump mismatch (`pump_mismatch`) | at most 2% | 0.50% | 1.65% | no operating point | `pump` bench |
 | PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.44 ns | 0.58 ns | no operating point | `pump` bench |
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps | no operating point | `pump` bench |
 
-The oscillator rows hold at five of the nine corner and temperature points. At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, which the pending list records with its cause. The corner figures of the block benches come from runs of each bench at its corner during design, and `signoff run` repeats every one of them.
+Where a cell lists two figures for the oscillator rows they are at -40 and 25 C. At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run. That and every other unmet row is recorded, with its cause, in `signoff/pending`.
 
-A figure marked schematic comes from the xschem netlists simulated with the kit's models, junction areas from the kit's defaults and estimated wire loads. No block is drawn yet, so there are no extracted figures. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
+![Lock transient](doc/lock_transient.png)
 
 ## Using it
 

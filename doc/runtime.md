@@ -9,9 +9,13 @@ The closed transistor loop has about 720 kit devices (354 thin-oxide and 262 thi
 | 20 ns slice of the loop deck | typical | 20 ns | 3,232 | 153 s | schematic, loop deck with the pump off, 8-core machine with other runs |
 | 20 ns slice of the loop deck | slow | 20 ns | 3,221 | 125 s | same |
 | 20 ns slice of the loop deck | fast | 20 ns | 3,229 | 185 s | same |
-| Whole lock run | typical | 600 ns | WHOLE_POINTS | WHOLE_CPU | schematic, `loop` bench |
+| Whole lock run | typical | 600 ns | 96,736 | 4,068 s (68 minutes) | schematic, `loop` bench run on its own |
+| Whole lock run | typical | 600 ns | 96,733 | 4,086 s (68 minutes) | schematic, `loop` bench inside `signoff run` |
+| Whole lock run, final pump | typical | 600 ns | 96,733 | 4,031 s (67 minutes) | schematic, `loop` bench run on its own |
 
-Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes.
+Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes. The whole run at typical took 68 minutes of CPU time, close to the extrapolation.
+
+A whole `signoff run` on a clean clone took 101 minutes on 8 cores: 78 minutes for the rows, bound by the typical loop run, and 19 minutes for the planted divider fault, which reruns the divider bench at every corner after the rows are done.
 
 ## Method at each corner
 
