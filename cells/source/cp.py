@@ -63,7 +63,7 @@ def devices():
     add(nmos("MS3", "vctrl", "dnon", "ndn", "10u", "0.45u", "DN from vctrl", ng=1))
     add(nmos("MS4", "vdum", "dnoff", "ndn", "10u", "0.45u", "DN from the dummy node", ng=1))
 
-    # level shifters, one layout for up and dn so their delays match
+    # level shifters, one latch layout for up and dn
     # The latch output falls fast through its nmos and rises slowly through its weak pmos. Each switch is
     # therefore turned on by a falling latch edge and off by a rising one, for UP (pmos switches, even
     # inversions) and DN (nmos switches, odd inversions) alike, so both pulses stretch by the same time.
