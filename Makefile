@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists schematics test pytest signoff pending lock clean
+.PHONY: all netlists test pytest signoff pending lock clean
 
 all: netlists
 
@@ -17,10 +17,6 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
-
-# regenerate the leaf schematics from their device lists
-schematics:
-	$(PYTHON) cells/source/generate.py
 
 # unit tests, then sign-off, then the open items
 test: netlists
