@@ -34,3 +34,10 @@ def test_missing_source_fails():
     time, _, feedback = _record(100e6)
     with pytest.raises(ValueError):
         divider_count.count_periods(time, np.full_like(time, 1.65), feedback, 0.6)
+
+
+def test_count_differential_output_at_zero():
+    time = np.arange(0, 30e-9, 5e-12)
+    source = 1.65 + 0.2 * np.sin(2 * np.pi * 3.2e9 * time)
+    output = 0.3 * np.sin(2 * np.pi * 1.6e9 * time + 0.4)
+    assert divider_count.count_periods(time, source, output, 0.0, start=3e-9, periods=64) == 32
