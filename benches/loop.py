@@ -27,7 +27,7 @@ BAND_STEP = 0.038
 BAND_DIRECTION = -1
 KVCO_HZ_PER_V = 330e6
 DAC_CODE = 32
-ICP_CODE = 7
+ICP_CODE = 14
 
 # transient settings
 TIME_STEP = 5e-12
@@ -57,7 +57,7 @@ MIDDLE_LOW = 0.35
 MIDDLE_HIGH = 0.65
 
 PINS = ("vdda vddd 0 ref_in clk_outp clk_outn fb state0 state1 up dn perr win_hi win_lo "
-        "band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 pre0 pre1 "
+        "band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 icp4 pre0 pre1 "
         "cp_en bias_en dac_fast win_en div_rst_n")
 TOP_INSTANCE = f"xdut {PINS} dulgyro"
 LOGIC_OUTPUTS = ("fb", "state0", "state1", "up", "dn", "perr", "win_hi", "win_lo")
@@ -205,7 +205,7 @@ class Bench:
                  "* static codes at 1.2 V levels"]
         codes = {f"band{i}": b for i, b in enumerate(bits(band, 4))}
         codes.update({f"dac{i}": b for i, b in enumerate(bits(DAC_CODE, 6))})
-        codes.update({f"icp{i}": b for i, b in enumerate(bits(ICP_CODE, 4))})
+        codes.update({f"icp{i}": b for i, b in enumerate(bits(ICP_CODE, 5))})
         codes.update(pre0=0, pre1=0, cp_en=int(pump), bias_en=1, dac_fast=0, win_en=1)
         for name, level in codes.items():
             value = "{vddd}" if level else "0"

@@ -3,7 +3,7 @@
 * Same ports as the transistor top. dac_fast has no effect here, because the
 * behavioural gyrator bias has no filter to bypass.
 .subckt dulgyro vdda vddd vss ref_in clk_outp clk_outn fb state0 state1 up dn perr win_hi win_lo
-+ band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 pre0 pre1
++ band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 icp4 pre0 pre1
 + cp_en bias_en dac_fast win_en div_rst_n
 
 * decode static codes
@@ -12,7 +12,7 @@ bband band vss v = u(v(band0)-v(vddd)/2) + 2*u(v(band1)-v(vddd)/2) + 4*u(v(band2
 bdac dac vss v = u(v(dac0)-v(vddd)/2) + 2*u(v(dac1)-v(vddd)/2) + 4*u(v(dac2)-v(vddd)/2)
 + + 8*u(v(dac3)-v(vddd)/2) + 16*u(v(dac4)-v(vddd)/2) + 32*u(v(dac5)-v(vddd)/2)
 bicp icp vss v = u(v(icp0)-v(vddd)/2) + 2*u(v(icp1)-v(vddd)/2) + 4*u(v(icp2)-v(vddd)/2)
-+ + 8*u(v(icp3)-v(vddd)/2)
++ + 8*u(v(icp3)-v(vddd)/2) + 16*u(v(icp4)-v(vddd)/2)
 bpre pre vss v = u(v(pre0)-v(vddd)/2) + 2*u(v(pre1)-v(vddd)/2)
 benable enable vss v = u(v(cp_en)-v(vddd)/2) * u(v(bias_en)-v(vddd)/2)
 
@@ -87,11 +87,11 @@ rperr perr_drive perr 100
 .model perr_flop d_dff(clk_delay=10e-12 ic=0)
 .model perr_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20e-12 t_fall=20e-12)
 
-* charge pump, Icp = 150 uA + 15 uA x code
+* charge pump, Icp = 150 uA + 7.5 uA x code
 * Each branch fades within 0.1 V of its rail, as a real pump leaves saturation.
-bpump_up vdda vctrl i = v(enable) * (150e-6 + 15e-6*v(icp)) * v(up)/v(vddd)
+bpump_up vdda vctrl i = v(enable) * (150e-6 + 7.5e-6*v(icp)) * v(up)/v(vddd)
 + * max(tanh((v(vdda) - v(vctrl))/0.1), 0)
-bpump_dn vctrl vss i = v(enable) * (150e-6 + 15e-6*v(icp)) * v(dn)/v(vddd)
+bpump_dn vctrl vss i = v(enable) * (150e-6 + 7.5e-6*v(icp)) * v(dn)/v(vddd)
 + * max(tanh(v(vctrl)/0.1), 0)
 
 * preset switch to 0.4, 0.5 or 0.6 VDDA

@@ -1,4 +1,4 @@
-pump bench: pfd, cp and lvl_up at code 7
+pump bench: pfd, cp and lvl_up at icp code 14
 * supplies and bias
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -9,17 +9,16 @@ iibd vdda ibd 20u
 iibe vdda ibe 20u
 
 * code levels through lvl_up cells
-vhigh high 0 {vddd}
 vlow low 0 0
 xone one low vddd 0 sg13g2_inv_1
 xcode vdda vddd 0 one hi lo lvl_up
 
 * static up and dn through kit inverters
 xupon upon low vddd 0 sg13g2_inv_1
-xupoff upoff high vddd 0 sg13g2_inv_1
+xupoff upoff one vddd 0 sg13g2_inv_1
 
 * vctrl held by the bench at 0.35, 0.5 and 0.65 VDDA in turn
-vset set 0 pwl(0 {0.35*vdd} 16n {0.35*vdd} 17n {0.5*vdd} 34n {0.5*vdd} 35n {0.65*vdd})
+vset set 0 pwl(0 {0.35*vdd} 16n {0.35*vdd} 17n {0.5*vdd} 32n {0.5*vdd} 33n {0.65*vdd})
 ea vca 0 set 0 1
 eb vcb 0 set 0 1
 ec vcc 0 set 0 1
@@ -29,11 +28,11 @@ vmb vcb vctrlb 0
 vmc vcc vctrlc 0
 vmd vcd vctrld 0
 
-* UP and DN at code 7, UP at codes 0 and 15
-xa vdda vddd 0 upon upoff vctrla hi hi hi lo lo lo hi iba cp
-xb vdda vddd 0 upoff upon vctrlb hi hi hi lo lo lo hi ibb cp
-xc vdda vddd 0 upon upoff vctrlc lo lo lo lo lo lo hi ibc cp
-xd vdda vddd 0 upon upoff vctrld hi hi hi hi lo lo hi ibd cp
+* UP and DN at code 14, UP at codes 0 and 31
+xa vdda vddd 0 upon upoff vctrla lo hi hi hi lo lo lo hi iba cp
+xb vdda vddd 0 upoff upon vctrlb lo hi hi hi lo lo lo hi ibb cp
+xc vdda vddd 0 upon upoff vctrlc lo lo lo lo lo lo lo hi ibc cp
+xd vdda vddd 0 upon upoff vctrld hi hi hi hi hi lo lo hi ibd cp
 
 * pfd driving a pump, fb lags ref by 40 ps more each cycle
 vref ref0 0 pulse({vddd} 0 1n 30p 30p 2n 4n)
@@ -42,19 +41,19 @@ xref ref ref0 vddd 0 sg13g2_inv_1
 xfb fb fb0 vddd 0 sg13g2_inv_1
 xpfd vddd 0 ref fb up dn perr pfd
 vce vce 0 {0.5*vdd}
-xe vdda vddd 0 up dn vce hi hi hi lo lo lo hi ibe cp
+xe vdda vddd 0 up dn vce lo hi hi hi lo lo lo hi ibe cp
 
 .tran 100p 53n
 
 * pump currents
 .meas tran iup_lo find i(vma) at=15n
-.meas tran iup_mid find i(vma) at=33n
-.meas tran iup_hi find i(vma) at=52n
+.meas tran iup_mid find i(vma) at=31n
+.meas tran iup_hi find i(vma) at=47n
 .meas tran idn_lo find i(vmb) at=15n
-.meas tran idn_mid find i(vmb) at=33n
-.meas tran idn_hi find i(vmb) at=52n
-.meas tran imin find i(vmc) at=33n
-.meas tran imax find i(vmd) at=33n
+.meas tran idn_mid find i(vmb) at=31n
+.meas tran idn_hi find i(vmb) at=47n
+.meas tran imin find i(vmc) at=31n
+.meas tran imax find i(vmd) at=31n
 .meas tran icp_ua param='-1e6*iup_mid'
 .meas tran icp_min_ua param='-1e6*imin'
 .meas tran icp_max_ua param='-1e6*imax'
@@ -70,4 +69,5 @@ xe vdda vddd 0 up dn vce hi hi hi lo lo lo hi ibe cp
 * perr threshold: cycle k has 40 ps x k of lag
 .meas tran perrrise when v(perr)={0.5*vddd} rise=1
 .meas tran perr_threshold_ps param='40*floor((perrrise - 1n)/4n) - 20'
+
 .end

@@ -14,10 +14,11 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=icp0 sim_pinnumber=7}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=icp1 sim_pinnumber=8}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=icp2 sim_pinnumber=9}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=icp3 sim_pinnumber=10}
-C {ipin.sym} -400 0 0 0 {name=p11 lab=pre0 sim_pinnumber=11}
-C {ipin.sym} -400 40 0 0 {name=p12 lab=pre1 sim_pinnumber=12}
-C {ipin.sym} -400 80 0 0 {name=p13 lab=en sim_pinnumber=13}
-C {iopin.sym} -400 120 0 0 {name=p14 lab=ib sim_pinnumber=14}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=pre0 sim_pinnumber=12}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=pre1 sim_pinnumber=13}
+C {ipin.sym} -400 80 0 0 {name=p13 lab=en sim_pinnumber=14}
+C {iopin.sym} -400 120 0 0 {name=p14 lab=ib sim_pinnumber=15}
+C {ipin.sym} -400 160 0 0 {name=p15 lab=icp4 sim_pinnumber=11}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN w=1e-6 l=47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vbn}
@@ -39,31 +40,19 @@ C {lab_pin.sym} 1520 30 0 1 {name=l11 lab=enb}
 C {lab_pin.sym} 1480 0 0 0 {name=l12 lab=en}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 1520 0 0 1 {name=l14 lab=vdda}
-T {inverter for en} 1420 70 0 0 0.2 0.2 {}
+T {inverter for en, drives MEL1 and MEL2} 1420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MEN2 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=enb}
 C {lab_pin.sym} 1980 0 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 2020 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l18 lab=vss}
 T {inverter for en} 1920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MEN3 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=l19 lab=vbn}
-C {lab_pin.sym} 2480 0 0 0 {name=l20 lab=enb}
-C {lab_pin.sym} 2520 30 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 2520 0 0 1 {name=l22 lab=vss}
-T {off: pulls the mirror gate down, ib flows here} 2420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MEN4 model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l23 lab=vbp}
-C {lab_pin.sym} -20 300 0 0 {name=l24 lab=en}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} 20 300 0 1 {name=l26 lab=vdda}
-T {off: pulls the pmos mirror gate up} -80 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=MDbase1 model=sg13_hv_nmos w=3u l=1u ng=1 m=10 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l27 lab=dbases}
 C {lab_pin.sym} 480 300 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 520 330 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l30 lab=vss}
-T {10 x 15 uA unit} 420 370 0 0 0.2 0.2 {}
+T {10 x 15 uA unit, the 150 uA base} 420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MDbase2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=10 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l31 lab=dbasec}
 C {lab_pin.sym} 980 300 0 0 {name=l32 lab=ib}
@@ -76,84 +65,84 @@ C {lab_pin.sym} 1480 300 0 0 {name=l36 lab=vdda}
 C {lab_pin.sym} 1520 330 0 1 {name=l37 lab=dbasec}
 C {lab_pin.sym} 1520 300 0 1 {name=l38 lab=vss}
 T {always on, matches the code switches} 1420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MDb01 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MDb01 model=sg13_hv_nmos w=1.5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l39 lab=db0s}
 C {lab_pin.sym} 1980 300 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 2020 330 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l42 lab=vss}
-T {1 x 15 uA unit} 1920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MDb02 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+T {half unit, 1.5 um: the LSB of 7.5 uA} 1920 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MDb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 1 {name=l43 lab=db0c}
 C {lab_pin.sym} 2480 300 0 0 {name=l44 lab=ib}
 C {lab_pin.sym} 2520 330 0 1 {name=l45 lab=db0s}
 C {lab_pin.sym} 2520 300 0 1 {name=l46 lab=vss}
 T {cascode, same density as MN2} 2420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MDb03 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MDb03 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l47 lab=ndn}
 C {lab_pin.sym} -20 600 0 0 {name=l48 lab=icp0}
 C {lab_pin.sym} 20 630 0 1 {name=l49 lab=db0c}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} -80 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} -80 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l51 lab=db1s}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 520 630 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l54 lab=vss}
-T {2 x 15 uA unit} 420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MDb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
+T {one 15 uA unit (3 um)} 420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MDb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l55 lab=db1c}
 C {lab_pin.sym} 980 600 0 0 {name=l56 lab=ib}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=db1s}
 C {lab_pin.sym} 1020 600 0 1 {name=l58 lab=vss}
 T {cascode, same density as MN2} 920 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MDb13 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MDb13 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l59 lab=ndn}
 C {lab_pin.sym} 1480 600 0 0 {name=l60 lab=icp1}
 C {lab_pin.sym} 1520 630 0 1 {name=l61 lab=db1c}
 C {lab_pin.sym} 1520 600 0 1 {name=l62 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} 1420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MDb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} 1420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MDb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l63 lab=db2s}
 C {lab_pin.sym} 1980 600 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 2020 630 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l66 lab=vss}
-T {4 x 15 uA unit} 1920 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 600 0 0 {name=MDb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
+T {2 x 15 uA unit} 1920 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 600 0 0 {name=MDb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 1 {name=l67 lab=db2c}
 C {lab_pin.sym} 2480 600 0 0 {name=l68 lab=ib}
 C {lab_pin.sym} 2520 630 0 1 {name=l69 lab=db2s}
 C {lab_pin.sym} 2520 600 0 1 {name=l70 lab=vss}
 T {cascode, same density as MN2} 2420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MDb23 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MDb23 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l71 lab=ndn}
 C {lab_pin.sym} -20 900 0 0 {name=l72 lab=icp2}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=db2c}
 C {lab_pin.sym} 20 900 0 1 {name=l74 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} -80 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MDb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} -80 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MDb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l75 lab=db3s}
 C {lab_pin.sym} 480 900 0 0 {name=l76 lab=vbn}
 C {lab_pin.sym} 520 930 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l78 lab=vss}
-T {8 x 15 uA unit} 420 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MDb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+T {4 x 15 uA unit} 420 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MDb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l79 lab=db3c}
 C {lab_pin.sym} 980 900 0 0 {name=l80 lab=ib}
 C {lab_pin.sym} 1020 930 0 1 {name=l81 lab=db3s}
 C {lab_pin.sym} 1020 900 0 1 {name=l82 lab=vss}
 T {cascode, same density as MN2} 920 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MDb33 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=MDb33 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 1 {name=l83 lab=ndn}
 C {lab_pin.sym} 1480 900 0 0 {name=l84 lab=icp3}
 C {lab_pin.sym} 1520 930 0 1 {name=l85 lab=db3c}
 C {lab_pin.sym} 1520 900 0 1 {name=l86 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} 1420 970 0 0 0.2 0.2 {}
+T {code switch, under 50 mV at 15 uA per 2 um} 1420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MRbase1 model=sg13_hv_nmos w=3u l=1u ng=1 m=10 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l87 lab=rbases}
 C {lab_pin.sym} 1980 900 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
-T {10 x 15 uA unit} 1920 970 0 0 0.2 0.2 {}
+T {10 x 15 uA unit, the 150 uA base} 1920 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=MRbase2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=10 spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 1 {name=l91 lab=rbasec}
 C {lab_pin.sym} 2480 900 0 0 {name=l92 lab=ib}
@@ -166,78 +155,78 @@ C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=vdda}
 C {lab_pin.sym} 20 1230 0 1 {name=l97 lab=rbasec}
 C {lab_pin.sym} 20 1200 0 1 {name=l98 lab=vss}
 T {always on, matches the code switches} -80 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=MRb01 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=MRb01 model=sg13_hv_nmos w=1.5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l99 lab=rb0s}
 C {lab_pin.sym} 480 1200 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 520 1230 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=l102 lab=vss}
-T {1 x 15 uA unit} 420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MRb02 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+T {half unit, 1.5 um: the LSB of 7.5 uA} 420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MRb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l103 lab=rb0c}
 C {lab_pin.sym} 980 1200 0 0 {name=l104 lab=ib}
 C {lab_pin.sym} 1020 1230 0 1 {name=l105 lab=rb0s}
 C {lab_pin.sym} 1020 1200 0 1 {name=l106 lab=vss}
 T {cascode, same density as MN2} 920 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=MRb03 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=MRb03 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l107 lab=vcp}
 C {lab_pin.sym} 1480 1200 0 0 {name=l108 lab=icp0}
 C {lab_pin.sym} 1520 1230 0 1 {name=l109 lab=rb0c}
 C {lab_pin.sym} 1520 1200 0 1 {name=l110 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} 1420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MRb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} 1420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MRb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l111 lab=rb1s}
 C {lab_pin.sym} 1980 1200 0 0 {name=l112 lab=vbn}
 C {lab_pin.sym} 2020 1230 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l114 lab=vss}
-T {2 x 15 uA unit} 1920 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1200 0 0 {name=MRb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
+T {one 15 uA unit (3 um)} 1920 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1200 0 0 {name=MRb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 1170 0 1 {name=l115 lab=rb1c}
 C {lab_pin.sym} 2480 1200 0 0 {name=l116 lab=ib}
 C {lab_pin.sym} 2520 1230 0 1 {name=l117 lab=rb1s}
 C {lab_pin.sym} 2520 1200 0 1 {name=l118 lab=vss}
 T {cascode, same density as MN2} 2420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MRb13 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MRb13 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l119 lab=vcp}
 C {lab_pin.sym} -20 1500 0 0 {name=l120 lab=icp1}
 C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=rb1c}
 C {lab_pin.sym} 20 1500 0 1 {name=l122 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} -80 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MRb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} -80 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MRb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 520 1470 0 1 {name=l123 lab=rb2s}
 C {lab_pin.sym} 480 1500 0 0 {name=l124 lab=vbn}
 C {lab_pin.sym} 520 1530 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 520 1500 0 1 {name=l126 lab=vss}
-T {4 x 15 uA unit} 420 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MRb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
+T {2 x 15 uA unit} 420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MRb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 1 {name=l127 lab=rb2c}
 C {lab_pin.sym} 980 1500 0 0 {name=l128 lab=ib}
 C {lab_pin.sym} 1020 1530 0 1 {name=l129 lab=rb2s}
 C {lab_pin.sym} 1020 1500 0 1 {name=l130 lab=vss}
 T {cascode, same density as MN2} 920 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1500 0 0 {name=MRb23 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1500 0 0 {name=MRb23 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l131 lab=vcp}
 C {lab_pin.sym} 1480 1500 0 0 {name=l132 lab=icp2}
 C {lab_pin.sym} 1520 1530 0 1 {name=l133 lab=rb2c}
 C {lab_pin.sym} 1520 1500 0 1 {name=l134 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} 1420 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MRb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+T {code switch, under 50 mV at 15 uA per 2 um} 1420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MRb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l135 lab=rb3s}
 C {lab_pin.sym} 1980 1500 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 2020 1530 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2020 1500 0 1 {name=l138 lab=vss}
-T {8 x 15 uA unit} 1920 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1500 0 0 {name=MRb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+T {4 x 15 uA unit} 1920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1500 0 0 {name=MRb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 2520 1470 0 1 {name=l139 lab=rb3c}
 C {lab_pin.sym} 2480 1500 0 0 {name=l140 lab=ib}
 C {lab_pin.sym} 2520 1530 0 1 {name=l141 lab=rb3s}
 C {lab_pin.sym} 2520 1500 0 1 {name=l142 lab=vss}
 T {cascode, same density as MN2} 2420 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MRb33 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MRb33 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=4 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l143 lab=vcp}
 C {lab_pin.sym} -20 1800 0 0 {name=l144 lab=icp3}
 C {lab_pin.sym} 20 1830 0 1 {name=l145 lab=rb3c}
 C {lab_pin.sym} 20 1800 0 1 {name=l146 lab=vss}
-T {code switch, under 50 mV at 15 uA per unit} -80 1870 0 0 0.2 0.2 {}
+T {code switch, under 50 mV at 15 uA per 2 um} -80 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1800 0 0 {name=MP1 model=sg13_hv_pmos w=100u l=1u ng=10 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1830 0 1 {name=l147 lab=sp}
 C {lab_pin.sym} 480 1800 0 0 {name=l148 lab=vbp}
@@ -290,10 +279,11 @@ C {lab_pin.sym} 1480 2100 0 0 {name=l178 lab=dnoff}
 C {lab_pin.sym} 1520 2130 0 1 {name=l179 lab=ndn}
 C {lab_pin.sym} 1520 2100 0 1 {name=l180 lab=vss}
 T {DN from the dummy node} 1420 2170 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 2100 0 0 {name=xup1 VDD=vddd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1960 2100 0 0 {name=l181 lab=up}
-C {lab_pin.sym} 2040 2100 0 1 {name=l182 lab=upa}
-T {same input load on up and dn} 1920 2170 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2000 2100 0 0 {name=xup1 VDD=vddd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1940 2080 0 0 {name=l181 lab=up}
+C {lab_pin.sym} 1940 2120 0 0 {name=l409 lab=enl}
+C {lab_pin.sym} 2060 2100 0 1 {name=l182 lab=upa}
+T {holds UP off while disabled, same gate as xdn1} 1920 2170 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2500 2100 0 0 {name=xup2 VDD=vddd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2460 2100 0 0 {name=l183 lab=upa}
 C {lab_pin.sym} 2540 2100 0 1 {name=l184 lab=upb}
@@ -370,10 +360,11 @@ C {lab_pin.sym} 2480 2700 0 0 {name=l230 lab=upy2}
 C {lab_pin.sym} 2520 2730 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2520 2700 0 1 {name=l232 lab=vss}
 T {drives the switch gate} 2420 2770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 3000 0 0 {name=xdn1 VDD=vddd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 3000 0 0 {name=l233 lab=dn}
-C {lab_pin.sym} 40 3000 0 1 {name=l234 lab=dna}
-T {same input load on up and dn} -80 3070 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 3000 0 0 {name=xdn1 VDD=vddd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 2980 0 0 {name=l233 lab=dn}
+C {lab_pin.sym} -60 3020 0 0 {name=l410 lab=enl}
+C {lab_pin.sym} 60 3000 0 1 {name=l234 lab=dna}
+T {holds DN off while disabled, same gate as xup1} -80 3070 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 3000 0 0 {name=xdn2 VDD=vddd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 460 3000 0 0 {name=l235 lab=dna}
 C {lab_pin.sym} 540 3000 0 1 {name=l236 lab=dnb}
@@ -414,12 +405,12 @@ C {lab_pin.sym} 480 3300 0 0 {name=l258 lab=dnx1}
 C {lab_pin.sym} 520 3330 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 520 3300 0 1 {name=l260 lab=vss}
 T {small first stage, light latch load} 420 3370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3300 0 0 {name=MKdn13 model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3300 0 0 {name=MKdn13 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3330 0 1 {name=l261 lab=dnz1}
 C {lab_pin.sym} 980 3300 0 0 {name=l262 lab=dny1}
 C {lab_pin.sym} 1020 3270 0 1 {name=l263 lab=vdda}
 C {lab_pin.sym} 1020 3300 0 1 {name=l264 lab=vdda}
-T {third inversion for the nmos switches} 920 3370 0 0 0.2 0.2 {}
+T {third inversion, wide so the DN off edge matches UP (spur bench)} 920 3370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3300 0 0 {name=MKdn14 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 3270 0 1 {name=l265 lab=dnz1}
 C {lab_pin.sym} 1480 3300 0 0 {name=l266 lab=dny1}
@@ -485,7 +476,7 @@ C {lab_pin.sym} 520 3870 0 1 {name=l305 lab=vdum}
 C {lab_pin.sym} 480 3900 0 0 {name=l306 lab=vdum}
 C {lab_pin.sym} 520 3930 0 1 {name=l307 lab=at}
 C {lab_pin.sym} 520 3900 0 1 {name=l308 lab=vss}
-T {matches MA1} 420 3970 0 0 0.2 0.2 {}
+T {matches MA1, senses vdum} 420 3970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3900 0 0 {name=MA3 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 3930 0 1 {name=l309 lab=ao}
 C {lab_pin.sym} 980 3900 0 0 {name=l310 lab=ao}
@@ -508,6 +499,54 @@ C {sg13g2_pr/cap_cmim.sym} 2500 3900 0 0 {name=CD model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 2500 3870 0 0 {name=l321 lab=vdum}
 C {lab_pin.sym} 2500 3930 0 0 {name=l322 lab=vss}
 T {1 pF holds vdum through a pulse} 2420 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 6000 0 0 {name=MEL1 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 6030 0 1 {name=l437 lab=enl}
+C {lab_pin.sym} 480 6000 0 0 {name=l438 lab=enb}
+C {lab_pin.sym} 520 5970 0 1 {name=l439 lab=vddd}
+C {lab_pin.sym} 520 6000 0 1 {name=l440 lab=vddd}
+T {en at the 1.2 V level for xup1 and xdn1} 420 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 6000 0 0 {name=MEL2 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 5970 0 1 {name=l441 lab=enl}
+C {lab_pin.sym} 980 6000 0 0 {name=l442 lab=enb}
+C {lab_pin.sym} 1020 6030 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 1020 6000 0 1 {name=l444 lab=vss}
+T {en at the 1.2 V level for xup1 and xdn1} 920 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6000 0 0 {name=MDb41 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 1520 5970 0 1 {name=l445 lab=db4s}
+C {lab_pin.sym} 1480 6000 0 0 {name=l446 lab=vbn}
+C {lab_pin.sym} 1520 6030 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 1520 6000 0 1 {name=l448 lab=vss}
+T {8 x 15 uA unit} 1420 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6000 0 0 {name=MDb42 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 2020 5970 0 1 {name=l449 lab=db4c}
+C {lab_pin.sym} 1980 6000 0 0 {name=l450 lab=ib}
+C {lab_pin.sym} 2020 6030 0 1 {name=l451 lab=db4s}
+C {lab_pin.sym} 2020 6000 0 1 {name=l452 lab=vss}
+T {cascode, same density as MN2} 1920 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 6000 0 0 {name=MDb43 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 2520 5970 0 1 {name=l453 lab=ndn}
+C {lab_pin.sym} 2480 6000 0 0 {name=l454 lab=icp4}
+C {lab_pin.sym} 2520 6030 0 1 {name=l455 lab=db4c}
+C {lab_pin.sym} 2520 6000 0 1 {name=l456 lab=vss}
+T {code switch, under 50 mV at 15 uA per 2 um} 2420 6070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MRb41 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 20 6270 0 1 {name=l457 lab=rb4s}
+C {lab_pin.sym} -20 6300 0 0 {name=l458 lab=vbn}
+C {lab_pin.sym} 20 6330 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 20 6300 0 1 {name=l460 lab=vss}
+T {8 x 15 uA unit} -80 6370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6300 0 0 {name=MRb42 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 520 6270 0 1 {name=l461 lab=rb4c}
+C {lab_pin.sym} 480 6300 0 0 {name=l462 lab=ib}
+C {lab_pin.sym} 520 6330 0 1 {name=l463 lab=rb4s}
+C {lab_pin.sym} 520 6300 0 1 {name=l464 lab=vss}
+T {cascode, same density as MN2} 420 6370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 6300 0 0 {name=MRb43 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=8 spiceprefix=X}
+C {lab_pin.sym} 1020 6270 0 1 {name=l465 lab=vcp}
+C {lab_pin.sym} 980 6300 0 0 {name=l466 lab=icp4}
+C {lab_pin.sym} 1020 6330 0 1 {name=l467 lab=rb4c}
+C {lab_pin.sym} 1020 6300 0 1 {name=l468 lab=vss}
+T {code switch, under 50 mV at 15 uA per 2 um} 920 6370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 4200 0 0 {name=RL0 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4170 0 0 {name=l323 lab=l1}
 C {lab_pin.sym} 0 4230 0 0 {name=l324 lab=vss}

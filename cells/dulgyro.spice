@@ -1,6 +1,6 @@
 * dulgyro top level
 .subckt dulgyro vdda vddd vss ref_in clk_outp clk_outn fb state0 state1 up dn perr win_hi win_lo
-+ band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 pre0 pre1
++ band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 icp4 pre0 pre1
 + cp_en bias_en dac_fast win_en div_rst_n
 
 * shift codes to VDDA
@@ -18,6 +18,7 @@ xlvl_icp0 vdda vddd vss icp0 icp0_h icp0_hb lvl_up
 xlvl_icp1 vdda vddd vss icp1 icp1_h icp1_hb lvl_up
 xlvl_icp2 vdda vddd vss icp2 icp2_h icp2_hb lvl_up
 xlvl_icp3 vdda vddd vss icp3 icp3_h icp3_hb lvl_up
+xlvl_icp4 vdda vddd vss icp4 icp4_h icp4_hb lvl_up
 xlvl_pre0 vdda vddd vss pre0 pre0_h pre0_hb lvl_up
 xlvl_pre1 vdda vddd vss pre1 pre1_h pre1_hb lvl_up
 xlvl_cp_en vdda vddd vss cp_en cp_en_h cp_en_hb lvl_up
@@ -44,7 +45,7 @@ xdiv4 vddd vss clk400 div_rst_n fb state0 state1 cmos_div4
 
 * phase detector, pump and filter
 xpfd vddd vss ref_in fb up dn perr pfd
-xcp vdda vddd vss up dn vctrl icp0_h icp1_h icp2_h icp3_h pre0_h pre1_h cp_en_h ib_cp cp
+xcp vdda vddd vss up dn vctrl icp0_h icp1_h icp2_h icp3_h icp4_h pre0_h pre1_h cp_en_h ib_cp cp
 xlpf vctrl vss lpf
 xwin vdda vddd vss vctrl win_en_h ib_win win_hi win_lo vctrl_win
 

@@ -2,6 +2,18 @@
 
 The first detector ran the UP/DN XOR through an inverter, an rppd and cap_cmim line (10 kOhm, 54 fF) and an AND gate whose output clocked a flag flop. perr never asserted for differences up to 500 ps, because the line's time constant of about 0.56 ns kept its output above the inverter threshold. With a smaller capacitor the detector asserted only above 450 ps, because the AND output past the threshold was a pulse too narrow to clock a kit flip-flop.
 
-The flag flop is now clocked by the delayed edge itself and samples the undelayed XOR on D, so there is no narrow pulse to lose. The line is driven by an inv_4, so the rppd (about 8 kOhm) and the cap_cmim (2.5 um square) set most of the delay rather than gate strength.
+The flag flop was then clocked by the delayed edge itself and sampled the undelayed XOR on D, so there was no narrow pulse to lose. The line was driven by an inv_4, so the rppd (about 8 kOhm) and a 2.5 um cap_cmim set part of the delay.
 
-The threshold still follows the gate delays. Its spread between the slow and the fast corner is about 1.9 to 1, wider than the 1.6 to 1 that a 250 to 400 ps window allows. It is near 320 ps at typical, 420 to 460 ps at slow and 230 to 250 ps at fast. An RC line with a larger share of the delay, or a bias-tracked delay cell, is needed to keep it inside the window at every corner.
+## Spread over corners
+
+That threshold still followed the gate delays. It was near 320 ps at typical, 420 to 460 ps at slow and 230 to 250 ps at fast, a spread of about 1.9 to 1 against the 1.6 to 1 that a 250 to 400 ps window allows. The 2.5 um capacitor was also below the kit's 7 um minimum for cap_cmim.
+
+A line of rhigh (0.5 um by 1.2 um) and a 7 um cap_cmim, with the same gates, measured 320, 380 and 240 ps at typical, slow and fast. The rhigh's negative temperature coefficient cancels most of its own corner spread (wcs at 125 C and bcs at -40 C both land within 13% of typical), but the cap_cmim still moves by +-10% with the slow and fast corners and the remaining gates add their own spread.
+
+## Tracking detector, not kept
+
+- The line started from an OR of UP and DN (x18), so the flag flop x11 was clocked in every comparison and needed no clear.
+- D of x11 was the XOR passed through an inv_4 and an inv_1 equal to those of the line (x19, x20), so the gate delays cancelled and the threshold was the RC delay plus the flop's setup time.
+- The line's capacitor was the gate of an sg13_lv_nmos (3 um by 2 um). Its thinner oxide at the fast corner slowed the line where the gates speed up.
+
+In a PFD-only deck (real-edged sources through kit inverters, lag stepped 10 ps a cycle, schematic) the threshold was 310 ps at typical, 350 ps at slow and 270 ps at fast. In the pump bench it measured 380 ps at slow, but the same bench then found no operating point at typical, and with the previous detector it solves by dynamic gmin stepping. The line node `anyrc` reaches DC only through the rhigh, whose kit model (r3_cmc, like rppd) failed in the operating-point search. The previous detector is back in the cell, so perr_threshold stays open at slow. The tracking detector needs a line whose inner node also has a transistor path to a rail.
