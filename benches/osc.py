@@ -100,6 +100,20 @@ def least_overlap_pct(curves):
     return worst
 
 
+def pushing_mhz_per_v(low, high):
+    """Size of the frequency change per volt of supply between two (volts, hertz) runs, low supply first."""
+    try:
+        (supply_low, frequency_low), (supply_high, frequency_high) = low, high
+        values = np.array([supply_low, frequency_low, supply_high, frequency_high], dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError('supply runs missing or malformed')
+    if not np.all(np.isfinite(values)) or min(frequency_low, frequency_high) <= 0:
+        raise BenchError('supply runs hold no frequency')
+    if supply_high <= supply_low:
+        raise BenchError('supply runs out of order')
+    return abs(frequency_high - frequency_low) / (supply_high - supply_low) / 1e6
+
+
 def largest_change_pct(reference, values):
     """Largest frequency change from reference, in percent of reference."""
     if reference <= 0 or len(values) == 0:
@@ -261,12 +275,14 @@ def simulate(env, name, lines, vectors, stop, changes=((),)):
 
 # measurements
 
-def fixed_runs(env, name, band, code, fractions, core='aivco_core', extra='', codes=None):
-    """Frequency, peak differential swing and common mode at each fixed vctrl (or DAC code), one ngspice call."""
+def fixed_runs(env, name, band, code, fractions, core='aivco_core', extra='', codes=None, supplies=None):
+    """Frequency, peak differential swing and common mode at each fixed vctrl (or DAC code, or VDDA), one ngspice call."""
     vdd = env['vdd']
     changes = [[('Vctrl', fraction * vdd)] for fraction in fractions]
     if codes is not None:
         changes = [[(f'Vcode{k}', vdd * ((c >> k) & 1)) for k in range(6)] for c in codes]
+    if supplies is not None:
+        changes = [[('Vdda', supply), ('Vctrl', fractions[0] * vdd)] for supply in supplies]
     source = f'Vctrl vctrl 0 {fractions[0] * vdd:.4f}'
     waves = simulate(env, name, deck(env, name, band, code, source, FIXED_STOP, core, extra),
                      ['v(outp)', 'v(outn)'], FIXED_STOP, changes)
@@ -402,6 +418,12 @@ def main():
         name, text = tail_variant(env['netlist_text'], scale)
         tails.append(fixed_run(env, f'tail{round(scale * 100)}', target, 32, 0.5, name, text)['frequency'])
 
+
+    # supply pushing at fixed codes and fixed vctrl in volts
+    supplies = (0.95 * env['vdd'], 1.05 * env['vdd'])
+    pushed = fixed_runs(env, 'supply', target, 32, [0.5], supplies=supplies)
+    pushing = pushing_mhz_per_v(*[(v, run['frequency']) for v, run in zip(supplies, pushed)])
+
     stress = stress_pct(env, device_terminals(env['netlist_text']))
 
     figures = {
@@ -413,6 +435,7 @@ def main():
         'dac_range_pct': 100.0 * (frequency[63] - frequency[0]) / frequency[32],
         'dac_step_pct': 100.0 * (frequency[33] - frequency[32]) / frequency[32],
         'tail_sensitivity_pct': largest_change_pct(frequency[32], tails),
+        'supply_pushing_mhz_per_v': pushing,
         'swing_mv': swing_at_target * 1e3,
         'swing_min_mv': min(r['swing'] for r in every_run) * 1e3,
         'swing_max_mv': max(r['swing'] for r in every_run) * 1e3,

@@ -90,3 +90,20 @@ def test_target_crossing_stays_inside_bracket(monkeypatch):
     share, slope, _ = osc.target_crossing({}, 3, known)
     assert share == pytest.approx(0.55, abs=0.02)
     assert slope > 0
+
+
+@pytest.mark.parametrize('sign', [1, -1])
+def test_supply_pushing_either_sign(sign):
+    low, high = (2.375, 3.2e9), (2.625, 3.2e9 + sign * 25e6)
+    assert osc.pushing_mhz_per_v(low, high) == pytest.approx(100.0)
+
+
+def test_supply_pushing_swapped_runs_fail():
+    with pytest.raises(osc.BenchError):
+        osc.pushing_mhz_per_v((2.625, 3.225e9), (2.375, 3.2e9))
+
+
+@pytest.mark.parametrize('runs', [((2.375, 3.2e9),), ((2.375, float('nan')), (2.625, 3.2e9)), ((2.375, 'x'), (2.625, 3.2e9))])
+def test_supply_pushing_missing_run_fails(runs):
+    with pytest.raises(osc.BenchError):
+        osc.pushing_mhz_per_v(*runs) if len(runs) == 2 else osc.pushing_mhz_per_v(runs[0], None)
