@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock clean
+.PHONY: all netlists test pytest signoff pending lock crossings clean
 
 all: netlists
 
@@ -38,6 +38,11 @@ pending:
 lock: netlists
 	signoff sim signoff/dulgyro.toml loop --corner typical
 	$(PYTHON) doc/plot_lock.py
+
+# each block's shortest bench at the range crossings, outside CI
+CROSSINGS := slow_cold,fast_hot_low,mos_slow_passive_fast,mos_fast_passive_slow
+crossings: netlists
+	signoff sim benches/crossings.toml bias div2 divider pump buffer osc dac spur --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

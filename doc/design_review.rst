@@ -114,3 +114,115 @@ The plan's DAC set the gyrator bias current. After the second review the gyrator
      - ``tail_sensitivity_pct`` of the ``osc`` bench at codes 0 and 63 (not built yet).
 
 Checked and found sound: the DAC end points (1.592 and 2.189 V, 9.48 mV a step at 25 C), the stress on the MOS devices (at most about 2.63 V gate to source), the DAC's own noise through its 318 kHz filter, and the filter time constant against the calibration wait.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop locked at typical, but several blocks stopped working away from typical 25 C. Its netlists and results were read, some benches were rerun (``osc`` at typical 25, 85 and 125 C, ``pump`` at fast, ``buffer`` at fast 125 C with 30 samples), and the revised plan was read once more by a reviewer with no part in it. Each finding below has the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1. The tank and internal-node common modes were PTAT currents times loads from VDDA, so every drop grew 34% from 25 to 125 C and the ``osc`` bench stopped at t = 0 at typical 85 and 125 C, slow 25 and 125 C and fast 125 C.
+     - serious
+     - Planned: the tank and internal-node common modes held by common-mode feedback against a Vbe-plus-ZTAT reference that ``gyr`` shares, with ZTAT tails. A trial netlist of that core oscillates at typical, but its operating point does not converge at every corner with self-heating on, so the committed core is unchanged and the rows stay open (``doc/failures/aivco_core-operating-point-convergence.md``).
+     - ``reach_3g2``, ``band_overlap`` and ``stress_oscillator`` at all nine corner and temperature points; the crossings.
+   * - R2. f moved 18% for a +-20% cross-pair tail change at typical 25 C, because the MOS trim lowered the effective degeneration to about 0.24 V, below the half-swing.
+     - serious
+     - Planned: each transconductor with a degeneration voltage at least twice the half-swing of its own input node, and the trim MOS a small share of it. Open with the core.
+     - ``tail_sensitivity`` (at most 3%) in the ``osc`` bench.
+   * - R3. ``gyr`` was referred to VDDA and the tank common mode was not, so f moved about 1 GHz/V with VDDA.
+     - serious
+     - Planned: the loads on a rail regulated against the same reference, so that neither the common modes nor ``gyr`` follow VDDA. The ``osc`` bench now measures the pushing of the present core (178 to 673 MHz/V). Open with the core.
+     - ``supply_pushing`` (at most 100 MHz/V) in the ``osc`` bench.
+   * - R4. KVCO at 3.2 GHz spanned 119 to 518 MHz/V over corners, while 150 to 375 uA of pump current holds Icp x KVCO only for 220 to 550 MHz/V.
+     - serious
+     - Planned: varactor gates biased by threshold replicas, the upper groups on vctrl shifted by a source follower, and a band plan re-centred from the measured curves (``doc/failures/aivco_core-varactor-headroom.md``, ``doc/failures/aivco_core-corner-spread.md``). Open with the core.
+     - ``kvco_at_target`` (220 to 550 MHz/V) in the ``osc`` bench; the bandwidth rows of the model.
+   * - R5. The whole loop settled towards about 50 ps of static offset, against about 22 ps with vctrl held, and a disabled pump moved 90 fC onto vctrl. A charge that does not scale with Icp gives an offset of Q/Icp.
+     - serious
+     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 12.1 and 0.3 ps at the lowest and highest codes. A buffer that holds ``vdum`` is still open (``doc/failures/spur-static-offset.md``).
+     - ``static_offset`` and ``ref_spur`` in the ``spur`` bench at the lowest and highest icp codes at every corner.
+   * - R6. CI took 101 of its 120 minutes, bound by a 67-minute lock run at typical and a 19-minute divider fault.
+     - serious
+     - The crossed-latch fault now runs a one-stage ``cml_div2`` bench (``div2_count``) in about 15 s a corner. The two-run lock method comes with the loop model.
+     - CI time in ``doc/runtime.md``.
+   * - R7. The pump bench found no operating point at fast, and a disabled pump still followed up and dn.
+     - serious
+     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). Not mended yet. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (``doc/failures/cp-fast-operating-point.md``, ``doc/failures/cp-disabled-charge-dump.md``).
+     - Pump rows at every corner; ``pump_hold`` (at most 1 mV in 1 us).
+   * - R8. A thin-oxide device inside the ``perr`` flag flop saw 1.56 V (117% of its rating) in the typical lock run.
+     - serious
+     - The stress comes from the kit cell itself. A bench of bare kit cells driven by kit inverters shows 116% (nand2_1) and 111% (dfrbp_1 with reset toggling) at 1.2 V and 25 C, and 121% and 116% at 1.26 V and -40 C, between inner nodes of the cells, so no change around the PFD removes it (``doc/failures/pfd-flag-flop-stress.md``).
+     - ``stress_loop``; bare kit-cell bench (outside CI).
+   * - R9. A 256-cycle gain count and 15 uA pump steps left the gain calibration at +-6.8 to +-8%, outside its +-5%.
+     - moderate
+     - The pump has a fifth current bit (150 to 382.5 uA in 7.5 uA steps), carried through ``lvl_up``, the top level and the benches. The 384-cycle count belongs to the logic.
+     - ``pump_current`` at the 255 uA code; logic-bench cold starts print the calibrated Icp x KVCO error (not built yet).
+   * - R10. A stopped reference drained C1 for the 80 ns that the watchdog counted, so the held vctrl fell about 0.37 V.
+     - moderate
+     - The logic disables the pump as soon as DN is still high at a second feedback edge, and a disabled pump holds vctrl.
+     - ``pump_hold``; logic-bench stopped-reference case (not built yet).
+   * - R11. The DAC was not monotonic at -40 C (31 to 32 stepped -1.34 mV) and its range was 13.9 to 18.3% at fast.
+     - moderate
+     - Planned: bit k made of 2^k identical PMOS unit sources steered between the load and a buffered ``gref``, with a PTAT unit current so that the step follows mobility. The ``dac`` bench now sweeps all 64 codes of the present DAC, which is not yet rebuilt (``doc/failures/gyro_dac-uneven-steps.md``).
+     - ``dac_monotonic`` in the ``dac`` bench (64-code DC sweep); ``dac_range``.
+   * - R12. Every leaf schematic was written by a program from a device list.
+     - moderate
+     - The committed ``.sch`` files are the source, edited as text or in xschem. The writer, its device lists and its test are gone, and the netlists were compared before and after (identical).
+     - Read.
+   * - R13. The duty-cycle bench drives ``cml_buf`` from two ideal sines through 250 Ohm, and with 30 samples at fast 125 C the duty cycle spans 47.50 to 52.54%.
+     - moderate
+     - Drive the buffer from the core once the core is drawn and extracted, so that its own asymmetry is included.
+     - ``duty_cycle_mismatch`` with the extracted core as the source (with the layout, not built yet).
+
+Review of the common-mode-controlled core
+-----------------------------------------
+
+The redesign of ``aivco_core`` and ``gyro_dac`` changes the architecture, so its plan was reviewed before any of it was drawn: common-mode feedback on the tank and the internal node against a Vbe-tracking reference, 1.25 mA a side with about 1 kOhm between the emitters, ``gref`` from the core so that the DAC adds code x step to a replica of the emitter common mode, threshold-replica varactor bias and a re-centred band plan. The reviewer worked cases from the plan's numbers with single-device operating-point, AC and noise runs at the kit's corners (no core bench). The core is not built yet. The third column gives the change made in the trial netlist, and every case stays open until the drawn core meets its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The internal node swings sqrt(C Gm1 / (Cg Gm2)) = 1.66 times the tank with C 110 fF and Cg 40 fF, so Gm2's degeneration (0.6 V) is only 1.45 times its input peak, and 0.31 V at code 63 and fast -40 C with PTAT tails.
+     - serious
+     - Size each transconductor for its own input swing and apply the rule at code 63 and -40 C. The trial gives Gm2 1.8 mA a side against 1.5 mA for Gm1 (measured swing ratio 1.43 to 1.55).
+     - ``tail_sensitivity`` at every corner and temperature; the ``osc`` bench prints both swings.
+   * - The stack does not fit at 2.375 V: a PTAT V0 puts the reference at 1.54 to 1.83 V, the PMOS loads keep 0.14 V at the peak at slow 125 C and a Gm2 tail keeps 0.04 V at slow -40 C.
+     - serious
+     - ZTAT tails and a ZTAT V0, so the emitters stay near 0.55 V at every temperature. The trial's least tail Vce is 0.15 V (fast -40 C, band 15), still short.
+     - ``stress_oscillator`` and the operating point at all nine points and the crossings.
+   * - PMOS current sources large enough for their headroom add 50 to 95 fF of drain capacitance that moves with VDDA, about 1245 MHz/V of pushing at slow 125 C.
+     - serious
+     - Small thin-oxide loads on a rail regulated from the same reference, so that their drain voltages do not follow VDDA.
+     - ``supply_pushing`` at every corner and temperature.
+   * - The DAC follows the threshold but not the mobility, so its range is 34.9% at slow -40 C and 13.4% at fast 125 C, and at slow f drifts 12.5% from -40 to 125 C at a fixed code.
+     - serious
+     - A unit current that follows mobility (PTAT in the trial, 16.5 to 19.9% of range in device runs), or a conductance servo.
+     - ``dac_range`` at every corner and temperature; the model's temperature ramp.
+   * - With NMOS units the DAC output falls with code, and a micro-amp ``gref`` moves more than half an LSB as the code changes.
+     - moderate
+     - PMOS units from VDDA, each steered either into the load or into ``gref``, so ``gref`` carries a constant current.
+     - ``dac_monotonic`` (the ``dac`` bench prints ``gref`` when it exists).
+   * - The replica's noise on ``gref`` bypasses the DAC filter, about 1.2 to 1.8 ps against the 1.5 ps share for bias and DAC (estimate).
+     - moderate
+     - Filter ``gref`` and the common-mode reference with rppd and cap_cmim, and use a larger replica. Not done in the trial.
+     - Jitter by source in the model (not built yet).
+   * - A PTAT cross-pair tail changes 1.71 to 1 over temperature, wider than the 0.3 to 0.5 V swing window.
+     - moderate
+     - ZTAT cross-pair tail. The trial's swing is 0.23 to 0.37 V at typical and fast and 0.11 to 0.22 V at slow, so start-up margin at slow is still short.
+     - ``osc`` swing figures at all nine points.
+   * - A common-mode loop with 100 MHz unity gain keeps only 56 degrees at fast -40 C, because the tank common-mode pole is near 147 MHz.
+     - minor
+     - Unity gain of 20 to 30 MHz in the trial. The loop AC has not been run.
+     - Common-mode loop AC at fast -40 C and slow 125 C.

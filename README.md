@@ -7,7 +7,7 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
    |                                                           ^
  [pfd]--up/dn--[cp]--vctrl--+--[aivco_core]--tank--+----[cml_buf]--> forwarded-clock driver
    ^  perr       ^   |      |   ^       ^          |
-   |        icp[3:0] [lpf] [vctrl_win] band[3:0]   +--[cml_div2]x3--[cml2cmos]--400 MHz--+
+   |        icp[4:0] [lpf] [vctrl_win] band[3:0]   +--[cml_div2]x3--[cml2cmos]--400 MHz--+
    |                         | win_hi/lo   ^                                            |
    |                         |        [gyro_dac]<--dac[5:0]                    [cmos_div4]
    +----------------- fb 100 MHz, state[1:0] ---------------------------------------+
@@ -50,6 +50,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 | `make test` | Netlists every leaf, runs the unit tests, runs `signoff run signoff/dulgyro.toml` over every corner, and prints `signoff/pending` |
 | `make lock` | Runs the closed transistor loop at the typical corner and writes `doc/lock_transient.png` |
 | `make netlists` | Netlists the xschem leaves into `build/xschem` |
+| `make crossings` | Runs each block's shortest bench at the range crossings of the specification (outside CI) into `build/crossings` |
 
 `.ci/run` installs what the checks need and calls `make test`.
 
@@ -76,6 +77,6 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 | win_hi, win_lo | out | 1.2 V | Control voltage above 0.6 or below 0.4 VDDA |
 | band[3:0] | in | 1.2 V | Capacitor bank code (15 is the lowest frequency) |
 | dac[5:0] | in | 1.2 V | Gyrator-bias code, preset 32 |
-| icp[3:0] | in | 1.2 V | Pump current, 150 uA + 15 uA a step |
+| icp[4:0] | in | 1.2 V | Pump current, 150 uA + 7.5 uA a step (code 14 is 255 uA) |
 | pre[1:0] | in | 1.2 V | Preset of vctrl: 00 released, 01 0.4, 10 0.5, 11 0.6 VDDA |
 | cp_en, bias_en, dac_fast, win_en, div_rst_n | in | 1.2 V | Pump enable, bias enable, DAC filter bypass, window comparator enable, divider reset |
