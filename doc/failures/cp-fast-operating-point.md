@@ -20,3 +20,34 @@ Replacing `RN` alone by an ideal 11 kOhm resistor makes the same deck solve at o
 | Weak triode NMOS (1 um by 2 um) in parallel with `RN` | not run | with the 5-transistor buffer it solves at typical, but with the 1.5 um current units then in use the UP current at code 14 was 298 uA and the mismatch 10.4%, and at fast it was still in gmin stepping after about 4 CPU-minutes |
 
 Neither was kept, and the fault stays open. The next step is a bias input whose current always has a transistor path, for example a diode-connected device with the cascode gate made by a second branch, so that no rppd terminal follows a current-driven node.
+
+## Fourth attempt
+
+A clamp was placed across `RN` in a trial copy of the pump schematic: `MNC`, an sg13_hv_nmos of 2 um by 1 um with drain and gate on `ib`, source on `vbn` and bulk on `vss`. At the 0.24 V across `RN` it is far below threshold and carries 2 fA at typical, 8e-18 A at fast and 0.8 pA at slow (bias deck with 20 uA into `ib`), so `ib`, `vbn` and `sn` stay within 0.1 uV of the bare pump. During the search it holds `ib` within about one gate voltage of `vbn` and gives the forced current a transistor path into MN2 and MN1. The trial schematic netlists to the pump netlist with this one line added.
+
+| Run, corner | Operating point | icp_ua | mismatch_pct | overlap_ns | perr_threshold_ps |
+|---|---|---|---|---|---|
+| run2, typical (25 C) | solves | 263.19 | 1.37 | 0.432 | 300 |
+| run3, slow (125 C) | solves | 257.15 | 1.60 | 0.587 | 420 |
+| run1, fast (-40 C) | dynamic gmin stepping fails, stopped in true gmin stepping after 8 minutes | | | | |
+
+These are pump bench runs on a trial copy with `MNC` added, schematic. The clamp keeps typical and slow solving with the same figures, but the whole bench still finds no operating point at fast. Four operating-point decks of the whole bench at fast (its netlist with `.op` in place of `.tran`) then showed that `RN` is not the only obstacle:
+
+| Variant at fast | Result |
+|---|---|
+| ideal 11 kOhm resistor in place of `RN` in all five pumps | no rppd warnings at all, dynamic gmin stepping fails after 6 minutes |
+| `MNC` and a PMOS clamp across `RP` (sg13_hv_pmos 4 um by 1 um, source `vbp`, gate and drain `vcp`) | dynamic gmin stepping fails |
+| `MNC` and the push-pull follower of the dummy-node buffer (see the dummy-buffer note) | dynamic gmin stepping fails after 6 minutes |
+| `MNC` and a 300 uA buffer tail (`MA5` at m=20) | dynamic gmin stepping fails after 6 minutes |
+
+The 300 uA tail no longer makes the bench solve, as it did in the second attempt on the earlier pump. The obstacle at fast is therefore outside the bias input, and it is not removed by a stronger dummy-node buffer alone. Smaller `.op` decks cut from the bench at fast show where it is:
+
+| Deck at fast, `MNC` in every pump | Result |
+|---|---|
+| one pump of the third attempt (code 14, up and dn held low by a source, en high, vctrl at 0.5 VDDA) | dynamic gmin stepping completes, 1.7 s |
+| the same deck without `MNC` | gmin and source stepping and the transient operating point fail, 52 s |
+| PFD with the bench's code levels and kit inverters, no pump | dynamic gmin stepping completes, 2 s |
+| PFD driving the pump `xe`, static pumps removed | gmin and source stepping and the transient operating point fail, 131 s |
+| the same deck with the up and dn inputs of `xe` tied low instead of to the PFD | gmin stepping fails, source stepping completes, 12.6 s |
+
+The clamp cures the one-pump deck of the third attempt. The pump alone and the PFD alone then solve at fast, but a deck that holds both fails when the PFD drives the pump and solves only by source stepping when it does not. The PFD's outputs sit at 0 V in its own operating point, so the trouble lies in the search through the PFD's flip-flops and the pump's input gates and level-shifter latches together, not in a missing solution. The next step is to cut this deck further (the PFD's output buffers, the pump's nand2_2 input gates and the latches behind them) to find the node that will not converge. You should keep `MNC` in any case, because it removes the rppd fault at `RN` at no cost in the figures.

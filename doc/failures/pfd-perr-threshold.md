@@ -17,3 +17,17 @@ A line of rhigh (0.5 um by 1.2 um) and a 7 um cap_cmim, with the same gates, mea
 - The line's capacitor was the gate of an sg13_lv_nmos (3 um by 2 um). Its thinner oxide at the fast corner slowed the line where the gates speed up.
 
 In a PFD-only deck (real-edged sources through kit inverters, lag stepped 10 ps a cycle, schematic) the threshold was 310 ps at typical, 350 ps at slow and 270 ps at fast. In the pump bench it measured 380 ps at slow, but the same bench then found no operating point at typical, and with the previous detector it solves by dynamic gmin stepping. The line node `anyrc` reaches DC only through the rhigh, whose kit model (r3_cmc, like rppd) failed in the operating-point search. The previous detector is back in the cell, so perr_threshold stays open at slow. The tracking detector needs a line whose inner node also has a transistor path to a rail.
+
+## Tracking detector with the clamped pump
+
+The tracking detector above (x18 to x20, rhigh line and the sg13_lv_nmos gate capacitor `MC1`) was run again in the pump bench, now with the pump's bias clamp `MNC` in a trial copy of the pump (see the fast operating-point note). The bench then solves at typical and slow, so the earlier failure at typical came from the pump's bias input and not from the rhigh at `anyrc`.
+
+| Run, corner | Operating point | perr_threshold_ps | overlap_ns | icp_ua | mismatch_pct |
+|---|---|---|---|---|---|
+| run4, typical (25 C) | solves | 300 | 0.414 | 263.22 | 1.51 |
+| run5, slow (125 C) | solves | 380 | 0.594 | 257.15 | 1.58 |
+| run3, slow (125 C), previous detector | solves | 420 | 0.587 | 257.15 | 1.60 |
+
+The bench steps the lag by 40 ps a cycle, so its figure has a resolution of 40 ps. With the tracking detector perr_threshold meets the specification's window at slow. Note that overlap_ns at slow is then 0.594 ns, 6 ps inside its limit of 0.6 ns (0.587 ns with the previous detector). Fast cannot be measured in the pump bench until that bench solves at fast. The PFD-only deck gave 270 ps there.
+
+If the rhigh at `anyrc` is to have a transistor path as well, a trial copy of the PFD places a weak pass gate across R1 (`MT1`, sg13_lv_nmos 0.15 um by 10 um with its gate at `vddd`, and `MT2`, sg13_lv_pmos 0.15 um by 10 um with its gate at `vss`, both between `anyn` and `anyrc`). By hand estimate its resistance is about 100 times that of R1, which would move the delay by about 1%. It has not been simulated, and the runs above show it is not needed at typical and slow.

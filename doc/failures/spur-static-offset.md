@@ -39,3 +39,7 @@ The pump now in the cells has `MKdn13` at 4 um and the bare 5-transistor OTA on 
 At fast the spur bench's pump deck found no operating point with the push-pull pump (gmin and source stepping and the transient operating point all failed), while the first pump solved in the same deck. The pump now in the cells has not been run at fast in this bench yet.
 
 Any later change to the switch drivers must keep the UP and DN chains alike and be trimmed again with this bench. A level shifter that completes within a lock pulse would take the dummy switches out of the lock pulse altogether. It has not been tried.
+
+## Push-pull follower with the bias clamp
+
+The push-pull follower no longer breaks the pump bench's operating point at typical once the bias clamp `MNC` is in the pump (see the dummy-buffer and fast operating-point notes). A pump with `MNC`, the push-pull follower and `MKdn13` at about 3.5 um is therefore the candidate for the next spur bench runs at typical and slow. The spur bench's pump deck has not been run at fast with the clamp, and the pump bench still has no operating point at fast, so fast stays open here.
