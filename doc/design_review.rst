@@ -146,7 +146,7 @@ The first closed loop locked at typical, but several blocks stopped working away
      - ``kvco_at_target`` (220 to 550 MHz/V) in the ``osc`` bench; the bandwidth rows of the model.
    * - R5. The whole loop settled towards about 50 ps of static offset, against about 22 ps with vctrl held, and a disabled pump moved 90 fC onto vctrl. A charge that does not scale with Icp gives an offset of Q/Icp.
      - serious
-     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 12.1 and 0.3 ps at the lowest and highest codes. A buffer that holds ``vdum`` is still open (``doc/failures/spur-static-offset.md``).
+     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 9.4 and 1.5 ps at the lowest and highest codes, and the whole transistor loop's lock error at typical from 46.0 to 12.8 ps. A buffer that holds ``vdum`` is still open (``doc/failures/spur-static-offset.md``).
      - ``static_offset`` and ``ref_spur`` in the ``spur`` bench at the lowest and highest icp codes at every corner.
    * - R6. CI took 101 of its 120 minutes, bound by a 67-minute lock run at typical and a 19-minute divider fault.
      - serious

@@ -16,30 +16,40 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Two runs are named. The block benches come from `signoff run signoff/dulgyro.toml` on a clean clone of the design before the last pump change (the change touches only the pump's switch drivers, and the pump bench was rerun after it at typical and slow with the same deck). The closed loop comes from the `loop` bench script run at the typical corner on the final netlists, with the same header and cells that `signoff run` gives it. Its lock error is still creeping up by about 0.3 ps a cycle at the end of the run, towards a static phase offset near 50 ps, so the 50 ps row holds with little margin.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit e231879 with an empty HOME. Where a cell of an oscillator or DAC row lists several figures they are at -40, 25 and 125 C, and "none" means that the bench stopped there.
 
-| Row | Specification | Typical | Slow | Fast | Run |
+| Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`) | at most 50 ps | 46.0 ps | two-run method, not built | two-run method, not built | `loop` bench, whole transistor loop, 600 ns |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 699.8 ps | not run | not run | `loop` bench |
-| Power, both supplies (`power`) | at most 40 mW | 30.7 mW | | | `loop` bench, last 200 ns of the lock run |
-| Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` bench |
-| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1% and no figure at 125 C | 61.6% at -40 C, no figure at 25 and 125 C | 50.1, 46.0% and no figure at 125 C | `osc` bench at -40, 25 and 125 C |
-| Band overlap (`band_overlap`) | at least 33.34% | 133.6, 88.7% | 97.9% at -40 C | 163.2, 153.2% | `osc` bench |
-| Oscillator stress (`stress_oscillator`) | at most 100% | 88.7, 98.2% | 92.5% at -40 C | 97.7, 97.6% | `osc` bench, vctrl at 0 and VDDA |
-| DAC range (`dac_range`) | at least 19.2% | 23.6, 16.5% | 22.7% at -40 C | 18.3, 13.9% | `osc` bench, codes 0 and 63 |
-| Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` bench |
-| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.13 to 51.72% | | | `buffer` bench, 30 seeds |
-| Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` bench |
-| Bias start-up (`bias_startup`) | at most 12 us | 7.79 us | 7.74 us | 7.57 us | `bias` bench, 10 us supply ramp |
-| Pump current, code 7 (`pump_current`) | 240 to 270 uA | 262.9 uA | 257.1 uA | no operating point | `pump` bench |
-| Pump mismatch (`pump_mismatch`) | at most 2% | 0.50% | 1.65% | no operating point | `pump` bench |
-| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.44 ns | 0.58 ns | no operating point | `pump` bench |
-| perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps | no operating point | `pump` bench |
+| Lock on transistors (`lock_typical`) | at most 50 ps | 12.8 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 600 ns |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.1 ps | not run | not run | `loop` |
+| Power, both supplies (`power`) | at most 40 mW | 30.7 mW | | | `loop`, last 200 ns of the lock run |
+| Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` |
+| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1%, none | 61.6%, none, none | 50.1, 46.0%, none | `osc` |
+| Band overlap (`band_overlap`) | at least 33.34% | 133.6, 88.7%, none | 97.9%, none, none | 163.2, 153.2%, none | `osc` |
+| Oscillator stress (`stress_oscillator`) | at most 100% | 88.7, 98.2%, none | 92.5%, none, none | 97.7, 97.6%, none | `osc`, vctrl at 0 and VDDA |
+| DAC range (`dac_range`) | at least 19.2% | 23.6, 16.5%, none | 22.7%, none, none | 18.3, 13.9%, none | `osc`, codes 0 and 63 |
+| Tail sensitivity (`tail_sensitivity`) | at most 3% | 8.9, 18.1%, none | 11.9%, none, none | 11.3, 10.7%, none | `osc`, cross-pair tail at 80 and 120% |
+| Supply pushing (`supply_pushing`) | at most 100 MHz/V | 386, 673 MHz/V, none | 178 MHz/V, none, none | 405, 290 MHz/V, none | `osc`, VDDA at 95 and 105% |
+| KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 548, 518 MHz/V, none | 119 MHz/V, none, none | 502, 496 MHz/V, none | `osc` |
+| DAC step error (`dac_monotonic`) | at most 0.5 LSB | 1.14, 0.59, 0.28 LSB | 1.23, 0.75, 0.62 LSB | 1.13, 0.58 LSB, none | `dac`, 64-code DC sweep |
+| Static phase offset (`static_offset`) | at most 25 ps | 9.4 ps | none | none | `spur`, icp codes 0 and 31 |
+| Reference spur (`ref_spur`) | at most -35 dBc | -60.2 dBc | none | none | `spur`, icp codes 0 and 31 |
+| Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` |
+| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.13 to 51.72% | | | `buffer`, 30 seeds |
+| Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` |
+| First divider stage (`div2_count`) | exactly 32 | 32 | 32 | 32 | `div2`, 64 input periods |
+| Bias start-up (`bias_startup`) | at most 12 us | 7.79 us | 7.74 us | 7.57 us | `bias`, 10 us supply ramp |
+| Pump current, code 14 (`pump_current`) | 240 to 270 uA | 263.2 uA | 257.2 uA | no operating point | `pump` |
+| Pump mismatch (`pump_mismatch`) | at most 2% | 1.37% | 1.60% | no operating point | `pump` |
+| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | no operating point | `pump` |
+| perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps | no operating point | `pump` |
+| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | not measured | not measured | not measured | `pump` |
 
-Where a cell lists two figures for the oscillator rows they are at -40 and 25 C. At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run. That and every other unmet row is recorded, with its cause, in `signoff/pending`.
+At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. At fast the pump finds no operating point. The common-mode-controlled core that mends the oscillator is planned and reviewed (`doc/design_review.rst`), and its trials and those of the pump are recorded in `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
 
 ![Lock transient](doc/lock_transient.png)
+
+The plot is drawn by `doc/plot_lock.py` from the lock record of the same `signoff run` (typical corner, whole transistor loop, schematic).
 
 ## Using it
 

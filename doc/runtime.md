@@ -12,6 +12,7 @@ The closed transistor loop has about 720 kit devices (354 thin-oxide and 262 thi
 | Whole lock run | typical | 600 ns | 96,736 | 4,068 s (68 minutes) | schematic, `loop` bench run on its own |
 | Whole lock run | typical | 600 ns | 96,733 | 4,086 s (68 minutes) | schematic, `loop` bench inside `signoff run` |
 | Whole lock run, final pump | typical | 600 ns | 96,733 | 4,031 s (67 minutes) | schematic, `loop` bench run on its own |
+| Whole lock run, five-bit pump | typical | 600 ns | 96,733 | 3,343 s (56 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit e231879 |
 
 Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes. The whole run at typical took 68 minutes of CPU time, close to the extrapolation.
 
@@ -24,3 +25,14 @@ Every corner is over the 30 minutes that a whole-loop run may take, so the two-r
 The typical corner also keeps the whole transistor run as its own figure for `lock_typical` and `power`, with the bench's `minutes` set to cover it. At slow and fast the bench finds the lock point, places the phase step and times a 20 ns slice of the same deck, and prints `slice_cpu_s` and `whole_run_minutes` in place of lock figures.
 
 The lock run is 600 ns. In the behavioural loop (`benches/loop_behavioural.spice`, typical values) the error from a 0.7 ns step falls under 50 ps by the 24th reference cycle and under 20 ps by the 40th, so the last 20 cycles of a 60-cycle run measure a settled loop.
+
+## Other benches and CI
+
+The clean-clone run of `.ci/run` on commit e231879 (8 cores, empty HOME) took 75 minutes from start to verdict, with other simulations sharing the machine for its first 45 minutes. The rows took 74.7 minutes, bound by the typical loop run, and the crossed-latch fault, now aimed at the one-stage `div2` bench, took 9 seconds. That is inside the 120-minute hard limit but over the 60-minute target, and the typical lock run alone (56 CPU-minutes) is over the 30 CPU-minutes that one CI bench may take at its corner. The two-run lock method with the loop model replaces it in CI.
+
+| Bench | CPU time at one corner or point | Source |
+|---|---|---|
+| `osc` | 300 to 370 s where the core runs | the same run |
+| `spur` | 516 to 524 s at typical | the same run and one `signoff sim` at typical |
+| `dac` | 3 to 13 s | the same run |
+| `div2` | about 15 s | `signoff sim` at typical |
