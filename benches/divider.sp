@@ -50,18 +50,33 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(srcp) v(fb) v(c2c)
-.endc
 
 * chain current from VDDA, references included
-.meas tran i_vdda avg i(vdda_div) from=30n to=350n
-.meas tran supply_ma param='-1000*i_vdda'
+meas tran i_vdda avg i(vdda_div) from=30n to=350n
+let supply_ma = -1000*i_vdda
+print supply_ma
 
 * worst npn Vce in the first and last dividers and cml2cmos
-.meas tran vce_sink1 max par('v(xdiv1.fp)-v(xdiv1.esp)') from=20n to=366n
-.meas tran vce_sink3 max par('v(xdiv3.fp)-v(xdiv3.esp)') from=20n to=366n
-.meas tran vce_ef3 max par('v(vdda_div)-v(d3p)') from=20n to=366n
-.meas tran vce_clock1 max par('v(xdiv1.dm)-v(xdiv1.tm)') from=20n to=366n
-.meas tran vce_c2c max par('v(xc2c.an)-v(xc2c.tail)') from=20n to=366n
-.meas tran vce_max param='max(max(max(vce_sink1,vce_sink3),max(vce_ef3,vce_clock1)),vce_c2c)'
+* Take the differences as vectors first, because .meas with par() over
+* every time point takes minutes at slow and cold.
+let vce = vector(5)
+let diff_sink1 = v(xdiv1.fp)-v(xdiv1.esp)
+let diff_sink3 = v(xdiv3.fp)-v(xdiv3.esp)
+let diff_ef3 = v(vdda_div)-v(d3p)
+let diff_clock1 = v(xdiv1.dm)-v(xdiv1.tm)
+let diff_c2c = v(xc2c.an)-v(xc2c.tail)
+meas tran vce_sink1 max diff_sink1 from=20n to=366n
+meas tran vce_sink3 max diff_sink3 from=20n to=366n
+meas tran vce_ef3 max diff_ef3 from=20n to=366n
+meas tran vce_clock1 max diff_clock1 from=20n to=366n
+meas tran vce_c2c max diff_c2c from=20n to=366n
+let vce[0] = vce_sink1
+let vce[1] = vce_sink3
+let vce[2] = vce_ef3
+let vce[3] = vce_clock1
+let vce[4] = vce_c2c
+let vce_max = vecmax(vce)
+print vce_max
+.endc
 
 .end

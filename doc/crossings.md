@@ -18,8 +18,8 @@ The blocks whose circuits are final were run on commit 26f5202 with `signoff sim
 | `bias_startup` (at most 12 us) | 8.75 us | 7.41 us | 8.21 us | 7.40 us |
 | `duty_cycle` (47 to 53%) | 49.95% | 49.98% | 49.98% | 49.95% |
 | `div2_count` (exactly 32) | 32 | 32 | 32 | 32 |
-| `divider_count` (exactly 32) | no figure | 32 | 32 | 32 |
+| `divider_count` (exactly 32) | 32 | 32 | 32 | 32 |
 
-The divider bench at `slow_cold` did not finish inside its 20-minute limit, so it gave no figure. The same bench finished at the three CI corners and at the other crossings, and the one-stage bench counts correctly at `slow_cold`. The cause of the slow run has not been examined yet, so this crossing stays open in `signoff/pending`.
+The divider bench at `slow_cold` first ran past its 20-minute limit. Its transient had finished, and the time went into `.meas` lines over every time point (see "divider bench: the measures outlast the simulation at slow and cold" in the failure notes). With those measures moved into the control block, the same bench gave 32 at `slow_cold` in 8.6 CPU-minutes (`signoff sim benches/crossings.toml divider --corner slow_cold`, schematic, on the commit that made the change).
 
 The oscillator, DAC, pump and spur benches have not been run at the crossings. The core and the pump do not yet work at every CI corner, and their crossings will be run once they do.
