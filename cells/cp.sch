@@ -23,6 +23,12 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN w=1e-6 l=47e-6 model=rppd body=vss spice
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vbn}
 T {12 kOhm x 20 uA lifts the cascode gate 0.24 V above vbn} -80 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 0 0 0 {name=MNC model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 270 -30 0 1 {name=l901 lab=ib}
+C {lab_pin.sym} 230 0 0 0 {name=l902 lab=ib}
+C {lab_pin.sym} 270 30 0 1 {name=l903 lab=vbn}
+C {lab_pin.sym} 270 0 0 1 {name=l904 lab=vss}
+T {off at the 0.24 V across RN, keeps ib out of the rppd model's range before MN1 conducts} 170 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN1 model=sg13_hv_nmos w=4u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l3 lab=sn}
 C {lab_pin.sym} 480 0 0 0 {name=l4 lab=vbn}
@@ -687,3 +693,15 @@ C {sg13g2_pr/cap_cpara.sym} 1000 5400 0 0 {name=CW model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1000 5370 0 0 {name=l407 lab=vctrl}
 C {lab_pin.sym} 1000 5430 0 0 {name=l408 lab=vss}
 T {estimated vctrl wiring} 920 5470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MKp6n model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 5370 0 1 {name=l911 lab=p6n}
+C {lab_pin.sym} 1480 5400 0 0 {name=l912 lab=pre1b}
+C {lab_pin.sym} 1520 5430 0 1 {name=l913 lab=vctrl}
+C {lab_pin.sym} 1520 5400 0 1 {name=l914 lab=vss}
+T {small, carries no current: holds p6n at vctrl while MTp6a is off, because with pre at 00 both series switches are off and p6n has no DC path at -40 C} 1420 5470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5400 0 0 {name=MKp6p model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 5430 0 1 {name=l915 lab=p6p}
+C {lab_pin.sym} 1980 5400 0 0 {name=l916 lab=pre1}
+C {lab_pin.sym} 2020 5370 0 1 {name=l917 lab=vctrl}
+C {lab_pin.sym} 2020 5400 0 1 {name=l918 lab=vdda}
+T {small, carries no current: holds p6p at vctrl while MTp6c is off, as MKp6n does for p6n} 1920 5470 0 0 0.2 0.2 {}

@@ -76,7 +76,7 @@ Second review of the plan
      - Logic bench sweep of every reference-to-feedback phase with skewed delays (not built yet).
    * - A degenerated gyrator that meets the 5% compression rule has its Gm set by the emitter resistor, so the bias DAC moves f far less than 0.3% a step at the upper codes.
      - serious
-     - See ``doc/failures/aivco_core-dac-range.md`` for the simulation and the fix.
+     - See the failure note "aivco_core: bias DAC range lost to emitter degeneration" for the simulation and the fix.
      - ``osc`` bench prints ``dac_range_pct`` and ``dac_step_pct``.
    * - After a loss of lock the search restarts with an undefined DAC code and the DAC filter still slow, so the first counts are off by about 1.7 bands.
      - moderate
@@ -86,7 +86,7 @@ Second review of the plan
 Review of the gyrator-bias change
 ---------------------------------
 
-The plan's DAC set the gyrator bias current. After the second review the gyrator tails were made constant and ``gyr`` became a filtered voltage, referred to VDDA, on the gates of thick-oxide NMOS devices across each transconductor's degeneration resistor (``doc/failures/aivco_core-dac-range.md``). The band bank was also made non-binary to cancel the switch parasitics. That change was reviewed in the same way, with operating points and DC sweeps at the typical process and three temperatures (no transient). The fixes are not made yet, and each case is listed in ``signoff/pending``.
+The plan's DAC set the gyrator bias current. After the second review the gyrator tails were made constant and ``gyr`` became a filtered voltage, referred to VDDA, on the gates of thick-oxide NMOS devices across each transconductor's degeneration resistor (the failure note "aivco_core: bias DAC range lost to emitter degeneration"). The band bank was also made non-binary to cancel the switch parasitics. That change was reviewed in the same way, with operating points and DC sweeps at the typical process and three temperatures (no transient). The fixes are not made yet, and each case is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The first closed loop locked at typical, but several blocks stopped working away
      - Test or run
    * - R1. The tank and internal-node common modes were PTAT currents times loads from VDDA, so every drop grew 34% from 25 to 125 C and the ``osc`` bench stopped at t = 0 at typical 85 and 125 C, slow 25 and 125 C and fast 125 C.
      - serious
-     - Planned: the tank and internal-node common modes held by common-mode feedback against a Vbe-plus-ZTAT reference that ``gyr`` shares, with ZTAT tails. A trial netlist of that core oscillates at typical, but its operating point does not converge at every corner with self-heating on, so the committed core is unchanged and the rows stay open (``doc/failures/aivco_core-operating-point-convergence.md``).
+     - Planned: the tank and internal-node common modes held by common-mode feedback against a Vbe-plus-ZTAT reference that ``gyr`` shares, with ZTAT tails. A trial netlist of that core oscillates at typical, but its operating point does not converge at every corner with self-heating on, so the committed core is unchanged and the rows stay open (the failure note "aivco_core: no operating point for the common-mode-controlled core").
      - ``reach_3g2``, ``band_overlap`` and ``stress_oscillator`` at all nine corner and temperature points; the crossings.
    * - R2. f moved 18% for a +-20% cross-pair tail change at typical 25 C, because the MOS trim lowered the effective degeneration to about 0.24 V, below the half-swing.
      - serious
@@ -142,11 +142,11 @@ The first closed loop locked at typical, but several blocks stopped working away
      - ``supply_pushing`` (at most 100 MHz/V) in the ``osc`` bench.
    * - R4. KVCO at 3.2 GHz spanned 119 to 518 MHz/V over corners, while 150 to 375 uA of pump current holds Icp x KVCO only for 220 to 550 MHz/V.
      - serious
-     - Planned: varactor gates biased by threshold replicas, the upper groups on vctrl shifted by a source follower, and a band plan re-centred from the measured curves (``doc/failures/aivco_core-varactor-headroom.md``, ``doc/failures/aivco_core-corner-spread.md``). Open with the core.
+     - Planned: varactor gates biased by threshold replicas, the upper groups on vctrl shifted by a source follower, and a band plan re-centred from the measured curves (the failure note "aivco_core: varactor bias runs out of headroom, KVCO low at 3.2 GHz", the failure note "aivco_core: frequency spread over corners exceeds the band range"). Open with the core.
      - ``kvco_at_target`` (220 to 550 MHz/V) in the ``osc`` bench; the bandwidth rows of the model.
    * - R5. The whole loop settled towards about 50 ps of static offset, against about 22 ps with vctrl held, and a disabled pump moved 90 fC onto vctrl. A charge that does not scale with Icp gives an offset of Q/Icp.
      - serious
-     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 9.4 and 1.5 ps at the lowest and highest codes, and the whole transistor loop's lock error at typical from 46.0 to 12.8 ps. A buffer that holds ``vdum`` is still open (``doc/failures/spur-static-offset.md``).
+     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 9.4 and 1.5 ps at the lowest and highest codes, and the whole transistor loop's lock error at typical from 46.0 to 12.8 ps. A buffer that holds ``vdum`` is still open (the failure note "Spur bench: static offset set by the pump's switch drivers").
      - ``static_offset`` and ``ref_spur`` in the ``spur`` bench at the lowest and highest icp codes at every corner.
    * - R6. CI took 101 of its 120 minutes, bound by a 67-minute lock run at typical and a 19-minute divider fault.
      - serious
@@ -154,11 +154,11 @@ The first closed loop locked at typical, but several blocks stopped working away
      - CI time in ``doc/runtime.md``.
    * - R7. The pump bench found no operating point at fast, and a disabled pump still followed up and dn.
      - serious
-     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). Not mended yet. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (``doc/failures/cp-fast-operating-point.md``, ``doc/failures/cp-disabled-charge-dump.md``).
+     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). Not mended yet. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (the failure note "Pump bench: no operating point at the fast corner", the failure note "Charge pump: vctrl moves when the disabled pump sees DN").
      - Pump rows at every corner; ``pump_hold`` (at most 1 mV in 1 us).
    * - R8. A thin-oxide device inside the ``perr`` flag flop saw 1.56 V (117% of its rating) in the typical lock run.
      - serious
-     - The stress comes from the kit cell itself. A bench of bare kit cells driven by kit inverters shows 116% (nand2_1) and 111% (dfrbp_1 with reset toggling) at 1.2 V and 25 C, and 121% and 116% at 1.26 V and -40 C, between inner nodes of the cells, so no change around the PFD removes it (``doc/failures/pfd-flag-flop-stress.md``).
+     - The stress comes from the kit cell itself. A bench of bare kit cells driven by kit inverters shows 116% (nand2_1) and 111% (dfrbp_1 with reset toggling) at 1.2 V and 25 C, and 121% and 116% at 1.26 V and -40 C, between inner nodes of the cells, so no change around the PFD removes it (the failure note "PFD: thin-oxide stress inside kit cells").
      - ``stress_loop``; bare kit-cell bench (outside CI).
    * - R9. A 256-cycle gain count and 15 uA pump steps left the gain calibration at +-6.8 to +-8%, outside its +-5%.
      - moderate
@@ -170,7 +170,7 @@ The first closed loop locked at typical, but several blocks stopped working away
      - ``pump_hold``; logic-bench stopped-reference case (not built yet).
    * - R11. The DAC was not monotonic at -40 C (31 to 32 stepped -1.34 mV) and its range was 13.9 to 18.3% at fast.
      - moderate
-     - Planned: bit k made of 2^k identical PMOS unit sources steered between the load and a buffered ``gref``, with a PTAT unit current so that the step follows mobility. The ``dac`` bench now sweeps all 64 codes of the present DAC, which is not yet rebuilt (``doc/failures/gyro_dac-uneven-steps.md``).
+     - Planned: bit k made of 2^k identical PMOS unit sources steered between the load and a buffered ``gref``, with a PTAT unit current so that the step follows mobility. The ``dac`` bench now sweeps all 64 codes of the present DAC, which is not yet rebuilt (the failure note "gyro_dac: code steps uneven in the 64-code sweep").
      - ``dac_monotonic`` in the ``dac`` bench (64-code DC sweep); ``dac_range``.
    * - R12. Every leaf schematic was written by a program from a device list.
      - moderate
@@ -226,3 +226,23 @@ The redesign of ``aivco_core`` and ``gyro_dac`` changes the architecture, so its
      - minor
      - Unity gain of 20 to 30 MHz in the trial. The loop AC has not been run.
      - Common-mode loop AC at fast -40 C and slow 125 C.
+
+First drawn core
+~~~~~~~~~~~~~~~~
+
+The plan above has been drawn once, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), runs its tail reference at two emitters, and has 670 Ohm of gyrator degeneration. Where the ``osc`` bench ran through (schematic, ``signoff sim`` at one point each), it met ``tail_sensitivity`` with 0.03 to 0.44% of f against the old core's 8.9 to 18.1%, and ``dac_range`` with 21.6 to 34.6%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failing case on the drawn core
+     - Cause and next step
+   * - The operating point stops on the tail reference XQR in some runs, at most of the nine points, and which run fails changes from run to run.
+     - The diode at ``qref`` carries the base current of all ten tails through RQ. Drive ``vbt`` from a low-impedance follower whose input cannot overshoot (failure note "aivco_core: drawn core loses its operating point on XQR in some runs").
+   * - ``supply_pushing`` 251 MHz/V at typical 25 C, and no oscillation at 0.95 VDDA at slow -40 C.
+     - The PMOS source of the rail reference string runs in triode at slow -40 C (failure note "aivco_core: rail reference follows VDDA, supply pushing too high").
+   * - Tank swing 151 to 333 mV, under the 0.3 V floor.
+     - The cross-pair tail is ZTAT while the tank loss rises at slow and cold (failure note "aivco_core: tank swing below 0.3 V").
+   * - ``band_overlap`` 18.6% and ``kvco_at_target`` 134 MHz/V at slow 25 C.
+     - Bits 0 and 1 weigh too little, and 3.2 GHz falls below the lowest tap (failure note "aivco_core: band overlap and KVCO short at slow 25 C").

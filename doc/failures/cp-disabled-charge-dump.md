@@ -22,3 +22,16 @@ With the bias clamp `MNC` in a trial copy of the pump (see the fast operating-po
 | fast (-40 C) | the same deck | not run, because the PFD driving a pump has no operating point at fast | | |
 
 In run6 the other pump bench figures were icp_ua 263.1, mismatch_pct 1.01, overlap_ns 0.399 and perr_threshold_ps 300. At 30, 100, 300 and 1030 ns vctrl is within 0.1 mV of the preset, so the span comes from short excursions and not from a drift. The window from 22 ns in run6 reads 1.5 mV, so the largest excursions come soon after the release. Whether they come from the opening bench switch or from the pump has not been separated. The hold therefore meets the specification's 1 mV at typical and slow, with a margin of only 0.05 mV at typical, and the window must start at least 30 ns after the release to do so.
+
+## Hold section tried in the pump bench
+
+A hold section was added to a copy of the pump bench so that it measures `hold_mv` itself. The hold pump `xh` (code 14, its own 20 uA bias) sits on the lpf cell and is driven by a second PFD with its own inverters, so that the measured PFD still drives one pump. Its `en` falls at 20 ns, when the preset switch also opens, and the span of `vch` is taken from 60 ns to 1060 ns, 40 ns after the fall. These are schematic figures:
+
+| Run, corner | hold_mv | Note |
+|---|---|---|
+| run2, slow (125 C) | 0.263 | hold pump on the measured PFD |
+| run5, slow (125 C) | 0.262 | hold pump on its own PFD |
+| run4, typical (25 C) | none | operating point by the transient method, then the transient stopped at 708 ns with a time step too small at `ref` |
+| fast (-40 C) | none | no operating point (see the fast operating-point note) |
+
+That copy runs a 1060 ns transient, which took about 22 minutes at slow. At typical the run stopped after 28 minutes of a transient that would have taken about 42, and the cause of the stop at `ref` has not been found. The project's pump bench therefore keeps its short transient without the hold section, and `pump_hold` has no figure from it. The trial deck's 0.95 mV at typical and the copy's 0.262 mV at slow are the only hold figures. The next step is a hold bench of its own, short enough for CI, with the stop at typical found first.

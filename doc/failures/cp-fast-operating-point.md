@@ -51,3 +51,33 @@ The 300 uA tail no longer makes the bench solve, as it did in the second attempt
 | the same deck with the up and dn inputs of `xe` tied low instead of to the PFD | gmin stepping fails, source stepping completes, 12.6 s |
 
 The clamp cures the one-pump deck of the third attempt. The pump alone and the PFD alone then solve at fast, but a deck that holds both fails when the PFD drives the pump and solves only by source stepping when it does not. The PFD's outputs sit at 0 V in its own operating point, so the trouble lies in the search through the PFD's flip-flops and the pump's input gates and level-shifter latches together, not in a missing solution. The next step is to cut this deck further (the PFD's output buffers, the pump's nand2_2 input gates and the latches behind them) to find the node that will not converge. You should keep `MNC` in any case, because it removes the rppd fault at `RN` at no cost in the figures.
+
+## Fifth attempt
+
+Operating-point decks at the fast corner (schematic, `MNC` in every pump) found the node behind the PFD-driven failure. The deck of the PFD driving the pump `xe`, which failed in the fourth attempt, solves by dynamic gmin stepping in 6.4 s with `.option gshunt=1e-12`, so some node had no DC conductance once gmin was removed. With that shunt, `p6n` sat at 7 mV and `p6p` at 0.36 V, far from any neighbour. These are the inner nodes of the series switches that pass the p6 tap of the preset ladder. With pre at 00, as in every bench, MTp6a and MTp6b are both off and so are MTp6c and MTp6d, and at -40 C the off hv devices leave each node with a conductance of the order of 1e-18 S. A 1 GOhm diagnostic resistor from each node to `vctrl` made the same deck solve in 5.2 s without the shunt. Each pump has these two nodes, and the smaller decks solved in spite of them, but with the PFD's flip-flops in the same deck the search no longer converged. An ideal resistor in place of the PFD's rppd line resistor did not help, and neither did a `.nodeset` of `qu` and `qd` to 0 V.
+
+The fix is in the pump. `MKp6n` (sg13_hv_nmos 0.5 um by 0.45 um, gate `pre1b`) ties `p6n` to `vctrl`, and `MKp6p` (sg13_hv_pmos 1 um by 0.45 um, gate `pre1`) ties `p6p` to `vctrl`. Each conducts when the tap-side switch of its node is off, so the node is always driven, either from the tap or from `vctrl`, and neither device carries current in a steady state. The tap-side switch stays off between the tap and `vctrl`, so the leakage onto `vctrl` is that of one off switch, as for the p4 and p5 taps already. The other inner nodes (`p4n`, `p4p`, `p5n`, `p5p`) float only while a preset is asserted, which no bench does at its operating point.
+
+| Deck at fast, `MNC` and the keepers | Result |
+|---|---|
+| PFD with the tracking detector (see the perr threshold note) driving `xe` | dynamic gmin stepping completes, 9 s |
+| the four static pumps, each alone | dynamic gmin stepping completes, 1 to 2.7 s |
+| static pumps `xa` and `xb` together | dynamic gmin stepping completes, 3.6 s |
+| static pumps `xa`, `xb` and `xc` together | dynamic gmin stepping completes, 11.6 s |
+| all four static pumps | gmin and source stepping fail |
+| all four static pumps with an ideal follower from `vctrl` to `vdum` (diagnostic) | dynamic gmin stepping completes, 25 s |
+
+The whole bench at fast therefore still has no operating point, and the obstacle is now the static pumps. In `xa`, `xc` and `xd` the dummy node sits at 12 to 26 mV and in `xb` at 2.59 V, because the steered-off half carries up to 385 uA into `vdum` and the dummy-node buffer cannot carry it (see the dummy-buffer note). Each railed pump solves alone, but the search time grows steeply with their number and four fail together. Only the ideal follower, which holds `vdum` at `vctrl`, cured it. The following changes of the buffer did not, in the deck of the four static pumps:
+
+| Change at `vdum` | Result |
+|---|---|
+| push-pull follower of the dummy-buffer note | gmin and source stepping fail |
+| NMOS and PMOS followers (20 um and 40 um) with their gates on `vctrl`, catching `vdum` a threshold away | gmin and source stepping fail |
+| equal 7.5 uA sinks on `ao` and `vdum`, so the mirror never starves | gmin and source stepping fail |
+| 450 uA buffer tail (`MA5` at m=30) | gmin and source stepping fail |
+| buffer disconnected from `vdum` | gmin and source stepping fail |
+| `.option gshunt=1e-12` (diagnostic) | dynamic gmin stepping fails |
+
+The next step is a buffer that holds `vdum` within a few tens of millivolts of `vctrl` while it carries the whole one-sided current at code 31, checked first in the four-pump deck above.
+
+In the pump bench itself (with the hold section of the disabled-charge note) run1 at fast was stopped after 9 minutes in dynamic gmin stepping, as the four-pump deck predicts. At typical, run3 found no operating point when the hold pump shared the measured PFD, and run4, with the hold pump on its own PFD, found it by the transient method.

@@ -10,7 +10,7 @@ That threshold still followed the gate delays. It was near 320 ps at typical, 42
 
 A line of rhigh (0.5 um by 1.2 um) and a 7 um cap_cmim, with the same gates, measured 320, 380 and 240 ps at typical, slow and fast. The rhigh's negative temperature coefficient cancels most of its own corner spread (wcs at 125 C and bcs at -40 C both land within 13% of typical), but the cap_cmim still moves by +-10% with the slow and fast corners and the remaining gates add their own spread.
 
-## Tracking detector, not kept
+## Tracking detector
 
 - The line started from an OR of UP and DN (x18), so the flag flop x11 was clocked in every comparison and needed no clear.
 - D of x11 was the XOR passed through an inv_4 and an inv_1 equal to those of the line (x19, x20), so the gate delays cancelled and the threshold was the RC delay plus the flop's setup time.
@@ -31,3 +31,15 @@ The tracking detector above (x18 to x20, rhigh line and the sg13_lv_nmos gate ca
 The bench steps the lag by 40 ps a cycle, so its figure has a resolution of 40 ps. With the tracking detector perr_threshold meets the specification's window at slow. Note that overlap_ns at slow is then 0.594 ns, 6 ps inside its limit of 0.6 ns (0.587 ns with the previous detector). Fast cannot be measured in the pump bench until that bench solves at fast. The PFD-only deck gave 270 ps there.
 
 If the rhigh at `anyrc` is to have a transistor path as well, a trial copy of the PFD places a weak pass gate across R1 (`MT1`, sg13_lv_nmos 0.15 um by 10 um with its gate at `vddd`, and `MT2`, sg13_lv_pmos 0.15 um by 10 um with its gate at `vss`, both between `anyn` and `anyrc`). By hand estimate its resistance is about 100 times that of R1, which would move the delay by about 1%. It has not been simulated, and the runs above show it is not needed at typical and slow.
+
+## Tracking detector in the cell, withdrawn
+
+The tracking detector (x18 to x20, the rhigh line and `MC1`, with x11 clocked in every comparison and no clear) was then placed in the PFD cell, with `MNC` and the preset keepers of the fast operating-point note in the pump. At fast the operating-point deck of this PFD driving one pump solved by dynamic gmin stepping in 9 s. In trial copies of the pump bench it gave:
+
+| Run, corner | Deck | perr_threshold_ps | overlap_ns |
+|---|---|---|---|
+| run6, typical (25 C) | pump bench cut to its first 53 ns | 300 | 0.414 |
+| run2, slow (125 C) | pump bench with a hold pump on the measured PFD | 380 | 0.612 |
+| run5, slow (125 C) | pump bench with a hold pump on its own PFD | 380 | 0.594 |
+
+The project's own pump bench, unchanged, then found no operating point at typical ("Transient op failed, timestep too small", `signoff sim` run pump_typical, schematic), while the same pump with the previous detector solved at typical and slow and gave the figures it gave before (263.2 uA, 1.39%, 0.432 ns and 300 ps at typical, and 257.2 uA, 1.60%, 0.587 ns and 420 ps at slow, runs pumpB_typical and pumpB_slow). The previous detector therefore stays in the cell, and perr_threshold stays open at slow. This is the third attempt with the tracking detector. The operating point of the whole bench with it must be found at every corner before it returns, starting from the typical deck that fails.

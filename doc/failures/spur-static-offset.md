@@ -43,3 +43,9 @@ Any later change to the switch drivers must keep the UP and DN chains alike and 
 ## Push-pull follower with the bias clamp
 
 The push-pull follower no longer breaks the pump bench's operating point at typical once the bias clamp `MNC` is in the pump (see the dummy-buffer and fast operating-point notes). A pump with `MNC`, the push-pull follower and `MKdn13` at about 3.5 um is therefore the candidate for the next spur bench runs at typical and slow. The spur bench's pump deck has not been run at fast with the clamp, and the pump bench still has no operating point at fast, so fast stays open here.
+
+## With the bias clamp, preset keepers and tracking detector
+
+With `MNC`, the preset keepers `MKp6n` and `MKp6p` (see the fast operating-point note), the tracking perr detector (since withdrawn, see the perr threshold note) and the bare 5-transistor buffer, the spur bench at typical (run7, schematic) gives an offset of -12.0 ps at code 0 and +0.1 ps at code 31, and a reference spur of -62.1 and -61.3 dBc. This is within 0.2 ps and 0.2 dB of the figures above for the pump without these changes, so they leave the pump at lock as it was.
+
+At fast (run8, schematic) the same bench found the core's lock point (band 13, vctrl 1.314 V, 513 MHz/V), but its pump deck at code 0 (PFD, pump on the lpf cell, window comparator and core) found no operating point: gmin and source stepping failed and the transient method stopped with a time step too small, after vmax warnings at `RN` and `RP`. Unlike the pump bench, this deck has no static pump and no held `vctrl`, so its failure has a cause of its own that has not been looked for yet.
