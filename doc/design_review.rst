@@ -159,7 +159,7 @@ The first closed loop locked at typical, but several blocks stopped working away
    * - R8. A thin-oxide device inside the ``perr`` flag flop saw 1.56 V (117% of its rating) in the typical lock run.
      - serious
      - The stress comes from the kit cell itself. A bench of bare kit cells driven by kit inverters shows 116% (nand2_1) and 111% (dfrbp_1 with reset toggling) at 1.2 V and 25 C, and 121% and 116% at 1.26 V and -40 C, between inner nodes of the cells, so no change around the PFD removes it (the failure note "PFD: thin-oxide stress inside kit cells").
-     - ``stress_loop``; bare kit-cell bench (outside CI).
+     - ``stress_loop``; the ``kit_cells`` bench, which no row uses, so it runs with ``signoff sim`` (110.3 to 124.9% at the three corners).
    * - R9. A 256-cycle gain count and 15 uA pump steps left the gain calibration at +-6.8 to +-8%, outside its +-5%.
      - moderate
      - The pump has a fifth current bit (150 to 382.5 uA in 7.5 uA steps), carried through ``lvl_up``, the top level and the benches. The 384-cycle count belongs to the logic.

@@ -18,6 +18,8 @@ A testbench of bare kit cells (nand2_1 and dfrbp_1, each input driven by a kit i
 | dfrbp_1 with a toggling reset | 110.7% (1.46 V) | 116.3% (1.54 V) |
 | dfrbp_1 with reset tied high | 107.5% (1.42 V) | 113.4% (1.50 V) |
 
+The project's `kit_cells` bench repeats this with the cells driven through kit buf_1 cells and loaded by one each (`signoff sim signoff/dulgyro.toml kit_cells`, schematic): 110.3, 103.2 and 116.9% for nand2_1, 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset, and 107.4, 100.7 and 113.3% with its reset held, at typical, slow and fast.
+
 Every kit cell with a transistor stack therefore exceeds 1.32 V between two of its own inner nodes in ordinary use, whatever drives it. No change around the PFD can bring these devices under the rating. The stress rule can be met at the top level only if it is judged on terminal pairs that the kit rates (gate oxide and the supply-connected junctions), or if kit logic cells are excluded from it.
 
 ## Change tried
