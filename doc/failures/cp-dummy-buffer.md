@@ -35,3 +35,9 @@ The push-pull follower was put back behind the OTA in a trial copy of the pump t
 | run11, slow (125 C) | `MNC`, push-pull follower | solves by the transient operating point after gmin and source stepping fail | 258.81 | 1.38 | 0.587 | 420 |
 
 With the clamp the push-pull follower no longer breaks the pump bench at typical, and mismatch_pct falls from 1.37 to 0.66% at typical and from 1.60 to 1.38% at slow. At fast, the push-pull follower and a 300 uA tail on the 5-transistor buffer both fail in dynamic gmin stepping in `.op` decks of the whole bench, as the bare buffer does, so the buffer is not the reason the bench has no operating point at fast. That failure lies between the PFD and the pump it drives. The spur figures of this follower (-14.2 and -15.4 ps at typical with `MKdn13` at 4 um) remain the best measured for a buffer that holds `vdum`.
+
+## Two-stage buffer with a resistor source
+
+A two-stage amplifier, kept on the `pump-buffer` branch until its fast figures and the loop are checked, holds `vdum` (see the sixth attempt of the fast operating-point note for its devices). A PMOS input pair on a 30 uA tail drives the gate of an NMOS sink `MO1`, and the rppd resistor `RO` from VDDA sources current into `vdum`. In operating-point decks of the schematic, `vdum` stays within 1.8 mV of `vctrl` with the whole one-sided current at code 31 in either direction at fast, and with DN steered to `vdum` at 0.65 VDDA and slow.
+
+The resistor takes the place of a PMOS current source, because a 450 uA PMOS mirrored from a bias diode stopped the operating point at fast. It draws 0.43 to 1.12 mA, about 0.64 mA at the typical lock point. With `vdum` held, the pump bench at typical gives 265.40 uA and a mismatch of 0.61% (run5), against 263.19 uA and 1.39% with the 5-transistor buffer (run1). The spur figures of this buffer have not been measured.

@@ -81,3 +81,60 @@ The whole bench at fast therefore still has no operating point, and the obstacle
 The next step is a buffer that holds `vdum` within a few tens of millivolts of `vctrl` while it carries the whole one-sided current at code 31, checked first in the four-pump deck above.
 
 In the pump bench itself (with the hold section of the disabled-charge note) run1 at fast was stopped after 9 minutes in dynamic gmin stepping, as the four-pump deck predicts. At typical, run3 found no operating point when the hold pump shared the measured PFD, and run4, with the hold pump on its own PFD, found it by the transient method.
+
+## Sixth attempt
+
+The 5-transistor buffer failed for two reasons. Its output current is limited to its 30 uA tail, and at the fast corner its NMOS input pair left the tail only 0.14 V with `vctrl` at 0.35 VDDA, where every bench starts. The buffer was redrawn as a two-stage amplifier with a PMOS input pair, an NMOS output sink and a resistor source (schematic). It is kept on the `pump-buffer` branch and not merged, because at fast it misses pump_current and perr_threshold, and the spur and loop benches have not run with it:
+
+| Device | Type, size | Drain, gate, source |
+|---|---|---|
+| `MA1` | sg13_hv_pmos 20 um by 1 um, ng=2 | `ao`, `vdum`, `at` |
+| `MA2` | sg13_hv_pmos 20 um by 1 um, ng=2 | `bo`, `vctrl`, `at` |
+| `MA3`, `MA4` | sg13_hv_nmos 3 um by 1 um | `ao` and `bo`, `ao`, `vss` |
+| `MA5` | sg13_hv_pmos 16 um by 1 um, ng=2, m=2 (30 uA tail) | `at`, `bp`, `vdda` |
+| `MB1` | sg13_hv_nmos 3 um by 1 um (one 15 uA unit) | `bs`, `vbn`, `vss` |
+| `MB2` | sg13_hv_nmos 3 um by 0.5 um (cascode) | `bp`, `ib`, `bs` |
+| `MB3` | sg13_hv_pmos 16 um by 1 um, ng=2 (diode) | `bp`, `bp`, `vdda` |
+| `MO1` | sg13_hv_nmos 45 um by 0.5 um, ng=5 | `vdum`, `bo`, `vss` |
+| `RO` | rppd 4 um by 26 um (1.52, 1.70 and 1.91 kOhm at fast, typical and slow) | `vdda` to `vdum` |
+| `CC` | cap_cmim 14 um by 14 um (0.3 pF) | `bo` to `vdum` |
+| `CD` | unchanged, 1 pF | `vdum` to `vss` |
+
+`RO` sources 435 uA at slow with `vctrl` at 0.65 VDDA, which is more than the DN current at code 31, and `MO1` sinks the rest together with any UP current. `RO` draws 0.43 to 1.12 mA over the `vctrl` range and the corners, and about 0.64 mA (1.6 mW) at the lock point of the spur bench at typical. The tail no longer hangs on `vbn`, so a step of `vctrl` reaches the pump's bias only through the small `MB1`, whose drain `MB3` holds.
+
+These operating-point decks use the schematic netlist of the pump at the fast corner, except where a corner is named:
+
+| Deck | Result | `vdum` minus `vctrl` |
+|---|---|---|
+| the four static pumps, code levels through lvl_up | dynamic gmin stepping completes, 22 s | +0.4 to +1.6 mV |
+| one pump at code 31 with UP steered to `vdum` (403 uA into `vdum`) | dynamic gmin stepping completes | +1.8 mV |
+| one pump at code 31 with DN steered to `vdum`, slow, 0.65 VDDA | dynamic gmin stepping completes | -1.7 mV |
+
+With these sizes the whole pump bench finds its operating point at fast by dynamic gmin stepping:
+
+| Run, corner | Operating point | icp_ua | mismatch_pct | overlap_ns | perr_threshold_ps |
+|---|---|---|---|---|---|
+| run1, typical (25 C), former buffer | by the transient method after gmin and source stepping fail | 263.19 | 1.39 | 0.432 | 300 |
+| run5, typical (25 C) | by dynamic gmin stepping | 265.40 | 0.61 | 0.432 | 300 |
+| run6, slow (125 C) | by the transient method after gmin and source stepping fail | 258.50 | 1.27 | 0.587 | 420 |
+| run7, fast (-40 C) | by dynamic gmin stepping, after about 4.5 minutes | 271.88 | 0.59 | 0.329 | 220 |
+
+These are pump bench runs of the schematic. The run at fast took 24 minutes, most of it in the transient. At fast, icp_ua is above its limit of 270 uA and perr_threshold_ps below its limit of 250 ps. Slow solved by dynamic gmin stepping before this change (257.15 uA and 1.60% in the fourth attempt's run3), so its operating point has become harder to find.
+
+Note that the pump current itself does not depend on `vdum`. At 0.35 VDDA, before the first step of `vctrl`, xa delivers 262.2 to 262.3 uA at typical with the former buffer, with the new one and with an ideal follower alike. The bench reads its currents 14 ns after each step, while the pump's bias is still settling, and a held `vdum` changes how the step reaches that bias. An ideal follower in a diagnostic copy of the typical bench gave 264.7 uA and 0.83%, so icp_ua and mismatch_pct move with any buffer that holds `vdum`. At fast, xa delivers 267.9 uA at 0.35 VDDA and 271.9 uA when the bench reads it after the step to 0.5 VDDA (run7), so the excess over 270 uA is smaller than this settling error.
+
+The buffer settles slowly near 0.65 VDDA, where its tail has the least headroom. In a copy of run6's deck, 20 ns after the step to 0.65 VDDA, `vdum` was still 17, 9 and 4 mV below `vctrl` in xd, xa and xb and still closing. In the same deck the PFD-driven pump's `vdum` moved from 44 mV below to 18 mV above `vctrl` while the PFD ran.
+
+Other buffers were tried first, all in the four-pump deck or a one-pump deck at fast:
+
+| Buffer | Result |
+|---|---|
+| NMOS-pair amplifier driving a PMOS output, constant 450 uA sink | one pump fails gmin and source stepping at 0.35 VDDA, solves in 1.6 s at 0.5 VDDA |
+| PMOS-pair amplifier, NMOS output, 450 uA PMOS source mirrored from a diode | one pump fails gmin and source stepping. With that source ideal (diagnostic) it solves in 2.8 s |
+| PMOS pair with `RO`, 60 uA tail | four pumps fail gmin and source stepping |
+| PMOS pair with `RO`, 4 um tail and diode, 0.5 pF `CC`, 90 um by 1 um `MO1` | four pumps solve, `vdum` 74 mV behind `vctrl` 14 ns after the step to 0.65 VDDA at typical |
+| as above with 0.3 pF `CC` and 45 um by 0.5 um `MO1` | four pumps solve, but the whole bench at fast fails (run2, 13 minutes, trouble at `iba`) |
+
+With that last sizing the whole bench's `.op` deck at fast solved in 77 s with ideal code levels in place of the lvl_up cell (diagnostic). It did not solve with one lvl_up for each pump (still in dynamic gmin stepping after 400 s), nor with an ideal follower on `vdum` (diagnostic, still in source stepping after 420 s). Widening the tail and its diode fourfold then let the whole bench solve, but the margin of the search is small, so you should run the pump bench at fast after any change to the pump or the PFD.
+
+The spur bench has not been run with this buffer, so its static offset is open. The slow corner's operating point by dynamic gmin stepping, and the pump current and perr threshold at fast, are the next steps.
