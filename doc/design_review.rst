@@ -230,7 +230,7 @@ The redesign of ``aivco_core`` and ``gyro_dac`` changes the architecture, so its
 First drawn core
 ~~~~~~~~~~~~~~~~
 
-The plan above has been drawn once, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), runs its tail reference at two emitters, and has 670 Ohm of gyrator degeneration. Where the ``osc`` bench ran through (schematic, ``signoff sim`` at one point each), it met ``tail_sensitivity`` with 0.03 to 0.44% of f against the old core's 8.9 to 18.1%, and ``dac_range`` with 21.6 to 34.6%.
+The plan above has been drawn, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), follows its tail reference with an npn so that the reference carries no tail base current, regulates its load rail through a 1200 um PMOS pass device, and has 670 Ohm of gyrator degeneration. Two rounds of changes were run on the ``osc`` bench (schematic, ``signoff sim`` at one point each). In the second, where the bench ran through, ``tail_sensitivity`` was 0.09 to 0.69% of f (8.9 to 18.1% for the core in the main line), ``supply_pushing`` 5 to 51 MHz/V, ``kvco_at_target`` 269 to 310 MHz/V and ``band_overlap`` at least 48%.
 
 .. list-table::
    :header-rows: 1
@@ -238,11 +238,13 @@ The plan above has been drawn once, with the unit-device DAC, and both are kept 
 
    * - Failing case on the drawn core
      - Cause and next step
-   * - The operating point stops on the tail reference XQR in some runs, at most of the nine points, and which run fails changes from run to run.
-     - The diode at ``qref`` carries the base current of all ten tails through RQ. Drive ``vbt`` from a low-impedance follower whose input cannot overshoot (failure note "aivco_core: drawn core loses its operating point on XQR in some runs").
-   * - ``supply_pushing`` 251 MHz/V at typical 25 C, and no oscillation at 0.95 VDDA at slow -40 C.
-     - The PMOS source of the rail reference string runs in triode at slow -40 C (failure note "aivco_core: rail reference follows VDDA, supply pushing too high").
-   * - Tank swing 151 to 333 mV, under the 0.3 V floor.
-     - The cross-pair tail is ZTAT while the tank loss rises at slow and cold (failure note "aivco_core: tank swing below 0.3 V").
-   * - ``band_overlap`` 18.6% and ``kvco_at_target`` 134 MHz/V at slow 25 C.
-     - Bits 0 and 1 weigh too little, and 3.2 GHz falls below the lowest tap (failure note "aivco_core: band overlap and KVCO short at slow 25 C").
+   * - The operating-point search fails at typical and fast 125 C on the first deck, and part way at typical -40 C and slow 125 C.
+     - The operating point exists (a DC sweep of VDDA reaches it), but gmin stepping, source stepping and the transient start all fail while the rail regulator, the tap reference, the tail reference and both common-mode loops start together. Start each transient from a supply sweep, or add start-up paths that keep those PMOS gates away from vss (failure note "aivco_core: drawn core loses its operating point in some runs").
+   * - ``supply_pushing`` 251 MHz/V at typical 25 C in the first round, and no oscillation at 0.95 VDDA at slow -40 C.
+     - Mended in the second round: the rail pass device dropped out at 0.95 VDDA and is now 1200 um wide (failure note "aivco_core: rail reference follows VDDA, supply pushing too high").
+   * - Tank swing 230 to 451 mV over bands and corners, under the 0.3 V floor at fast and in the top bands at typical.
+     - The spread is wider than the 0.3 to 0.5 V window, so a fixed cross-pair tail cannot meet it. It needs an amplitude loop or a tail that follows the band (failure note "aivco_core: tank swing below 0.3 V").
+   * - ``band_overlap`` 18.6% and ``kvco_at_target`` 134 MHz/V at slow 25 C in the first round.
+     - Mended in the second round by the rail change and heavier low bank bits: 48.1% and 270 MHz/V (failure note "aivco_core: band overlap and KVCO short at slow 25 C").
+   * - ``dac_range`` 18.7% at fast -40 C in the second round.
+     - Not worked on yet. The benches feed the DAC an ideal PTAT current, so its step follows the resistor corner there (10% low at fast); the bench should take its currents from the bias cell.

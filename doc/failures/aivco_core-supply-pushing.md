@@ -14,8 +14,45 @@ Operating point and transient at slow -40 C, band 0, code 32, vctrl 1.1875 V, wi
 
 ## Cause
 
-MP2 has only 0.25 to 0.36 V between source and drain at slow -40 C, less than its 0.58 V overdrive, so it works in triode and its current follows VDDA. Both `vcm` (through QV and RV) and `vrr` (through RUP) then move with VDDA, and the rail follows `vrr`. At slow -40 C `vrr` is highest, because the Vbe of QV is largest and the ZTAT current times rppd in RV and RUP is 16% above typical. The swing and the load conductance change with the rail, and the start-up margin at slow -40 C is small enough that the core stops at 0.95 VDDA.
+Two devices run out of headroom, and the rail then follows VDDA.
+
+MP2 has only 0.25 to 0.36 V between source and drain at slow -40 C, less than its 0.58 V overdrive, so it works in triode and its current follows VDDA. Both `vcm` (through QV and RV) and `vrr` (through RUP) then move with VDDA.
+
+The rail pass device MPASS (300/0.5 um) drops out. The rail amplifier cannot pull `pgate` below about 0.93 V, and at 0.95 VDDA that gate drive does not carry the core's 6 mA with the drop that is left. At typical 25 C and 0.95 VDDA the rail sat 41 mV under `vrr`, and at slow -40 C 96 mV under it. The frequency follows the rail steeply, because the rail sets the drain voltage and capacitance of the load PMOS devices. Lowering the rail by 0.1 V (RUP at 4.5 kOhm, run s7) lowered f by 240 MHz at typical 25 C, about 2.4 GHz/V.
 
 ## Fix
 
-This is not fixed. Taking the rail reference from the top of the tap ladder (a sixth tap at 1.88 V, set from `vbg`) with MP2 feeding `vcm` directly was tried and rejected, because the operating point then failed at typical 25 C (band 0), fast 125 C and slow -40 C with "trouble with xcore.xqr", also with selft=0 on QR and with nodesets on `vbt`, `qref`, `vbg` and the ladder. The next step is a reference string with at least 0.3 V of headroom under 0.95 VDDA at slow -40 C: a wide, low-overdrive source for MP2 from its own diode, and V0 set from `vbg` rather than a ZTAT current times rppd. Recheck the operating point at all nine points after that change.
+MP1 and MP2 now copy MPW, a 40/1 um PMOS diode at 20 uA from MNW, at 200/1 um for 100 uA, so they need about 0.2 V. MPASS is 1200/0.5 um, so it still regulates with 0.19 V across it at slow -40 C and 0.95 VDDA.
+
+Scratch decks of the schematic on the `osc` bench's loads, 3 ns, code 32, vctrl held in volts at 0.5 of the corner's VDDA:
+
+| Runs | Point and band | MPASS (um) | RUP | f at 0.95 and 1.05 VDDA (GHz) | Rail at 0.95 and 1.05 VDDA (V) | Pushing (MHz/V) |
+|---|---|---|---|---|---|---|
+| sup_lo, sup_hi | typical 25 C, band 8 | 300 | 5.5 kOhm | 3.172, 3.238 | 1.890, 1.936 | 264 |
+| s6_tl, s6_th | typical 25 C, band 8 | 600 | 5.5 kOhm | 3.238, 3.246 | 1.928, 1.941 | 32 |
+| s6_sl, s6_sh | slow -40 C, band 0 | 600 | 5.5 kOhm | 3.659, 4.022 | 1.973, 2.090 | 1528 |
+| s7_sl, s7_sh | slow -40 C, band 0 | 600 | 4.5 kOhm | 3.360, 3.598 | 1.941, 1.988 | 1002 |
+| s8_sl, s8_sh2 | slow -40 C, band 0 | 1200 | 5.5 kOhm | 4.021, 4.037 | 2.064, 2.096 | 67 |
+
+The shorter RUP was not kept, because it cost 110 mV of tank swing at typical 25 C. On the `osc` bench (schematic, gyro_dac schematic) the pushing is now:
+
+| Run | Point | Supply pushing (MHz/V) |
+|---|---|---|
+| run2 | typical 25 C | 19.3 |
+| run3 | slow -40 C | 51.5 |
+| run4 | slow 25 C | 5.0 |
+| run6 | fast -40 C | 21.5 |
+| run7 | fast 25 C | 25.5, from the run's own supply data, because the run was cut by the bench's 20-minute limit before it printed |
+| run11 | typical 25 C, band bits 0 and 1 raised | 20.7 |
+| run12 | fast -40 C, band bits 0 and 1 raised | 21.3 |
+| run_b0_-40 | slow -40 C, band bits 0 and 1 raised | 51.0 |
+| run_b0_25 | slow 25 C, band bits 0 and 1 raised | 5.3 |
+
+The core now starts at 0.95 VDDA at slow -40 C. At typical -40 and 125 C, slow 125 C and fast 125 C the bench stopped before its supply step (see "aivco_core: drawn core loses its operating point in some runs"), so there is no figure there yet.
+
+Note that `vrr` still moves by 27 mV over the supply range at slow -40 C, because MP2 keeps only 0.19 V at 0.95 VDDA. The rail's closed-loop impedance was checked with an AC current into the rail at typical 25 C (band 8, vctrl 1.25 V, code 32, scratch decks z300 and z1200c). It rises smoothly with frequency and shows no resonant peak, so the larger pass device does not appear to cost loop stability. The loop's phase margin itself was not measured, and you should measure it at slow and fast before the layout.
+
+| Run | MPASS (um) | Rail impedance at 10 kHz (Ohm) | Largest rail impedance (Ohm) |
+|---|---|---|---|
+| z300 | 300 | 7.6 | 104, at 16 MHz |
+| z1200c | 1200 | 0.70 | 97, at 16 MHz |

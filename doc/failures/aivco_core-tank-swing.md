@@ -24,3 +24,19 @@ Every tail is a ZTAT base voltage over rppd, so at slow -40 C the cross-pair cur
 ## Fix
 
 Open. Over the bands and the two points run, the swing spans 153 to 333 mV, a ratio of 2.2, while the 0.3 to 0.5 V window allows 1.67, so scaling the tail alone cannot meet it. The cross-pair tail needs a current that rises at slow and cold (a reference set by a Vbe over rppd rather than a ZTAT base voltage), or an amplitude loop, and Gm2 needs its degeneration sized for the larger y swing. The `osc` bench's `tail_sensitivity` stayed within 1% at typical 25 C and slow -40 C with the 0.5 mA tail.
+
+## After the rail fix
+
+With the rail pass device widened (see "aivco_core: rail reference follows VDDA, supply pushing too high"), the rail now sits at its intended 0.55 V above `vcm` at every corner, where before it fell short in dropout. The load PMOS devices then have more drain voltage, and the swing rose by about 35 mV at typical 25 C and from 153 to 231 mV (run ss-40) to 325 to 450 mV at slow -40 C. Swing over every band and the middle half of the window on the `osc` bench (schematic, gyro_dac schematic, cross-pair tail unchanged at 0.5 mA):
+
+| Run | Point | Tank swing (mV, diff. peak) |
+|---|---|---|
+| run0 (before the change) | typical 25 C | 236 to 330 |
+| run2 | typical -40 C | 296 to 383 (band maxima) |
+| run2 | typical 25 C | 269 to 374 |
+| run3 | slow -40 C | 325 to 450 |
+| run4 | slow 25 C | 314 to 430 |
+| run5 | slow 125 C | 330 to 417 (band maxima) |
+| run6 | fast -40 C | 230 to 323 |
+
+The slow corner is now inside the 0.3 to 0.5 V window. The shortfall has moved to the fast corner and to the highest bands at typical (band 0, 269 mV at typical 25 C), where the frequency is highest and the tank loss largest. The spread over these points is 230 to 450 mV, a ratio of 2.0 against the 1.67 that the window allows, so a fixed tail still cannot meet it everywhere. An amplitude loop, or a cross-pair tail that rises at fast and in the high bands, is the next step.
