@@ -239,7 +239,7 @@ The plan above has been drawn, with the unit-device DAC, and both are kept on th
    * - Failing case on the drawn core
      - Cause and next step
    * - The operating-point search fails at typical and fast 125 C on the first deck, and part way at typical -40 C and slow 125 C.
-     - The operating point exists (a DC sweep of VDDA reaches it), but gmin stepping, source stepping and the transient start all fail while the rail regulator, the tap reference, the tail reference and both common-mode loops start together. Start each transient from a supply sweep, or add start-up paths that keep those PMOS gates away from vss (failure note "aivco_core: drawn core loses its operating point in some runs").
+     - The operating point exists (a DC sweep of VDDA reaches it), but gmin stepping, source stepping and the transient start all fail while the rail regulator, the tap reference, the tail reference and both common-mode loops start together. In a third round every osc deck starts from a sweep of VDDA, as the chip powers up, and all 154 decks run found their start; fast -40 C and slow 125 C have not finished a run yet (failure note "aivco_core: drawn core loses its operating point in some runs", section "Start from a supply sweep").
    * - ``supply_pushing`` 251 MHz/V at typical 25 C in the first round, and no oscillation at 0.95 VDDA at slow -40 C.
      - Mended in the second round: the rail pass device dropped out at 0.95 VDDA and is now 1200 um wide (failure note "aivco_core: rail reference follows VDDA, supply pushing too high").
    * - Tank swing 230 to 451 mV over bands and corners, under the 0.3 V floor at fast and in the top bands at typical.

@@ -1,6 +1,6 @@
 # aivco_core: drawn core loses its operating point in some runs
 
-The drawn core and the unit-device DAC are kept on the `cmfb-core` branch until this is fixed. On the drawn schematic, with the bench's nodesets, many `osc` runs find their operating point, but some stop at t = 0 with "Timestep too small; initial timepoint: trouble with xcore.xqr", also after the bench's 5 ps retry. The failures change with the run and its settings rather than with the corner, so the bench stops at a different step each time.
+The drawn core, the unit-device DAC and the oscillator bench's supply-sweep start are kept on the `cmfb-core` branch until every point has run with that start. On the drawn schematic, with the bench's nodesets, many `osc` runs find their operating point, but some stop at t = 0 with "Timestep too small; initial timepoint: trouble with xcore.xqr", also after the bench's 5 ps retry. The failures change with the run and its settings rather than with the corner, so the bench stops at a different step each time.
 
 | Run | Corner and temp | DAC | Nodesets | Where it stopped |
 |---|---|---|---|---|
@@ -69,6 +69,64 @@ On the `osc` bench (22 decks a point when every step runs), the drawn core befor
 
 Five of the nine points found every operating point, two stopped part way, and both 125 C points at typical and fast stopped at the first deck. The 125 C points are the most fragile in the scratch decks too.
 
+## Start from a supply sweep
+
+The `osc` bench now starts every transient from a supply sweep instead of the operating-point search. For each run, ngspice first solves a DC sweep of VDDA from 0 V to the run's supply in steps of about 10 mV and writes the last point of the sweep as `.ic` lines (`wrnodev`). The transient deck includes those lines, so its operating point is solved with every node held at the sweep's value and the homotopies are not needed. This models a slow power-up of the chip. The nodesets are gone, and every deck of the bench (bands, target search, DAC codes, tail variants, supply pushing and stress) takes the same start. The supply-pushing runs sweep to 95% and 105% of the corner's supply.
+
+The sweep deck differs from the transient deck in two ways, and both serve only the start:
+
+- The bench's fixed levels (band and code bits, vctrl, the supply of the driver fixture) and its bias currents are B sources that follow VDDA in proportion, so they reach their own values exactly at the end of the sweep.
+- Every node has a 10 GOhm shunt to ground (`.options rshunt=1e10`).
+
+With the levels held at their full values, the sweep at typical -40 C failed at 0 V, and with the levels ramped but no shunt it failed at 10 mV (scratch decks `try/A` and `try/C`, band 0, "trouble with xcore.xqr"). With the shunt it reached 2.5 V. The end point hardly depends on the sweep: at typical 125 C, steps of 5, 10 and 25 mV ended within 1.4 mV of each other (`try/sweep`, `try/sw10m`, `try/sw25m`), and at typical -40 C shunts of 10 GOhm and 1 TOhm ended within 0.9 mV (`try/R3`, `try/R1`). The largest differences are on the HBT thermal nodes. A sweep that stops short of the supply fails the bench.
+
+Note that ngspice drops the end point of a DC sweep when its steps add up to a hair more than the stop value (0 to 2.375 V in 10 mV steps ends at 2.37 V). The bench therefore divides each sweep into whole steps and shortens the step by one part in 10^9. Note also that ngspice writes `wrnodev` files in lower case, so the bench gives it a bare file name in the run folder.
+
+### Runs
+
+Each run is one point of `signoff sim signoff/dulgyro.toml osc` on the schematic. A deck found its start when its sweep reached the supply and its transients got past t = 0. The first three 125 C runs (run1, run3, run4) used the first form of the start, which swept with the levels at their full values and no shunt. The same form had not finished the first sweep at typical -40 C, typical 25 C and slow -40 C after 5 minutes, when those runs were stopped, and it failed at 0 V in the scratch deck at typical -40 C. That led to the final form. Every other run used the final form. The two forms start the transients from the same point: the bands that both forms ran at 125 C (run11, run12 and run10 against run1, run3 and run4) agree within 0.5 MHz.
+
+| Run | Point | Start | Decks that found their start | Result |
+|---|---|---|---|---|
+| run1 | typical 125 C | first | 22 of 22 | completed |
+| run3 | fast 125 C | first | 22 of 22 | completed |
+| run4 | slow 125 C | first | 20 of 21 | the supply-pushing deck's sweep failed, stress deck not reached |
+| run2 | typical -40 C | final | 22 of 22 | completed |
+| run5 | typical 25 C | final | 22 of 22 | completed |
+| run6 | slow -40 C | final | 22 of 22 | completed |
+| run7 | slow 25 C | final | 22 of 22 | completed |
+| run8 | fast -40 C | final | 18 of 18 | stopped unfinished in the 19th deck (tail 80%) |
+| run9 | fast 25 C | final | 22 of 22 | completed |
+| run10 | slow 125 C | final | 9 of 9 | stopped unfinished in band 9 |
+| run11 | typical 125 C | final | 9 of 9 | stopped unfinished in band 9 |
+| run12 | fast 125 C | final | 8 of 8 | stopped unfinished in band 8 |
+
+One transient (band 14 at fast -40 C, 0.5 VDDA) stopped early and ran through on the bench's 5 ps retry (see "osc: transient stops in the HBT temperature limiter"). Every other transient ran at the 6 ps step. The bench's time limit was raised from 20 to 40 minutes, because a deck now runs up to three more ngspice calls and the first-form runs at 125 C took 32 and 34 minutes of CPU.
+
+### Figures
+
+The figures come from the schematic, with the DAC at code 32 unless the row says otherwise. A bench that stops measures none of its rows.
+
+| Run | Point | reach_3g2 (% of window) | band_overlap (% of step) | stress_oscillator (% of rating) | dac_range (% of f) | tail_sensitivity (% of f) | supply_pushing (MHz/V) | kvco_at_target (MHz/V) |
+|---|---|---|---|---|---|---|---|---|
+| run1 | typical 125 C | 41.5 | 69.2 | 72.3 | 17.5 (missed) | 1.00 | 36.6 | 312 |
+| run3 | fast 125 C | 59.9 | 96.5 | 81.0 | 15.0 (missed) | 1.17 | 45.4 | 275 |
+| run2 | typical -40 C | 40.9 | 113 | 81.8 | 20.8 | 0.69 | 18.3 | 306 |
+| run5 | typical 25 C | 42.4 | 92.5 | 79.1 | 20.3 | 0.11 | 20.3 | 310 |
+| run6 | slow -40 C | 57.8 | 60.9 | 84.9 | 22.0 | 0.70 | 49.9 | 286 |
+| run7 | slow 25 C | 59.4 | 48.1 | 82.6 | 22.0 | 0.09 | 4.3 | 270 |
+| run9 | fast 25 C | 43.5 | 135 | 87.8 | 18.0 (missed) | 0.05 | 24.4 | 291 |
+| run4, run10 | slow 125 C | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
+| run8 | fast -40 C | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
+
+### What still fails
+
+Every deck that ran with the final form found its start, 154 decks at all nine points. The first form found 64 of 65. Runs run8, run10, run11 and run12 did not fail. They were stopped unfinished, so fast -40 C and slow 125 C have no figures from this bench yet.
+
+At slow 125 C, the first form (run4) failed in both sweeps of the supply-pushing deck, one at 0.43 V and one at 0 V, so the bench stopped before the stress deck. The same deck with the final form found both starts in a scratch run (`supply125`) and gave 3.2282 GHz at 2.2563 V and 3.2323 GHz at 2.4937 V, about 17 MHz/V. That is a single deck and not the row's figure, which needs the full bench with the final form (run10 did not finish).
+
+The DAC range misses its 19.2% at typical 125 C (17.5%, run1) and fast 125 C (15.0%, run3), which is the shortfall described in "aivco_core: DAC range falls short at 125 C", and also at fast 25 C (18.0%, run9). These are not start problems. Every other measured row is met.
+
 ## Fix
 
-Open. The follower stays, because QR no longer carries the tail base current and its current no longer depends on the HBT current gain. The next step is a start from the supply sweep, which converged where the search had failed: the bench can solve a DC sweep of VDDA up to the corner's supply and start each transient from its last point. That is a change to how the bench starts, not to the core, so it needs a decision of its own. Within the core, the candidates are start-up paths that keep the PMOS gates of the regulator, the Brokaw cell and the reference sources away from vss while the search begins.
+The `osc` bench starts from the supply sweep (see "Start from a supply sweep" above), which finds the start at every point where the search failed. The follower stays, because QR no longer carries the tail base current and its current no longer depends on the HBT current gain. The search itself is as fragile as before, so a bench that starts the drawn core by the search can meet the same failure. Within the core, the candidates are start-up paths that keep the PMOS gates of the regulator, the Brokaw cell and the reference sources away from vss while the search begins.
