@@ -230,7 +230,7 @@ The redesign of ``aivco_core`` and ``gyro_dac`` changes the architecture, so its
 First drawn core
 ~~~~~~~~~~~~~~~~
 
-The plan above has been drawn, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), follows its tail reference with an npn so that the reference carries no tail base current, regulates its load rail through a 1200 um PMOS pass device, and has 670 Ohm of gyrator degeneration. Two rounds of changes were run on the ``osc`` bench (schematic, ``signoff sim`` at one point each). In the second, where the bench ran through, ``tail_sensitivity`` was 0.09 to 0.69% of f (8.9 to 18.1% for the core in the main line), ``supply_pushing`` 5 to 51 MHz/V, ``kvco_at_target`` 269 to 310 MHz/V and ``band_overlap`` at least 48%.
+The plan above has been drawn, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), follows its tail reference with an npn so that the reference carries no tail base current, regulates its load rail through a 1200 um PMOS pass device, and has 670 Ohm of gyrator degeneration. Three rounds were run on the ``osc`` bench (schematic, ``signoff sim`` at one point each). In the second, where the bench ran through, ``tail_sensitivity`` was 0.09 to 0.69% of f (8.9 to 18.1% for the core in the main line), ``supply_pushing`` 5 to 51 MHz/V, ``kvco_at_target`` 269 to 310 MHz/V and ``band_overlap`` at least 48%.
 
 .. list-table::
    :header-rows: 1

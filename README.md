@@ -21,7 +21,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Lock on transistors (`lock_typical`) | at most 50 ps | 12.8 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 600 ns |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.1 ps | not run | not run | `loop` |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.0 ps | not run | not run | `loop` |
 | Power, both supplies (`power`) | at most 40 mW | 30.7 mW | | | `loop`, last 200 ns of the lock run |
 | Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1%, none | 61.6%, none, none | 50.1, 46.0%, none | `osc` |
