@@ -471,36 +471,36 @@ C {lab_pin.sym} 2480 3600 0 0 {name=l298 lab=dnz2}
 C {lab_pin.sym} 2520 3630 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 2520 3600 0 1 {name=l300 lab=vss}
 T {drives the switch gate} 2420 3670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=MA1 model=sg13_hv_nmos w=20u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=l301 lab=ao}
-C {lab_pin.sym} -20 3900 0 0 {name=l302 lab=vctrl}
-C {lab_pin.sym} 20 3930 0 1 {name=l303 lab=at}
-C {lab_pin.sym} 20 3900 0 1 {name=l304 lab=vss}
-T {wide, so it works with vctrl down to 0.8 V} -80 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3900 0 0 {name=MA2 model=sg13_hv_nmos w=20u l=1u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 3870 0 1 {name=l305 lab=vdum}
-C {lab_pin.sym} 480 3900 0 0 {name=l306 lab=vdum}
-C {lab_pin.sym} 520 3930 0 1 {name=l307 lab=at}
-C {lab_pin.sym} 520 3900 0 1 {name=l308 lab=vss}
-T {matches MA1, senses vdum} 420 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3900 0 0 {name=MA3 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 3930 0 1 {name=l309 lab=ao}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3900 0 0 {name=MA1 model=sg13_hv_pmos w=20u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 3930 0 1 {name=l301 lab=ao}
+C {lab_pin.sym} -20 3900 0 0 {name=l302 lab=vdum}
+C {lab_pin.sym} 20 3870 0 1 {name=l303 lab=at}
+C {lab_pin.sym} 20 3900 0 1 {name=l304 lab=vdda}
+T {pmos pair, so the tail keeps its headroom at 0.35 VDDA and -40 C, where an nmos pair left it 0.14 V} -80 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 3900 0 0 {name=MA2 model=sg13_hv_pmos w=20u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3930 0 1 {name=l305 lab=bo}
+C {lab_pin.sym} 480 3900 0 0 {name=l306 lab=vctrl}
+C {lab_pin.sym} 520 3870 0 1 {name=l307 lab=at}
+C {lab_pin.sym} 520 3900 0 1 {name=l308 lab=vdda}
+T {matches MA1, takes vctrl} 420 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3900 0 0 {name=MA3 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 3870 0 1 {name=l309 lab=ao}
 C {lab_pin.sym} 980 3900 0 0 {name=l310 lab=ao}
-C {lab_pin.sym} 1020 3870 0 1 {name=l311 lab=vdda}
-C {lab_pin.sym} 1020 3900 0 1 {name=l312 lab=vdda}
-T {mirror load} 920 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3900 0 0 {name=MA4 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 3930 0 1 {name=l313 lab=vdum}
+C {lab_pin.sym} 1020 3930 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1020 3900 0 1 {name=l312 lab=vss}
+T {mirror load, one 15 uA unit} 920 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3900 0 0 {name=MA4 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 3870 0 1 {name=l313 lab=bo}
 C {lab_pin.sym} 1480 3900 0 0 {name=l314 lab=ao}
-C {lab_pin.sym} 1520 3870 0 1 {name=l315 lab=vdda}
-C {lab_pin.sym} 1520 3900 0 1 {name=l316 lab=vdda}
-T {mirror load} 1420 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3900 0 0 {name=MA5 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
-C {lab_pin.sym} 2020 3870 0 1 {name=l317 lab=at}
-C {lab_pin.sym} 1980 3900 0 0 {name=l318 lab=vbn}
-C {lab_pin.sym} 2020 3930 0 1 {name=l319 lab=vss}
-C {lab_pin.sym} 2020 3900 0 1 {name=l320 lab=vss}
-T {30 uA tail} 1920 3970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3930 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 1520 3900 0 1 {name=l316 lab=vss}
+T {mirror load, drives MO1} 1420 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3900 0 0 {name=MA5 model=sg13_hv_pmos w=16u l=1u ng=2 m=2 spiceprefix=X}
+C {lab_pin.sym} 2020 3930 0 1 {name=l317 lab=at}
+C {lab_pin.sym} 1980 3900 0 0 {name=l318 lab=bp}
+C {lab_pin.sym} 2020 3870 0 1 {name=l319 lab=vdda}
+C {lab_pin.sym} 2020 3900 0 1 {name=l320 lab=vdda}
+T {30 uA tail, twice MB3, wide for headroom at 0.65 VDDA and slow} 1920 3970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 3900 0 0 {name=CD model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 3870 0 0 {name=l321 lab=vdum}
 C {lab_pin.sym} 2500 3930 0 0 {name=l322 lab=vss}
@@ -705,3 +705,35 @@ C {lab_pin.sym} 1980 5400 0 0 {name=l916 lab=pre1}
 C {lab_pin.sym} 2020 5370 0 1 {name=l917 lab=vctrl}
 C {lab_pin.sym} 2020 5400 0 1 {name=l918 lab=vdda}
 T {small, carries no current: holds p6p at vctrl while MTp6c is off, as MKp6n does for p6n} 1920 5470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6600 0 0 {name=MB1 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 6570 0 1 {name=l921 lab=bs}
+C {lab_pin.sym} -20 6600 0 0 {name=l922 lab=vbn}
+C {lab_pin.sym} 20 6630 0 1 {name=l923 lab=vss}
+C {lab_pin.sym} 20 6600 0 1 {name=l924 lab=vss}
+T {one 15 uA unit for the buffer bias, drain held by MB3 so vctrl steps stay off vbn} -80 6670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6600 0 0 {name=MB2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 6570 0 1 {name=l925 lab=bp}
+C {lab_pin.sym} 480 6600 0 0 {name=l926 lab=ib}
+C {lab_pin.sym} 520 6630 0 1 {name=l927 lab=bs}
+C {lab_pin.sym} 520 6600 0 1 {name=l928 lab=vss}
+T {cascode, same density as MN2} 420 6670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 6600 0 0 {name=MB3 model=sg13_hv_pmos w=16u l=1u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 6630 0 1 {name=l929 lab=bp}
+C {lab_pin.sym} 980 6600 0 0 {name=l930 lab=bp}
+C {lab_pin.sym} 1020 6570 0 1 {name=l931 lab=vdda}
+C {lab_pin.sym} 1020 6600 0 1 {name=l932 lab=vdda}
+T {diode for the tail, same density as MA5} 920 6670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6600 0 0 {name=MO1 model=sg13_hv_nmos w=45u l=0.5u ng=5 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 6570 0 1 {name=l933 lab=vdum}
+C {lab_pin.sym} 1480 6600 0 0 {name=l934 lab=bo}
+C {lab_pin.sym} 1520 6630 0 1 {name=l935 lab=vss}
+C {lab_pin.sym} 1520 6600 0 1 {name=l936 lab=vss}
+T {output sink, up to 1.6 mA at fast: RO current plus the UP current at code 31} 1420 6670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 6600 0 0 {name=RO w=4e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 6570 0 0 {name=l937 lab=vdda}
+C {lab_pin.sym} 2000 6630 0 0 {name=l938 lab=vdum}
+T {1.7 kOhm source, 435 uA at 0.65 VDDA and slow, above the DN current at code 31. A resistor, because a 450 uA pmos on a bias diode stopped the fast operating point} 1920 6670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 6600 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 6570 0 0 {name=l939 lab=bo}
+C {lab_pin.sym} 2500 6630 0 0 {name=l940 lab=vdum}
+T {0.3 pF Miller capacitor, with 0.5 pF vdum lagged a vctrl step by 74 mV after 14 ns} 2420 6670 0 0 0.2 0.2 {}
