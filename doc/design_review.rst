@@ -146,7 +146,7 @@ The first closed loop locked at typical, but several blocks stopped working away
      - ``kvco_at_target`` (220 to 550 MHz/V) in the ``osc`` bench; the bandwidth rows of the model.
    * - R5. The whole loop settled towards about 50 ps of static offset, against about 22 ps with vctrl held, and a disabled pump moved 90 fC onto vctrl. A charge that does not scale with Icp gives an offset of Q/Icp.
      - serious
-     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 9.4 and 1.5 ps at the lowest and highest codes, and the whole transistor loop's lock error at typical from 46.0 to 12.8 ps. A buffer that holds ``vdum`` is still open (the failure note "Spur bench: static offset set by the pump's switch drivers").
+     - The spur bench found the cause in the pump, not the PFD: the up and dn level shifters are slower than a lock pulse, so the dummy switches stay on and DN turns off about 45 ps after UP, and the dummy-node buffer lets ``vdum`` sag at high Icp. The DN driver PMOS (MKdn13) was widened from 2 to 4 um, which brought the offset at typical from 32 and 53 ps to 9.4 and 1.5 ps at the lowest and highest codes, and the whole transistor loop's lock error at typical from 46.0 to 12.8 ps. A two-stage buffer now holds ``vdum``, and with it the offset is 17.1 ps at typical and 4.6 ps at fast (the failure note "Spur bench: static offset set by the pump's switch drivers", the failure note "Charge pump: dummy-node buffer cannot carry a one-sided current").
      - ``static_offset`` and ``ref_spur`` in the ``spur`` bench at the lowest and highest icp codes at every corner.
    * - R6. CI took 101 of its 120 minutes, bound by a 67-minute lock run at typical and a 19-minute divider fault.
      - serious
@@ -154,7 +154,7 @@ The first closed loop locked at typical, but several blocks stopped working away
      - CI time in ``doc/runtime.md``.
    * - R7. The pump bench found no operating point at fast, and a disabled pump still followed up and dn.
      - serious
-     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). Not mended yet. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (the failure note "Pump bench: no operating point at the fast corner", the failure note "Charge pump: vctrl moves when the disabled pump sees DN").
+     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). A bias clamp, keepers on the preset switches' inner nodes and a two-stage dummy-node buffer let the bench solve at fast, and KLU brings its run there under 2 minutes, so every pump row has a figure at every corner. At fast ``pump_current`` (271.9 uA) and ``perr_threshold`` (220 ps) miss. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (the failure note "Pump bench: no operating point at the fast corner", the failure note "Charge pump: vctrl moves when the disabled pump sees DN").
      - Pump rows at every corner; ``pump_hold`` (at most 1 mV in 1 us).
    * - R8. A thin-oxide device inside the ``perr`` flag flop saw 1.56 V (117% of its rating) in the typical lock run.
      - serious
@@ -230,7 +230,7 @@ The redesign of ``aivco_core`` and ``gyro_dac`` changes the architecture, so its
 First drawn core
 ~~~~~~~~~~~~~~~~
 
-The plan above has been drawn, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the core does not yet find its operating point at every corner. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), follows its tail reference with an npn so that the reference carries no tail base current, regulates its load rail through a 1200 um PMOS pass device, and has 670 Ohm of gyrator degeneration. Three rounds were run on the ``osc`` bench (schematic, ``signoff sim`` at one point each). In the second, where the bench ran through, ``tail_sensitivity`` was 0.09 to 0.69% of f (8.9 to 18.1% for the core in the main line), ``supply_pushing`` 5 to 51 MHz/V, ``kvco_at_target`` 269 to 310 MHz/V and ``band_overlap`` at least 48%.
+The plan above has been drawn, with the unit-device DAC, and both are kept on the ``cmfb-core`` branch because the whole loop does not yet lock with them. The drawn core sets its varactor taps from a small Brokaw reference through an rppd ladder (1.00 to 1.62 V, five groups), follows its tail reference with an npn so that the reference carries no tail base current, regulates its load rail through a 1200 um PMOS pass device, and has 670 Ohm of gyrator degeneration. Four rounds were run on the ``osc`` bench (schematic, ``signoff sim``). In the fourth, every row is met at eight of the nine points (failure note "aivco_core: drawn core loses its operating point in some runs", section "Fourth round"). In the second, where the bench ran through, ``tail_sensitivity`` was 0.09 to 0.69% of f (8.9 to 18.1% for the core in the main line), ``supply_pushing`` 5 to 51 MHz/V, ``kvco_at_target`` 269 to 310 MHz/V and ``band_overlap`` at least 48%.
 
 .. list-table::
    :header-rows: 1
@@ -239,12 +239,18 @@ The plan above has been drawn, with the unit-device DAC, and both are kept on th
    * - Failing case on the drawn core
      - Cause and next step
    * - The operating-point search fails at typical and fast 125 C on the first deck, and part way at typical -40 C and slow 125 C.
-     - The operating point exists (a DC sweep of VDDA reaches it), but gmin stepping, source stepping and the transient start all fail while the rail regulator, the tap reference, the tail reference and both common-mode loops start together. In a third round every osc deck starts from a sweep of VDDA, as the chip powers up, and all 154 decks run found their start; fast -40 C and slow 125 C have not finished a run yet (failure note "aivco_core: drawn core loses its operating point in some runs", section "Start from a supply sweep").
+     - The operating point exists (a DC sweep of VDDA reaches it), but gmin stepping, source stepping and the transient start all fail while the rail regulator, the tap reference, the tail reference and both common-mode loops start together. In a third round every osc deck starts from a sweep of VDDA, as the chip powers up, and all 154 decks run found their start (failure note "aivco_core: drawn core loses its operating point in some runs", section "Start from a supply sweep"). In the fourth, every deck found its start at all nine points.
    * - ``supply_pushing`` 251 MHz/V at typical 25 C in the first round, and no oscillation at 0.95 VDDA at slow -40 C.
      - Mended in the second round: the rail pass device dropped out at 0.95 VDDA and is now 1200 um wide (failure note "aivco_core: rail reference follows VDDA, supply pushing too high").
    * - Tank swing 230 to 451 mV over bands and corners, under the 0.3 V floor at fast and in the top bands at typical.
      - The spread is wider than the 0.3 to 0.5 V window, so a fixed cross-pair tail cannot meet it. It needs an amplitude loop or a tail that follows the band (failure note "aivco_core: tank swing below 0.3 V").
    * - ``band_overlap`` 18.6% and ``kvco_at_target`` 134 MHz/V at slow 25 C in the first round.
      - Mended in the second round by the rail change and heavier low bank bits: 48.1% and 270 MHz/V (failure note "aivco_core: band overlap and KVCO short at slow 25 C").
-   * - ``dac_range`` 18.7% at fast -40 C in the second round.
-     - Not worked on yet. The benches feed the DAC an ideal PTAT current, so its step follows the resistor corner there (10% low at fast); the bench should take its currents from the bias cell.
+   * - ``dac_range`` 18.7% at fast -40 C in the second round, and 15.0 to 18.0% at fast 25 C and at typical and fast 125 C in the third.
+     - The ``osc`` bench now takes ``ib_ref`` from a copy of the bias cell's PTAT resistor, and the step is 7.5 mV a unit: 20.2 to 26.8% in the fourth round. That raised the frequency at code 32 by about 5%, so band 15 misses 3.2 GHz at fast -40 C, and at slow 125 C the top codes run out of headroom (0.48 LSB of step error). Next, keep code 32 where it was and spread the range around it (failure note "aivco_core: DAC range falls short at 125 C", section "Drawn unit-device DAC").
+   * - The ``dac`` bench's 64-code DC sweep lost the drawn core's operating point at typical 25 C, and found none at code 0 at -40 and 125 C.
+     - The sweep starts from a supply sweep at code 0, and the bits move in a line over 50 points a code; eight of nine points run through, and fast 25 C still stops in the first code (failure note "dac bench: the code sweep loses the core's operating point").
+   * - The ``osc`` bench took 32 to 34 CPU-minutes at 125 C, over its 30.
+     - Only the first run at each supply sweeps, the others take its point as nodesets, and the bands run at the ends of the middle half. The slowest point now takes 27 CPU-minutes (slow 125 C).
+   * - With the drawn core the ``loop`` bench stops in its pre-run at typical: the feedback edges come 3.37 to 3.42 GHz apart, against the 3.2 GHz of the search.
+     - The core's frequency settles over tens of nanoseconds after start (+9% in the loop deck, -4.4% in the oscillator deck, time constant about 15 ns), through the HBTs' self-heating. The loop tracks such a drift, but the bench's 8 ns search runs do not see it. Searching after the settling would make the typical run about 7,000 CPU-s, so the core waits for the two-run method (failure note "aivco_core: the drawn core's frequency settles for tens of nanoseconds after start").

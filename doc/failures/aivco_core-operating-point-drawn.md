@@ -1,6 +1,6 @@
 # aivco_core: drawn core loses its operating point in some runs
 
-The drawn core, the unit-device DAC and the oscillator bench's supply-sweep start are kept on the `cmfb-core` branch until every point has run with that start. On the drawn schematic, with the bench's nodesets, many `osc` runs find their operating point, but some stop at t = 0 with "Timestep too small; initial timepoint: trouble with xcore.xqr", also after the bench's 5 ps retry. The failures change with the run and its settings rather than with the corner, so the bench stops at a different step each time.
+The drawn core, the unit-device DAC and the oscillator bench's supply-sweep start are kept on the `cmfb-core` branch until the whole loop locks with them (see "aivco_core: the drawn core's frequency settles for tens of nanoseconds after start"). On the drawn schematic, with the bench's nodesets, many `osc` runs find their operating point, but some stop at t = 0 with "Timestep too small; initial timepoint: trouble with xcore.xqr", also after the bench's 5 ps retry. The failures change with the run and its settings rather than with the corner, so the bench stops at a different step each time.
 
 | Run | Corner and temp | DAC | Nodesets | Where it stopped |
 |---|---|---|---|---|
@@ -130,3 +130,29 @@ The DAC range misses its 19.2% at typical 125 C (17.5%, run1) and fast 125 C (15
 ## Fix
 
 The `osc` bench starts from the supply sweep (see "Start from a supply sweep" above), which finds the start at every point where the search failed. The follower stays, because QR no longer carries the tail base current and its current no longer depends on the HBT current gain. The search itself is as fragile as before, so a bench that starts the drawn core by the search can meet the same failure. Within the core, the candidates are start-up paths that keep the PMOS gates of the regulator, the Brokaw cell and the reference sources away from vss while the search begins.
+
+## Neighbouring runs and the bench's time
+
+With every deck starting from its own sweep, the bench took 32 to 34 CPU-minutes at 125 C, over its limit of 30. A run differs from the first run at the same supply only in vctrl, codes or bands, so it now takes that run's solved point as nodesets for its own operating point, and only the first run at each supply sweeps. At typical 25 C this gave every band within 0.5 MHz of run5, in 615 CPU-s against 737. A copy of band 8 at typical -40 C gave the same frequency within 40 kHz as from its own sweep.
+
+At typical 125 C the nodeset search fails (gmin and source stepping, "trouble with xcore.xqr"), and each failed search costs about as much as a transient. Once a run fails from its neighbour, the bench sweeps for every later run, which costs about 5 CPU-s when hot. A DC sweep that walks the neighbour's point to the new vctrl in 40 steps also found the start at typical 125 C, but took 21 CPU-s against 5 for the supply sweep, so it is not used.
+
+At 125 C the transients themselves are slower. With about ten runs loading the machine, the bench did not finish in 30 minutes at slow and fast 125 C (`osc_slow_125`, `osc2_fast_125`). Each band now runs only at the two ends of the middle half, and only the target band runs at its centre. In `band_overlap`, the centre of a band is taken as the mean of its two ends.
+
+### Fourth round
+
+This round ran the bench with these changes, with the DAC step raised to 7.5 mV a unit and `ib_ref` taken from a copy of the bias cell's PTAT resistor (see "aivco_core: DAC range falls short at 125 C"). It ran as `signoff sim signoff/dulgyro.toml osc --corner typical,slow,fast` (run `osc9`, commit acd1564 on the `cmfb-core` branch, schematic). Every deck found its start.
+
+| Point | reach_3g2 (%) | band_overlap (%) | stress_oscillator (%) | dac_range (%) | tail_sensitivity (%) | supply_pushing (MHz/V) | kvco_at_target (MHz/V) | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| typical -40 C | 57.5 | 109.1 | 81.8 | 26.8 | 0.55 | 19.1 | 275 | 926 |
+| typical 25 C | 63.9 | 90.0 | 79.1 | 25.7 | 0.14 | 21.5 | 293 | 510 |
+| typical 125 C | 49.7 | 67.5 | 72.3 | 21.5 | 1.19 | 39.8 | 311 | 1278 |
+| slow -40 C | 44.6 | 59.5 | 84.9 | 26.2 | 0.60 | 46.9 | 325 | 800 |
+| slow 25 C | 46.4 | 47.4 | 82.6 | 25.8 | 0.14 | 5.4 | 340 | 537 |
+| slow 125 C | 64.6 | 36.0 | 76.3 | 21.6 | 1.22 | 18.3 | 281 | 1619 |
+| fast -40 C | none | none | none | none | none | none | none | |
+| fast 25 C | 46.8 | 129.0 | 87.8 | 25.2 | 0.22 | 27.2 | 268 | 568 |
+| fast 125 C | 55.0 | 92.8 | 81.0 | 20.2 | 1.40 | 55.1 | 260 | 1248 |
+
+Every row is met at eight of the nine points. At fast -40 C the bench stopped with "band 15 does not reach 3.2 GHz inside the window". The larger DAC step raised the frequency at code 32, and band 15, the lowest, now runs from 3.226 to 3.449 GHz over the middle half (3.076 to 3.290 GHz with the 5.75 mV step and the ideal PTAT reference, run `osc_fast_-40` on commit 7487a5c). The band plan or the DAC's centre must move down by about 5% at fast -40 C, which the failure note on the DAC range describes. The slowest point, slow 125 C, took 27 CPU-minutes.

@@ -38,6 +38,6 @@ With the clamp the push-pull follower no longer breaks the pump bench at typical
 
 ## Two-stage buffer with a resistor source
 
-A two-stage amplifier, kept on the `pump-buffer` branch until its fast figures and the loop are checked, holds `vdum` (see the sixth attempt of the fast operating-point note for its devices). A PMOS input pair on a 30 uA tail drives the gate of an NMOS sink `MO1`, and the rppd resistor `RO` from VDDA sources current into `vdum`. In operating-point decks of the schematic, `vdum` stays within 1.8 mV of `vctrl` with the whole one-sided current at code 31 in either direction at fast, and with DN steered to `vdum` at 0.65 VDDA and slow.
+A two-stage amplifier, now in `cp.sch`, holds `vdum` (see the sixth attempt of the fast operating-point note for its devices). A PMOS input pair on a 30 uA tail drives the gate of an NMOS sink `MO1`, and the rppd resistor `RO` from VDDA sources current into `vdum`. In operating-point decks of the schematic, `vdum` stays within 1.8 mV of `vctrl` with the whole one-sided current at code 31 in either direction at fast, and with DN steered to `vdum` at 0.65 VDDA and slow.
 
-The resistor takes the place of a PMOS current source, because a 450 uA PMOS mirrored from a bias diode stopped the operating point at fast. It draws 0.43 to 1.12 mA, about 0.64 mA at the typical lock point. With `vdum` held, the pump bench at typical gives 265.40 uA and a mismatch of 0.61% (run5), against 263.19 uA and 1.39% with the 5-transistor buffer (run1). The spur figures of this buffer have not been measured.
+The resistor takes the place of a PMOS current source, because a 450 uA PMOS mirrored from a bias diode stopped the operating point at fast. It draws 0.43 to 1.12 mA, about 0.64 mA at the typical lock point. With `vdum` held, the pump bench at typical gives 265.40 uA and a mismatch of 0.61% (run5), against 263.19 uA and 1.39% with the 5-transistor buffer (run1). With it the spur bench gives 17.1 ps of static offset at typical and 4.6 ps at fast (`spur_main`, schematic), against 9.3 and 10.7 ps with the 5-transistor buffer, so holding `vdum` has not lowered the offset at typical.

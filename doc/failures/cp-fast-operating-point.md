@@ -84,7 +84,7 @@ In the pump bench itself (with the hold section of the disabled-charge note) run
 
 ## Sixth attempt
 
-The 5-transistor buffer failed for two reasons. Its output current is limited to its 30 uA tail, and at the fast corner its NMOS input pair left the tail only 0.14 V with `vctrl` at 0.35 VDDA, where every bench starts. The buffer was redrawn as a two-stage amplifier with a PMOS input pair, an NMOS output sink and a resistor source (schematic). It is kept on the `pump-buffer` branch and not merged, because at fast it misses pump_current and perr_threshold, and the spur and loop benches have not run with it:
+The 5-transistor buffer failed for two reasons. Its output current is limited to its 30 uA tail, and at the fast corner its NMOS input pair left the tail only 0.14 V with `vctrl` at 0.35 VDDA, where every bench starts. The buffer was redrawn as a two-stage amplifier with a PMOS input pair, an NMOS output sink and a resistor source (schematic). It is now in `cp.sch`, although at fast it misses pump_current and perr_threshold, because with it every pump row has a figure at every corner:
 
 | Device | Type, size | Drain, gate, source |
 |---|---|---|
@@ -137,4 +137,6 @@ Other buffers were tried first, all in the four-pump deck or a one-pump deck at 
 
 With that last sizing the whole bench's `.op` deck at fast solved in 77 s with ideal code levels in place of the lvl_up cell (diagnostic). It did not solve with one lvl_up for each pump (still in dynamic gmin stepping after 400 s), nor with an ideal follower on `vdum` (diagnostic, still in source stepping after 420 s). Widening the tail and its diode fourfold then let the whole bench solve, but the margin of the search is small, so you should run the pump bench at fast after any change to the pump or the PFD.
 
-The spur bench has not been run with this buffer, so its static offset is open. The slow corner's operating point by dynamic gmin stepping, and the pump current and perr threshold at fast, are the next steps.
+With this buffer the spur bench gives a static offset of 17.1 ps at typical and 4.6 ps at fast, and a reference spur of -58.5 and -55.6 dBc (`spur_main`, schematic, worst of icp codes 0 and 31), against 9.3 and 10.7 ps and -60.9 and -57.8 dBc with the 5-transistor buffer. Both rows stay met. The bench now solves with KLU, which takes its run at fast from over 30 minutes on a loaded machine to a few minutes (see "Pump bench: the run at fast outlasts its 30 minutes").
+
+The pump current and the perr threshold at fast, and the slow corner's operating point by dynamic gmin stepping, are the next steps.

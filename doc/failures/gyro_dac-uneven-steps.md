@@ -4,7 +4,7 @@ The `dac` bench sweeps all 64 codes at DC with the DAC loaded by the core's `gyr
 
 The bits are unlike devices, and the small ones run in weak inversion, where their currents follow their own threshold and subthreshold slope rather than the ratio of their sizes. The error grows when cold and is largest at the major carry (code 31 to 32).
 
-The fix is to build every bit from one unit cell (bit k as 2^k identical unit current sources, here planned as hv PMOS sources from VDDA steered by hv PMOS switches either into the rppd load or straight into its return, so the return node carries a constant current), with the load returned to a replica of the trim MOS's threshold instead of VDDA. That DAC is now drawn, and its figures are given below. It is kept with the common-mode-controlled core on the `cmfb-core` branch, because it needs the core's `gref`, and neither is in the main line until the core finds its operating point at every corner.
+The fix is to build every bit from one unit cell (bit k as 2^k identical unit current sources, here planned as hv PMOS sources from VDDA steered by hv PMOS switches either into the rppd load or straight into its return, so the return node carries a constant current), with the load returned to a replica of the trim MOS's threshold instead of VDDA. That DAC is now drawn, and its figures are given below. It is kept with the common-mode-controlled core on the `cmfb-core` branch, because it needs the core's `gref`, and neither is in the main line until the whole loop locks with the core.
 
 ## Unit current
 

@@ -1,0 +1,41 @@
+# aivco_core: the drawn core's frequency settles for tens of nanoseconds after start
+
+With the drawn common-mode-controlled core (`cmfb-core` branch), the `loop` bench at typical found its lock point (band 4, vctrl 1.1175 V, 3.2 GHz from four 8 ns search runs) and then stopped in its pre-run: "fb edges are not 100 MHz apart (spacing 9.347e-09 to 9.508e-09 s)". With `vctrl` held, the feedback edges came 3.37 to 3.42 GHz apart, against the 3.2 GHz the search had measured.
+
+## What was seen
+
+The frequency keeps moving long after the tank's swing has built up. The two tables below come from copies of the bench decks, run with ngspice on the schematic at typical 25 C, each extended to 40 ns. In each table, f is the mean over 1 to 1.5 ns from the time given.
+
+The loop bench's pre-run deck, band 4, vctrl held at 1.1175 V, bias from `bias_dvbe`:
+
+| Time (ns) | 2 | 4 | 8 | 15 | 20 | 30 | 38 |
+|---|---|---|---|---|---|---|---|
+| f (GHz) | 3.171 | 3.197 | 3.252 | 3.337 | 3.378 | 3.432 | 3.457 |
+| peak differential swing (mV) | 219 | 221 | 227 | 238 | 243 | 251 | 255 |
+| `gref` (V) | 1.426 | 1.430 | 1.435 | 1.436 | 1.434 | 1.428 | 1.424 |
+| core reference `vbg` (V) | 1.061 | 1.062 | 1.064 | 1.066 | 1.068 | 1.068 | 1.067 |
+
+With the divider held in reset for the whole run, every figure was the same to four digits, so the divider's release at 10 ns is not the cause. `gyr`, `ib_core`, `ib_dac`, the tank common mode and the rail node held within 1 mV.
+
+The oscillator bench's deck, band 8, vctrl 0.5 VDDA, ideal bias currents:
+
+| Time (ns) | 2 | 5 | 8 | 12 | 20 | 30 | 39 |
+|---|---|---|---|---|---|---|---|
+| f (GHz) | 3.238 | 3.224 | 3.200 | 3.173 | 3.133 | 3.106 | 3.095 |
+| peak differential swing (mV) | 327 | 323 | 319 | 316 | 304 | 298 | 296 |
+
+In the loop deck, the frequency rises by 9% while the swing grows by 16%. In the oscillator bench deck, it falls by 4.4% while the swing shrinks by 10%. In both decks, both keep moving at 40 ns, with a time constant of about 15 ns.
+
+## Cause
+
+These are HBTs with self-heating: the kit's npn13G2 has a thermal network of about 3.3 kK/W and 1.6 pF for four emitters, which gives a time constant of about 5 ns per device. The tank's swing sets how much power each transconductor dissipates, and the gyrator's Gm, and with it f, follows the temperature of its devices. The tail reference and the core's Brokaw reference warm too (`vbg` moves by 7 mV), so the settling is slower than one device's time constant. The tail_sensitivity row does not show this, because the oscillator bench measures from 1.2 to 3 ns, before the devices warm.
+
+This is not a fault of the loop. A locked loop tracks a drift of a few percent over tens of nanoseconds. But the bench's 8 ns search runs measure a frequency that the pre-run and the lock run never see.
+
+## What it needs
+
+The loop bench must let the core settle before it measures the lock point and places the first reference edge:
+- search runs of about 60 ns, measured after 45 ns;
+- a divider release near 50 ns, so that the pre-run's edges fall after that settling.
+
+Those settings would make the whole typical run about 7,000 CPU-s, against 3,750 to 4,140 s now. That does not fit CI's time, so it waits for the two-run method (a behavioural settling run and a short transistor run), which the model brings. The oscillator bench's 1.2 to 3 ns window has the same limit: its figures are the frequency before the devices warm, and a run to 60 ns at each point would show how far the settled frequency lies from them. The core stays on its branch until the loop locks with it.
