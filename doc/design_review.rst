@@ -154,8 +154,8 @@ The first closed loop locked at typical, but several blocks stopped working away
      - CI time in ``doc/runtime.md``.
    * - R7. The pump bench found no operating point at fast, and a disabled pump still followed up and dn.
      - serious
-     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). A bias clamp, keepers on the preset switches' inner nodes and a two-stage dummy-node buffer let the bench solve at fast, and KLU brings its run there under 2 minutes, so every pump row has a figure at every corner. At fast ``pump_current`` (271.9 uA) and ``perr_threshold`` (220 ps) miss. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the hold is not measured yet (the failure note "Pump bench: no operating point at the fast corner", the failure note "Charge pump: vctrl moves when the disabled pump sees DN").
-     - Pump rows at every corner; ``pump_hold`` (at most 1 mV in 1 us).
+     - The fast-corner failure was traced to the Newton search inside the rppd model of ``RN``, the only path for the bias current at the start (an ideal resistor in its place solves at once). A bias clamp, keepers on the preset switches' inner nodes and a two-stage dummy-node buffer let the bench solve at fast, and KLU brings its run there under 2 minutes, so every pump row has a figure at every corner. At fast ``pump_current`` (271.9 uA) and ``perr_threshold`` (220 ps) miss. The switch drivers are now gated by ``en`` and the pump sources stay on, so a disabled pump keeps both halves on the dummy side; the ``hold`` bench gives 0.005 to 0.080 mV over 1 us (the failure note "Pump bench: no operating point at the fast corner", the failure note "Charge pump: vctrl moves when the disabled pump sees DN").
+     - Pump rows at every corner; ``pump_hold`` (at most 1 mV in 1 us) in the ``hold`` bench.
    * - R8. A thin-oxide device inside the ``perr`` flag flop saw 1.56 V (117% of its rating) in the typical lock run.
      - serious
      - The stress comes from the kit cell itself. A bench of bare kit cells driven by kit inverters shows 116% (nand2_1) and 111% (dfrbp_1 with reset toggling) at 1.2 V and 25 C, and 121% and 116% at 1.26 V and -40 C, between inner nodes of the cells, so no change around the PFD removes it (the failure note "PFD: thin-oxide stress inside kit cells").

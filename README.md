@@ -43,7 +43,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Pump mismatch (`pump_mismatch`) | at most 2% | 1.39% | 1.60% | no operating point | `pump` |
 | PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | no operating point | `pump` |
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps | no operating point | `pump` |
-| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | not measured | not measured | not measured | `pump` |
+| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | not measured | not measured | not measured | `hold` |
 
 At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. At fast the pump bench finds no operating point, although the spur bench, whose pump drives the loop filter alone, now does. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch and are not merged, because the core does not yet find its operating point at every corner (the design review, section "Review of the common-mode-controlled core"). The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
 

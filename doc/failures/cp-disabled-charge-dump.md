@@ -35,3 +35,28 @@ A hold section was added to a copy of the pump bench so that it measures `hold_m
 | fast (-40 C) | none | no operating point (see the fast operating-point note) |
 
 That copy runs a 1060 ns transient, which took about 22 minutes at slow. At typical the run stopped after 28 minutes of a transient that would have taken about 42, and the cause of the stop at `ref` has not been found. The project's pump bench therefore keeps its short transient without the hold section, and `pump_hold` has no figure from it. The trial deck's 0.95 mV at typical and the copy's 0.262 mV at slow are the only hold figures. The next step is a hold bench of its own, short enough for CI, with the stop at typical found first.
+
+## Hold bench
+
+The `hold` bench now gives `pump_hold` its figure, so the pump bench keeps its short transient. It contains one pump at code 14 with its own 20 uA bias on the lpf cell, the PFD with kit inverters on ref and fb, and lvl_up cells for the code levels, for `en` and for `pre1`. `en` falls at 2 ns and the pump's own preset to 0.5 VDDA (pre 10) is released at 10 ns. From 12 ns the reference runs at 100 MHz, and the feedback edge comes 1 ns late and 1 ns early in turn, so UP and DN each carry a pulse of about 1.3 ns every 20 ns. The span of `vctrl` is measured from 40 to 1040 ns, 30 ns after the release, by `meas` over that window in the control block. The bench also prints the following figures:
+
+| Figure | Meaning |
+|---|---|
+| `hold_mv` | span of `vctrl` from 40 to 1040 ns |
+| `release_mv` | `vctrl` at 40 ns minus `vctrl` at 9 ns, under the preset |
+| `drift_mv` | `vctrl` at 1040 ns minus `vctrl` at 40 ns |
+| `up_ns`, `dn_ns` | width of one UP pulse (late cycle) and one DN pulse (early cycle) after 500 ns |
+
+These are schematic figures from `signoff sim signoff/dulgyro.toml hold --corner NAME`. The operating point was found by dynamic gmin stepping at every corner.
+
+| Run, corner | hold_mv | release_mv | drift_mv | up_ns, dn_ns | CPU time |
+|---|---|---|---|---|---|
+| run7, typical (25 C) | 0.021 | 0.175 | -0.021 | 1.38, 1.38 | 619 s |
+| run6, slow (125 C) | 0.080 | 0.295 | -0.071 | 1.54, 1.53 | 531 s |
+| run5, fast (-40 C) | 0.005 | 0.133 | -0.004 | 1.28, 1.28 | 646 s |
+
+The row is met at every corner with a wide margin. The preset switches leave a step of 0.13 to 0.30 mV when they open, about 2 to 5 fC on the 15.5 pF of the filter, and it has settled when the window opens. In the window `vctrl` falls steadily, and that fall is almost the whole span. It grows with temperature as a leakage does, from about 0.06 nA at -40 C to 1.1 nA at 125 C out of the filter. Any kick at the PFD's edges is below 0.01 mV, because the span exceeds the fall by at most 0.009 mV. The earlier 0.95 mV at typical was taken with a bench switch as the preset and a window from 10 ns after its release, and could not separate the switch from the pump. With the pump's own preset and the window 30 ns after the release, the span at typical is 0.021 mV.
+
+The bench uses KLU, which took 646 s at fast against 735 s with the default solver (run3) for the same figures. Runs 2, 3 and 4 of the deck with the default solver gave the same hold_mv, release_mv and drift_mv at slow, fast and typical.
+
+The stop of the earlier copy at `ref` was not reproduced. Two PFDs of that copy's cells with its stimulus (30 ps edges, a 4.04 ns feedback period against a 4 ns reference) ran through 720 ns at typical in a scratch deck (run refstop, 14,652 time points, 451 CPU s). The hold bench's circuit with the same stimulus and the copy's default tolerances ran through 1060 ns at typical (run stim30, 21,457 time points, 602 CPU s, hold_mv 0.019). The stop therefore depends on more of the copy's deck than the PFD and one pump (it also held four static pumps, the measured PFD's pump and the tracking detector then in the PFD), and its cause is still open. The hold bench does not depend on it, because its stimulus keeps every edge at 50 ps on a 50 ps grid and repeats every 20 ns, so ref and fb edges never come closer than 1 ns. In the copy the feedback drifted 40 ps a cycle against the reference and swept every phase between them.
