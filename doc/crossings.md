@@ -36,3 +36,18 @@ The pump and spur benches were run on commit 802a77c with `signoff sim benches/c
 The PFD's reset overlap and perr delay follow gate delay, so slow MOS at -40 C and low VDDD pushes the overlap past 0.6 ns, and both slow-MOS crossings put the perr threshold at 420 ps, as at the slow CI corner. Both are listed in `signoff/pending`. The spur bench stopped at t = 0 at `fast_hot_low` and `mos_fast_passive_slow`, with "trouble with xcore.xqap", in the core of the main line, which also stops at the hot CI corners. At `slow_cold` that core tunes by only 4.1 MHz/V at the lock point, so the spur figures there are not representative of a working loop.
 
 The oscillator and DAC benches were not run on the core of the main line. They were run on the drawn common-mode-controlled core of the `cmfb-core` branch (see below).
+
+The oscillator and DAC benches were run at the four crossings on the drawn common-mode-controlled core and its unit-device DAC, on commit acd1564 of the `cmfb-core` branch (runs `cross_core`, `cross_core2` and `cross_dac_*`, `signoff sim benches/crossings.toml osc` and `dac` with `--at` at each crossing's temperature, schematic, no mismatch samples). That core is not in the main line (see the design review, section "Review of the common-mode-controlled core").
+
+| Row | slow_cold | fast_hot_low | mos_slow_passive_fast | mos_fast_passive_slow |
+|---|---|---|---|---|
+| `reach_3g2` (25 to 75%) | 44.6% | 44.2% | 51.0% | 55.7% |
+| `band_overlap` (at least 33.34%) | 59.5% | 67.7% | 93.3% | 88.7% |
+| `stress_oscillator` (at most 100%) | 84.9% | 66.3% | 80.5% | 81.7% |
+| `dac_range` (at least 19.2%) | 26.2% | 20.3% | 23.0% | 28.0% |
+| `tail_sensitivity` (at most 3%) | 0.60% | 1.35% | 0.26% | 0.15% |
+| `supply_pushing` (at most 100 MHz/V) | 46.9 MHz/V | 46.4 MHz/V | 18.8 MHz/V | 26.8 MHz/V |
+| `kvco_at_target` (220 to 550 MHz/V) | 325 MHz/V | 284 MHz/V | 237 MHz/V | 326 MHz/V |
+| `dac_monotonic` (at most 0.5 LSB) | 0.004 LSB | 0.004 LSB | 0.003 LSB | 0.003 LSB |
+
+Every row is met at every crossing. `slow_cold` is the same corner as the slow CI corner at -40 C, and its figures equal those of that point. The first of these runs was started without `--at` and also ran the oscillator bench at the other two temperatures of each crossing, which the specification's ranges do not pair with it. It was stopped after the crossing points had finished, and its other figures are not used.
