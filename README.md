@@ -16,13 +16,13 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dc54b1 with an empty HOME. Where a cell of an oscillator or DAC row lists several figures they are at -40, 25 and 125 C, and "none" means that the bench stopped there.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit cbd00c0 with an empty HOME. Where a cell of an oscillator or DAC row lists several figures they are at -40, 25 and 125 C, and "none" means that the bench stopped there.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`) | at most 50 ps | 12.8 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 600 ns |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.0 ps | not run | not run | `loop` |
-| Power, both supplies (`power`) | at most 40 mW | 30.7 mW | | | `loop`, last 200 ns of the lock run |
+| Lock on transistors (`lock_typical`) | at most 50 ps | 17.0 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 600 ns |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.1 ps | not run | not run | `loop` |
+| Power, both supplies (`power`) | at most 40 mW | 32.6 mW | | | `loop`, last 200 ns of the lock run |
 | Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1%, none | 61.6%, none, none | 50.1, 46.0%, none | `osc` |
 | Band overlap (`band_overlap`) | at least 33.34% | 133.6, 88.7%, none | 97.9%, none, none | 163.2, 153.2%, none | `osc` |
@@ -32,20 +32,20 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Supply pushing (`supply_pushing`) | at most 100 MHz/V | 386, 673 MHz/V, none | 178 MHz/V, none, none | 405, 290 MHz/V, none | `osc`, VDDA at 95 and 105% |
 | KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 548, 518 MHz/V, none | 119 MHz/V, none, none | 502, 496 MHz/V, none | `osc` |
 | DAC step error (`dac_monotonic`) | at most 0.5 LSB | 1.14, 0.59, 0.28 LSB | 1.23, 0.75, 0.62 LSB | 1.13, 0.58 LSB, none | `dac`, 64-code DC sweep |
-| Static phase offset (`static_offset`) | at most 25 ps | 9.3 ps | none | 10.7 ps | `spur`, icp codes 0 and 31 |
-| Reference spur (`ref_spur`) | at most -35 dBc | -60.9 dBc | none | -57.8 dBc | `spur`, icp codes 0 and 31 |
+| Static phase offset (`static_offset`) | at most 25 ps | 17.1 ps | none | 4.6 ps | `spur`, icp codes 0 and 31 |
+| Reference spur (`ref_spur`) | at most -35 dBc | -58.5 dBc | none | -55.6 dBc | `spur`, icp codes 0 and 31 |
 | Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` |
 | Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.13 to 51.72% | | | `buffer`, 30 seeds |
 | Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` |
 | First divider stage (`div2_count`) | exactly 32 | 32 | 32 | 32 | `div2`, 64 input periods |
 | Bias start-up (`bias_startup`) | at most 12 us | 7.79 us | 7.74 us | 7.57 us | `bias`, 10 us supply ramp |
-| Pump current, code 14 (`pump_current`) | 240 to 270 uA | 263.2 uA | 257.2 uA | no operating point | `pump` |
-| Pump mismatch (`pump_mismatch`) | at most 2% | 1.39% | 1.60% | no operating point | `pump` |
-| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | no operating point | `pump` |
-| perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps | no operating point | `pump` |
-| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | not measured | not measured | not measured | `hold` |
+| Pump current, code 14 (`pump_current`) | 240 to 270 uA | 265.4 uA | 258.5 uA | 271.8 uA (not met) | `pump` |
+| Pump mismatch (`pump_mismatch`) | at most 2% | 0.61% | 1.27% | 0.59% | `pump` |
+| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.44 ns | 0.59 ns | 0.33 ns | `pump` |
+| perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
+| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.080 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
 
-At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. At fast the pump bench finds no operating point, although the spur bench, whose pump drives the loop filter alone, now does. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch and are not merged, because the core does not yet find its operating point at every corner (the design review, section "Review of the common-mode-controlled core"). The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
+At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch, where they meet every oscillator row at eight of the nine points and at the four range crossings. They are not merged, because the whole loop does not lock with them yet: the core's frequency settles for tens of nanoseconds after start, which the loop bench's short search does not see (the design review, section "Review of the common-mode-controlled core"). The pump's two-stage dummy-node buffer lets the pump bench solve at fast, where `pump_current` and `perr_threshold` miss. The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 

@@ -14,6 +14,7 @@ The closed transistor loop has about 720 kit devices (354 thin-oxide and 262 thi
 | Whole lock run, final pump | typical | 600 ns | 96,733 | 4,031 s (67 minutes) | schematic, `loop` bench run on its own |
 | Whole lock run, five-bit pump | typical | 600 ns | 96,733 | 3,343 s (56 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit e231879 |
 | Whole lock run, clamped pump | typical | 600 ns | 96,733 | 4,136 s (69 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit 6dc54b1, with up to four design simulations sharing the machine |
+| Whole lock run, two-stage dummy-node buffer | typical | 600 ns | 96,733 | 4,705 s (78 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit cbd00c0, alone on the machine for most of the run |
 
 Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes. The whole run at typical took 68 minutes of CPU time, close to the extrapolation.
 
@@ -29,9 +30,11 @@ The lock run is 600 ns. In the behavioural loop (`benches/loop_behavioural.spice
 
 ## Other benches and CI
 
-The last clean-clone run of `.ci/run`, on commit 6dc54b1 (8 cores, empty HOME), took 89 minutes from start to verdict: exit 0, SIGNOFF OPEN, the fault passed. The rows took 88.2 minutes (5,294 s), bound by the typical loop run, whose lock transient took 69 CPU-minutes (56 in the run before) while up to four other design simulations shared the machine. The crossed-latch fault on the one-stage `div2` bench took 12 seconds. That is inside the 120-minute hard limit but over the 60-minute target, and the typical lock run alone is over the 30 CPU-minutes that one CI bench may take at its corner. The two-run lock method with the loop model replaces it in CI.
+The last clean-clone run of `.ci/run`, on commit cbd00c0 (8 cores, empty HOME), took 97 minutes from start to verdict: exit 0, SIGNOFF OPEN, the fault passed in 13 seconds. The rows took 96.4 minutes (5,782 s), bound by the typical loop run, whose lock transient took 78 CPU-minutes with the pump's two-stage dummy-node buffer. Other design simulations shared the machine for its first 35 minutes. The new `hold` bench took 9 to 11 CPU-minutes at each corner in its own runs, and the pump bench, now on KLU, takes under 2 minutes a corner.
 
-The run before it, on commit e231879, took 75 minutes with other simulations sharing the machine for its first 45 minutes, and 74.7 minutes for the rows.
+The run before it, on commit 6dc54b1, took 89 minutes from start to verdict: exit 0, SIGNOFF OPEN, the fault passed. The rows took 88.2 minutes (5,294 s), bound by the typical loop run, whose lock transient took 69 CPU-minutes (56 in the run before) while up to four other design simulations shared the machine. The crossed-latch fault on the one-stage `div2` bench took 12 seconds. That is inside the 120-minute hard limit but over the 60-minute target, and the typical lock run alone is over the 30 CPU-minutes that one CI bench may take at its corner. The two-run lock method with the loop model replaces it in CI.
+
+The run before that, on commit e231879, took 75 minutes with other simulations sharing the machine for its first 45 minutes, and 74.7 minutes for the rows.
 
 | Bench | CPU time at one corner or point | Source |
 |---|---|---|
