@@ -43,9 +43,10 @@ xpfd vddd 0 ref fb up dn perr pfd
 vce vce 0 {0.5*vdd}
 xe vdda vddd 0 up dn vce lo hi hi hi lo lo lo hi ibe cp
 
-* Use KLU, with a 10 GOhm shunt on every node for the switches' inner nodes
-* Sparse's factorisation took 343 of 399 CPU-s of an 8 ns run at fast. KLU alone stops on the switches' inner
-* nodes, which have no DC path while both switches are off; the shunt draws about 0.1 nA from each.
+* solver
+* Sparse's factorisation took 343 of 399 CPU-s of an 8 ns run at fast, so KLU is used. KLU alone stops on the
+* switches' inner nodes, which have no DC path while both switches are off, so every node gets a 10 GOhm shunt
+* (about 0.1 nA each).
 .options klu rshunt=1e10
 .tran 100p 53n
 
