@@ -45,7 +45,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
 | Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.080 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
 
-At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch, where they meet every oscillator row at eight of the nine points and at the four range crossings. They are not merged, because the whole loop does not lock with them yet: the core's frequency settles for tens of nanoseconds after start, which the loop bench's short search does not see (the design review, section "Review of the common-mode-controlled core"). The pump's two-stage dummy-node buffer lets the pump bench solve at fast, where `pump_current` and `perr_threshold` miss. The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
+At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch, where they meet every oscillator row at eight of the nine points and at the four range crossings (schematic, run `osc9` and the crossing runs of Range crossings, section "Results", outside this run). They are not merged, because the whole loop does not lock with them yet: the core's frequency settles for tens of nanoseconds after start, which the loop bench's short search does not see (the design review, section "Review of the common-mode-controlled core"). The pump's two-stage dummy-node buffer lets the pump bench solve at fast, where `pump_current` and `perr_threshold` miss. The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 

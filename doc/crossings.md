@@ -22,7 +22,7 @@ The blocks whose circuits are final were run on commit 26f5202 with `signoff sim
 
 The divider bench at `slow_cold` first ran past its 20-minute limit. Its transient had finished, and the time went into `.meas` lines over every time point (see "divider bench: the measures outlast the simulation at slow and cold" in the failure notes). With those measures moved into the control block, the same bench gave 32 at `slow_cold` in 8.6 CPU-minutes (`signoff sim benches/crossings.toml divider --corner slow_cold`, schematic, on the commit that made the change).
 
-The pump and spur benches were run on commit 802a77c with `signoff sim benches/crossings.toml pump spur` at the four crossings (run `cross_main`, schematic, no mismatch samples). The pump has its two-stage dummy-node buffer, and the spur bench uses the core of the main line.
+The pump and spur benches were run on a tree identical to commit 802a77c (its commit message was reworded after the run) with `signoff sim benches/crossings.toml pump spur` at the four crossings (run `cross_main`, schematic, no mismatch samples). The pump has its two-stage dummy-node buffer, and the spur bench uses the core of the main line.
 
 | Row | slow_cold | fast_hot_low | mos_slow_passive_fast | mos_fast_passive_slow |
 |---|---|---|---|---|
