@@ -30,8 +30,8 @@ xlvl_win_en vdda vddd vss win_en win_en_h win_en_hb lvl_up
 xbias vdda vss bias_en_h ib_cp ib_dac ib_neg ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win bias_dvbe
 
 * oscillator and gyrator bias
-xcore vdda vss tankp tankn vctrl band0_h band1_h band2_h band3_h gyr ib_neg aivco_core
-xdac vdda vss dac0_h dac1_h dac2_h dac3_h dac4_h dac5_h ib_dac dac_fast_h gyr gyro_dac
+xcore vdda vss tankp tankn vctrl band0_h band1_h band2_h band3_h gyr gref ib_neg aivco_core
+xdac vdda vss dac0_h dac1_h dac2_h dac3_h dac4_h dac5_h ib_dac dac_fast_h gyr gref gyro_dac
 
 * output buffer
 xbuf vdda vss tankp tankn clk_outp clk_outn ib_buf cml_buf
@@ -64,4 +64,5 @@ xw_fb fb vss cparasitic C=5f
 xw_up up vss cparasitic C=5f
 xw_dn dn vss cparasitic C=5f
 xw_gyr gyr vss cparasitic C=10f
+xw_gref gref vss cparasitic C=10f
 .ends dulgyro

@@ -6,126 +6,251 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdda sim_pinnumber=1}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=code0 sim_pinnumber=3}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=code1 sim_pinnumber=4}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=code2 sim_pinnumber=5}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=code3 sim_pinnumber=6}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4 sim_pinnumber=7}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=code5 sim_pinnumber=8}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=code0 sim_pinnumber=3}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=code1 sim_pinnumber=4}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=code2 sim_pinnumber=5}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=code3 sim_pinnumber=6}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=code4 sim_pinnumber=7}
+C {ipin.sym} -400 -120 0 0 {name=p8 lab=code5 sim_pinnumber=8}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=ib_ref sim_pinnumber=9}
-C {iopin.sym} -400 -40 0 0 {name=p10 lab=fast sim_pinnumber=10}
-C {iopin.sym} -400 0 0 0 {name=p11 lab=gyr sim_pinnumber=11}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MREF model=sg13_hv_nmos w=16e-6 l=2e-6 ng=4 m=1 spiceprefix=X}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=fast sim_pinnumber=10}
+C {opin.sym} -400 0 0 0 {name=p11 lab=gyr sim_pinnumber=11}
+C {iopin.sym} -400 40 0 0 {name=p12 lab=gref sim_pinnumber=12}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNI model=sg13_hv_nmos w=2u l=8u ng=1 m=10 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib_ref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_ref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {input diode, 16 units at 20 uA} -80 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MOFS model=sg13_hv_nmos w=8e-6 l=2e-6 ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=gyr_raw}
+T {10 units take the 20 uA of ib_ref} -80 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNO model=sg13_hv_nmos w=2u l=8u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ib_ref}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {offset 10 uA sets gyr at code 0} 420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MS0 model=sg13_hv_nmos w=1e-6 l=8e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=sink0}
-C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ib_ref}
-C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
-T {bit 0 sink, 0.3125 uA} 920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MW0 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l13 lab=sink0}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=code0}
-C {lab_pin.sym} 1520 -30 0 1 {name=l15 lab=gyr_raw}
-C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vdda}
-T {conducts while the bit is low} 1420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MS1 model=sg13_hv_nmos w=1e-6 l=4e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l17 lab=sink1}
-C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=ib_ref}
-C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=vss}
-T {bit 1 sink, 0.625 uA} 1920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MW1 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 30 0 1 {name=l21 lab=sink1}
-C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=code1}
-C {lab_pin.sym} 2520 -30 0 1 {name=l23 lab=gyr_raw}
-C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vdda}
-T {conducts while the bit is low} 2420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MS2 model=sg13_hv_nmos w=1e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=sink2}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=ib_ref}
-C {lab_pin.sym} 20 330 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vss}
-T {bit 2 sink, 1.25 uA} -80 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MW2 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 330 0 1 {name=l29 lab=sink2}
-C {lab_pin.sym} 480 300 0 0 {name=l30 lab=code2}
-C {lab_pin.sym} 520 270 0 1 {name=l31 lab=gyr_raw}
-C {lab_pin.sym} 520 300 0 1 {name=l32 lab=vdda}
-T {conducts while the bit is low} 420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MS3 model=sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=sink3}
-C {lab_pin.sym} 980 300 0 0 {name=l34 lab=ib_ref}
-C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vss}
-T {bit 3 sink, 2.5 uA} 920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MW3 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 1 {name=l37 lab=sink3}
-C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=code3}
-C {lab_pin.sym} 1520 270 0 1 {name=l39 lab=gyr_raw}
-C {lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdda}
-T {conducts while the bit is low} 1420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MS4 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=sink4}
-C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=ib_ref}
-C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
-T {bit 4 sink, 5 uA} 1920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 300 0 0 {name=MW4 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 330 0 1 {name=l45 lab=sink4}
-C {lab_pin.sym} 2480 300 0 0 {name=l46 lab=code4}
-C {lab_pin.sym} 2520 270 0 1 {name=l47 lab=gyr_raw}
-C {lab_pin.sym} 2520 300 0 1 {name=l48 lab=vdda}
-T {conducts while the bit is low} 2420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MS5 model=sg13_hv_nmos w=8e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=sink5}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=ib_ref}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {bit 5 sink, 10 uA} -80 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MW5 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 630 0 1 {name=l53 lab=sink5}
-C {lab_pin.sym} 480 600 0 0 {name=l54 lab=code5}
-C {lab_pin.sym} 520 570 0 1 {name=l55 lab=gyr_raw}
-C {lab_pin.sym} 520 600 0 1 {name=l56 lab=vdda}
-T {conducts while the bit is low} 420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RDAC w=0.5e-6 l=58.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l57 lab=vdda}
-C {lab_pin.sym} 1000 630 0 0 {name=l58 lab=gyr_raw}
-T {9.5 mV per LSB from 0.3125 uA} 920 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RF w=0.5e-6 l=133.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 570 0 0 {name=l59 lab=gyr_raw}
-C {lab_pin.sym} 1500 630 0 0 {name=l60 lab=gyr}
-T {filter, 0.5 us with RDAC and CF} 1420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CF model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l61 lab=vdda}
-C {lab_pin.sym} 2000 630 0 0 {name=l62 lab=gyr}
-T {filter, referred to vdda like the tank} 1920 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 600 0 0 {name=MFI model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 630 0 1 {name=l63 lab=fast_b}
-C {lab_pin.sym} 2480 600 0 0 {name=l64 lab=fast}
-C {lab_pin.sym} 2520 570 0 1 {name=l65 lab=vdda}
-C {lab_pin.sym} 2520 600 0 1 {name=l66 lab=vdda}
-T {inverter for the bypass} 2420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MFN model=sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l67 lab=fast_b}
-C {lab_pin.sym} -20 900 0 0 {name=l68 lab=fast}
-C {lab_pin.sym} 20 930 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 20 900 0 1 {name=l70 lab=vss}
-T {inverter for the bypass} -80 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=MBY model=sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l71 lab=gyr}
-C {lab_pin.sym} 480 900 0 0 {name=l72 lab=fast_b}
-C {lab_pin.sym} 520 870 0 1 {name=l73 lab=gyr_raw}
-C {lab_pin.sym} 520 900 0 1 {name=l74 lab=vdda}
-T {shorts RF while fast is high} 420 970 0 0 0.2 0.2 {}
+T {one unit, 2 uA, 8 um long to hold 10:1 with 1 V more drain} 420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPR model=sg13_hv_pmos w=8u l=5u ng=2 m=10 spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} 980 0 0 0 {name=l10 lab=pb}
+C {lab_pin.sym} 1020 -30 0 1 {name=l11 lab=vdda}
+C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vdda}
+T {ten DAC units at 0.2 uA each} 920 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RD w=1e-6 l=108.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l13 lab=gyr_raw}
+C {lab_pin.sym} 1500 30 0 0 {name=l14 lab=gref}
+T {28.0 kOhm alone sets the step, 5.75 mV at 25 C from the 0.205 uA unit (about dVbe x RD/R1 / 50), as wide as R1 in bias_dvbe so the ratio tracks} 1420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RF w=0.5e-6 l=567e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=gyr_raw}
+C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=gyr}
+T {288 kOhm, 0.43 us with CF} 1920 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CF model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 0 {name=l17 lab=gyr}
+C {lab_pin.sym} 2500 30 0 0 {name=l18 lab=vss}
+T {1.5 pF, 0.43 us with RF} 2420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l19 lab=gref}
+C {lab_pin.sym} 0 330 0 0 {name=l20 lab=vss}
+T {1 pF holds gref against the switch charge} -80 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MFP model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 330 0 1 {name=l21 lab=fast_b}
+C {lab_pin.sym} 480 300 0 0 {name=l22 lab=fast}
+C {lab_pin.sym} 520 270 0 1 {name=l23 lab=vdda}
+C {lab_pin.sym} 520 300 0 1 {name=l24 lab=vdda}
+T {inverter for the bypass, minimum} 420 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MFN model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l25 lab=fast_b}
+C {lab_pin.sym} 980 300 0 0 {name=l26 lab=fast}
+C {lab_pin.sym} 1020 330 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l28 lab=vss}
+T {inverter for the bypass, minimum} 920 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MTN model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=gyr_raw}
+C {lab_pin.sym} 1480 300 0 0 {name=l30 lab=fast}
+C {lab_pin.sym} 1520 330 0 1 {name=l31 lab=gyr}
+C {lab_pin.sym} 1520 300 0 1 {name=l32 lab=vss}
+T {bypass of RF, a few kOhm against RD} 1420 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MTP model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 1 {name=l33 lab=gyr}
+C {lab_pin.sym} 1980 300 0 0 {name=l34 lab=fast_b}
+C {lab_pin.sym} 2020 270 0 1 {name=l35 lab=gyr_raw}
+C {lab_pin.sym} 2020 300 0 1 {name=l36 lab=vdda}
+T {bypass of RF, carries gyr near 2 V} 1920 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MU0 model=sg13_hv_pmos w=8u l=5u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l37 lab=u0}
+C {lab_pin.sym} -20 600 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 20 570 0 1 {name=l39 lab=vdda}
+C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdda}
+T {unit, W/L 1.6 stays saturated with 0.2 V across, two fingers share the drain to cut the switch charge} -80 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 600 0 0 {name=MG0 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 630 0 1 {name=l41 lab=gyr_raw}
+C {lab_pin.sym} 480 600 0 0 {name=l42 lab=code0_b}
+C {lab_pin.sym} 520 570 0 1 {name=l43 lab=u0}
+C {lab_pin.sym} 520 600 0 1 {name=l44 lab=vdda}
+T {to gyr_raw, wide to drop little at bit 5} 420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MR0 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 1 {name=l45 lab=gref}
+C {lab_pin.sym} 980 600 0 0 {name=l46 lab=code0}
+C {lab_pin.sym} 1020 570 0 1 {name=l47 lab=u0}
+C {lab_pin.sym} 1020 600 0 1 {name=l48 lab=vdda}
+T {to gref, matches MG0} 920 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MIP0 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l49 lab=code0_b}
+C {lab_pin.sym} 1480 600 0 0 {name=l50 lab=code0}
+C {lab_pin.sym} 1520 570 0 1 {name=l51 lab=vdda}
+C {lab_pin.sym} 1520 600 0 1 {name=l52 lab=vdda}
+T {bit inverter, minimum} 1420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MIN0 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l53 lab=code0_b}
+C {lab_pin.sym} 1980 600 0 0 {name=l54 lab=code0}
+C {lab_pin.sym} 2020 630 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l56 lab=vss}
+T {bit inverter, minimum} 1920 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MU1 model=sg13_hv_pmos w=8u l=5u ng=2 m=2 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l57 lab=u1}
+C {lab_pin.sym} -20 900 0 0 {name=l58 lab=pb}
+C {lab_pin.sym} 20 870 0 1 {name=l59 lab=vdda}
+C {lab_pin.sym} 20 900 0 1 {name=l60 lab=vdda}
+T {bit 1, two units} -80 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=MG1 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 930 0 1 {name=l61 lab=gyr_raw}
+C {lab_pin.sym} 480 900 0 0 {name=l62 lab=code1_b}
+C {lab_pin.sym} 520 870 0 1 {name=l63 lab=u1}
+C {lab_pin.sym} 520 900 0 1 {name=l64 lab=vdda}
+T {to gyr_raw, as MG0} 420 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MR1 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 1 {name=l65 lab=gref}
+C {lab_pin.sym} 980 900 0 0 {name=l66 lab=code1}
+C {lab_pin.sym} 1020 870 0 1 {name=l67 lab=u1}
+C {lab_pin.sym} 1020 900 0 1 {name=l68 lab=vdda}
+T {to gref, as MR0} 920 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MIP1 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 1 {name=l69 lab=code1_b}
+C {lab_pin.sym} 1480 900 0 0 {name=l70 lab=code1}
+C {lab_pin.sym} 1520 870 0 1 {name=l71 lab=vdda}
+C {lab_pin.sym} 1520 900 0 1 {name=l72 lab=vdda}
+T {bit inverter, minimum} 1420 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MIN1 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l73 lab=code1_b}
+C {lab_pin.sym} 1980 900 0 0 {name=l74 lab=code1}
+C {lab_pin.sym} 2020 930 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 2020 900 0 1 {name=l76 lab=vss}
+T {bit inverter, minimum} 1920 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MU2 model=sg13_hv_pmos w=8u l=5u ng=2 m=4 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l77 lab=u2}
+C {lab_pin.sym} -20 1200 0 0 {name=l78 lab=pb}
+C {lab_pin.sym} 20 1170 0 1 {name=l79 lab=vdda}
+C {lab_pin.sym} 20 1200 0 1 {name=l80 lab=vdda}
+T {bit 2, four units} -80 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1200 0 0 {name=MG2 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1230 0 1 {name=l81 lab=gyr_raw}
+C {lab_pin.sym} 480 1200 0 0 {name=l82 lab=code2_b}
+C {lab_pin.sym} 520 1170 0 1 {name=l83 lab=u2}
+C {lab_pin.sym} 520 1200 0 1 {name=l84 lab=vdda}
+T {to gyr_raw, as MG0} 420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1200 0 0 {name=MR2 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 1 {name=l85 lab=gref}
+C {lab_pin.sym} 980 1200 0 0 {name=l86 lab=code2}
+C {lab_pin.sym} 1020 1170 0 1 {name=l87 lab=u2}
+C {lab_pin.sym} 1020 1200 0 1 {name=l88 lab=vdda}
+T {to gref, as MR0} 920 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MIP2 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1230 0 1 {name=l89 lab=code2_b}
+C {lab_pin.sym} 1480 1200 0 0 {name=l90 lab=code2}
+C {lab_pin.sym} 1520 1170 0 1 {name=l91 lab=vdda}
+C {lab_pin.sym} 1520 1200 0 1 {name=l92 lab=vdda}
+T {bit inverter, minimum} 1420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MIN2 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l93 lab=code2_b}
+C {lab_pin.sym} 1980 1200 0 0 {name=l94 lab=code2}
+C {lab_pin.sym} 2020 1230 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2020 1200 0 1 {name=l96 lab=vss}
+T {bit inverter, minimum} 1920 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MU3 model=sg13_hv_pmos w=8u l=5u ng=2 m=8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=u3}
+C {lab_pin.sym} -20 1500 0 0 {name=l98 lab=pb}
+C {lab_pin.sym} 20 1470 0 1 {name=l99 lab=vdda}
+C {lab_pin.sym} 20 1500 0 1 {name=l100 lab=vdda}
+T {bit 3, eight units} -80 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1500 0 0 {name=MG3 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 1 {name=l101 lab=gyr_raw}
+C {lab_pin.sym} 480 1500 0 0 {name=l102 lab=code3_b}
+C {lab_pin.sym} 520 1470 0 1 {name=l103 lab=u3}
+C {lab_pin.sym} 520 1500 0 1 {name=l104 lab=vdda}
+T {to gyr_raw, as MG0} 420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1500 0 0 {name=MR3 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 1 {name=l105 lab=gref}
+C {lab_pin.sym} 980 1500 0 0 {name=l106 lab=code3}
+C {lab_pin.sym} 1020 1470 0 1 {name=l107 lab=u3}
+C {lab_pin.sym} 1020 1500 0 1 {name=l108 lab=vdda}
+T {to gref, as MR0} 920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MIP3 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1530 0 1 {name=l109 lab=code3_b}
+C {lab_pin.sym} 1480 1500 0 0 {name=l110 lab=code3}
+C {lab_pin.sym} 1520 1470 0 1 {name=l111 lab=vdda}
+C {lab_pin.sym} 1520 1500 0 1 {name=l112 lab=vdda}
+T {bit inverter, minimum} 1420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MIN3 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l113 lab=code3_b}
+C {lab_pin.sym} 1980 1500 0 0 {name=l114 lab=code3}
+C {lab_pin.sym} 2020 1530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=l116 lab=vss}
+T {bit inverter, minimum} 1920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MU4 model=sg13_hv_pmos w=8u l=5u ng=2 m=16 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l117 lab=u4}
+C {lab_pin.sym} -20 1800 0 0 {name=l118 lab=pb}
+C {lab_pin.sym} 20 1770 0 1 {name=l119 lab=vdda}
+C {lab_pin.sym} 20 1800 0 1 {name=l120 lab=vdda}
+T {bit 4, 16 units} -80 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1800 0 0 {name=MG4 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1830 0 1 {name=l121 lab=gyr_raw}
+C {lab_pin.sym} 480 1800 0 0 {name=l122 lab=code4_b}
+C {lab_pin.sym} 520 1770 0 1 {name=l123 lab=u4}
+C {lab_pin.sym} 520 1800 0 1 {name=l124 lab=vdda}
+T {to gyr_raw, as MG0} 420 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1800 0 0 {name=MR4 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1830 0 1 {name=l125 lab=gref}
+C {lab_pin.sym} 980 1800 0 0 {name=l126 lab=code4}
+C {lab_pin.sym} 1020 1770 0 1 {name=l127 lab=u4}
+C {lab_pin.sym} 1020 1800 0 1 {name=l128 lab=vdda}
+T {to gref, as MR0} 920 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MIP4 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1830 0 1 {name=l129 lab=code4_b}
+C {lab_pin.sym} 1480 1800 0 0 {name=l130 lab=code4}
+C {lab_pin.sym} 1520 1770 0 1 {name=l131 lab=vdda}
+C {lab_pin.sym} 1520 1800 0 1 {name=l132 lab=vdda}
+T {bit inverter, minimum} 1420 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MIN4 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l133 lab=code4_b}
+C {lab_pin.sym} 1980 1800 0 0 {name=l134 lab=code4}
+C {lab_pin.sym} 2020 1830 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 2020 1800 0 1 {name=l136 lab=vss}
+T {bit inverter, minimum} 1920 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MU5 model=sg13_hv_pmos w=8u l=5u ng=2 m=32 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l137 lab=u5}
+C {lab_pin.sym} -20 2100 0 0 {name=l138 lab=pb}
+C {lab_pin.sym} 20 2070 0 1 {name=l139 lab=vdda}
+C {lab_pin.sym} 20 2100 0 1 {name=l140 lab=vdda}
+T {bit 5, 32 units} -80 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2100 0 0 {name=MG5 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 1 {name=l141 lab=gyr_raw}
+C {lab_pin.sym} 480 2100 0 0 {name=l142 lab=code5_b}
+C {lab_pin.sym} 520 2070 0 1 {name=l143 lab=u5}
+C {lab_pin.sym} 520 2100 0 1 {name=l144 lab=vdda}
+T {to gyr_raw, as MG0} 420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2100 0 0 {name=MR5 model=sg13_hv_pmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 2130 0 1 {name=l145 lab=gref}
+C {lab_pin.sym} 980 2100 0 0 {name=l146 lab=code5}
+C {lab_pin.sym} 1020 2070 0 1 {name=l147 lab=u5}
+C {lab_pin.sym} 1020 2100 0 1 {name=l148 lab=vdda}
+T {to gref, as MR0} 920 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2100 0 0 {name=MIP5 model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2130 0 1 {name=l149 lab=code5_b}
+C {lab_pin.sym} 1480 2100 0 0 {name=l150 lab=code5}
+C {lab_pin.sym} 1520 2070 0 1 {name=l151 lab=vdda}
+C {lab_pin.sym} 1520 2100 0 1 {name=l152 lab=vdda}
+T {bit inverter, minimum} 1420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=MIN5 model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=l153 lab=code5_b}
+C {lab_pin.sym} 1980 2100 0 0 {name=l154 lab=code5}
+C {lab_pin.sym} 2020 2130 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 2020 2100 0 1 {name=l156 lab=vss}
+T {bit inverter, minimum} 1920 2170 0 0 0.2 0.2 {}

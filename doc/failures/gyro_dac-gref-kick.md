@@ -9,3 +9,7 @@ Bit 5 leaves `gref` as its gref switch turns off, but its `gyr_raw` switch turns
 ## Fix
 
 CR, a 1 pF cap_cmim from `gref` to vss, is placed in the DAC. The kick is then 8.3 mV at typical 25 C, 6.4 mV at slow 125 C and 9.2 mV at fast -40 C, and lasts less than 1 ns above one LSB (runs udac_carry). The DC steps, the settling times and the noise on `gyr` did not change.
+
+## Redrawn DAC
+
+The DAC as drawn in `cells/gyro_dac.sch` has larger units (8/5 um, two fingers), so more drain charge moves at the carry. With CR kept at 1 pF and `bias_dvbe` feeding `ib_ref`, the kick on `gref` is 13.8 and 18.6 mV (31 to 32 and back) at typical 25 C, 19.9 and 24.1 mV at slow 125 C and 10.2 and 15.1 mV at fast -40 C, and `gref` stays more than one LSB from its end value for 3.0 to 5.3 ns; `gyr` passes its end values by at most 0.32 mV, and `gref` returns to within 5 uV (runs gdac_tran, schematic, scratch deck with the replica stand-in). The kick lasts one to two oscillator-bias time constants of the core and under a reference cycle, so the calibration's single-step moves are not expected to unlock the loop; that is checked only when the model's temperature ramp with drift calibration is built.
