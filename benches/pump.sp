@@ -1,24 +1,33 @@
 pump bench: pfd, cp and lvl_up at icp code 14
-* supplies and bias
+* supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-iiba vdda iba 20u
-iibb vdda ibb 20u
-iibc vdda ibc 20u
-iibd vdda ibd 20u
-iibe vdda ibe 20u
 
 * code levels through lvl_up cells
 vlow low 0 0
 xone one low vddd 0 sg13g2_inv_1
 xcode vdda vddd 0 one hi lo lvl_up
 
+* one bias cell for each pump, enabled from hi
+* The eight outputs that feed other blocks share one 5 kOhm load, about 0.9 V at their 180 uA.
+xbiasa vdda 0 hi iba sparea sparea sparea sparea sparea sparea sparea sparea bias_dvbe
+xbiasb vdda 0 hi ibb spareb spareb spareb spareb spareb spareb spareb spareb bias_dvbe
+xbiasc vdda 0 hi ibc sparec sparec sparec sparec sparec sparec sparec sparec bias_dvbe
+xbiasd vdda 0 hi ibd spared spared spared spared spared spared spared spared bias_dvbe
+xbiase vdda 0 hi ibe sparee sparee sparee sparee sparee sparee sparee sparee bias_dvbe
+rsparea sparea 0 5k
+rspareb spareb 0 5k
+rsparec sparec 0 5k
+rspared spared 0 5k
+rsparee sparee 0 5k
+
 * static up and dn through kit inverters
 xupon upon low vddd 0 sg13g2_inv_1
 xupoff upoff one vddd 0 sg13g2_inv_1
 
 * vctrl held by the bench at 0.35, 0.5 and 0.65 VDDA in turn
-vset set 0 pwl(0 {0.35*vdd} 16n {0.35*vdd} 17n {0.5*vdd} 32n {0.5*vdd} 33n {0.65*vdd})
+* Each step is followed by 48 ns, because the pump settles to 0.1% within 46 ns of a step at every corner.
+vset set 0 pwl(0 {0.35*vdd} 16n {0.35*vdd} 17n {0.5*vdd} 65n {0.5*vdd} 66n {0.65*vdd})
 ea vca 0 set 0 1
 eb vcb 0 set 0 1
 ec vcc 0 set 0 1
@@ -48,17 +57,16 @@ xe vdda vddd 0 up dn vce lo hi hi hi lo lo lo hi ibe cp
 * switches' inner nodes, which have no DC path while both switches are off, so every node gets a 10 GOhm shunt
 * (about 0.1 nA each).
 .options klu rshunt=1e10
-.tran 100p 53n
 
-* pump currents
-.meas tran iup_lo find i(vma) at=15n
-.meas tran iup_mid find i(vma) at=31n
-.meas tran iup_hi find i(vma) at=47n
-.meas tran idn_lo find i(vmb) at=15n
-.meas tran idn_mid find i(vmb) at=31n
-.meas tran idn_hi find i(vmb) at=47n
-.meas tran imin find i(vmc) at=31n
-.meas tran imax find i(vmd) at=31n
+* pump currents, each the mean of the last 4 ns of its level
+.meas tran iup_lo avg i(vma) from=12n to=16n
+.meas tran iup_mid avg i(vma) from=61n to=65n
+.meas tran iup_hi avg i(vma) from=110n to=114n
+.meas tran idn_lo avg i(vmb) from=12n to=16n
+.meas tran idn_mid avg i(vmb) from=61n to=65n
+.meas tran idn_hi avg i(vmb) from=110n to=114n
+.meas tran imin avg i(vmc) from=61n to=65n
+.meas tran imax avg i(vmd) from=61n to=65n
 .meas tran icp_ua param='-1e6*iup_mid'
 .meas tran icp_min_ua param='-1e6*imin'
 .meas tran icp_max_ua param='-1e6*imax'
@@ -74,5 +82,17 @@ xe vdda vddd 0 up dn vce lo hi hi hi lo lo lo hi ibe cp
 * perr threshold: cycle k has 40 ps x k of lag
 .meas tran perrrise when v(perr)={0.5*vddd} rise=1
 .meas tran perr_threshold_ps param='40*floor((perrrise - 1n)/4n) - 20'
+
+* operating point from rest
+* Gmin and source stepping fail at fast with the five bias cells in, so the operating point is taken from a
+* 3 us transient from rest with the sources on, in which every bias cell starts by itself.
+.control
+optran 0 0 0 1n 3u 0
+tran 100p 114n
+rusage time tranpoints
+
+* stop here, because batch mode would evaluate the .meas lines a second time and fail them
+quit 0
+.endc
 
 .end

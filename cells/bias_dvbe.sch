@@ -76,10 +76,10 @@ C {lab_pin.sym} 1980 300 0 0 {name=l36 lab=vs2}
 C {lab_pin.sym} 2020 330 0 1 {name=l37 lab=nv}
 C {lab_pin.sym} 2020 300 0 1 {name=l38 lab=vss}
 T {follower puts one Vbe on R2} 1920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R2 w=0.5e-6 l=102e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R2 w=0.5e-6 l=68.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l39 lab=nv}
 C {lab_pin.sym} 2500 330 0 0 {name=l40 lab=vss}
-T {Vbe / R2 is the CTAT part of the ZTAT current} 2420 370 0 0 0.2 0.2 {}
+T {Vbe / R2, 20 uA, the CTAT part of the ZTAT current before Vbe / R3 is taken off} 2420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MV1 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l41 lab=pv}
 C {lab_pin.sym} -20 600 0 0 {name=l42 lab=pv}
@@ -168,27 +168,43 @@ C {lab_pin.sym} 980 1200 0 0 {name=l96 lab=pg}
 C {lab_pin.sym} 1020 1170 0 1 {name=l97 lab=vdda}
 C {lab_pin.sym} 1020 1200 0 1 {name=l98 lab=vdda}
 T {10 uA PTAT} 920 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MZ1 model=sg13_hv_pmos w=2.4u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MZ1 model=sg13_hv_pmos w=5u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1230 0 1 {name=l99 lab=ib_cp}
 C {lab_pin.sym} 1480 1200 0 0 {name=l100 lab=pg}
 C {lab_pin.sym} 1520 1170 0 1 {name=l101 lab=vdda}
 C {lab_pin.sym} 1520 1200 0 1 {name=l102 lab=vdda}
-T {PTAT share of the 20 uA ZTAT} 1420 1270 0 0 0.2 0.2 {}
+T {PTAT share of the 20 uA ZTAT, 12.5 uA} 1420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MZ2 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 1 {name=l103 lab=ib_cp}
 C {lab_pin.sym} 1980 1200 0 0 {name=l104 lab=pv}
 C {lab_pin.sym} 2020 1170 0 1 {name=l105 lab=vdda}
 C {lab_pin.sym} 2020 1200 0 1 {name=l106 lab=vdda}
-T {Vbe/R share of the 20 uA ZTAT} 1920 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1200 0 0 {name=MZ3 model=sg13_hv_pmos w=2.4u l=2u ng=1 m=1 spiceprefix=X}
+T {Vbe / R2 - Vbe / R3 share of the 20 uA ZTAT, 7.5 uA} 1920 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1200 0 0 {name=MO8 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 1230 0 1 {name=l107 lab=ib_dac}
 C {lab_pin.sym} 2480 1200 0 0 {name=l108 lab=pg}
 C {lab_pin.sym} 2520 1170 0 1 {name=l109 lab=vdda}
 C {lab_pin.sym} 2520 1200 0 1 {name=l110 lab=vdda}
-T {PTAT share of the 20 uA ZTAT} 2420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MZ4 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l111 lab=ib_dac}
-C {lab_pin.sym} -20 1500 0 0 {name=l112 lab=pv}
-C {lab_pin.sym} 20 1470 0 1 {name=l113 lab=vdda}
-C {lab_pin.sym} 20 1500 0 1 {name=l114 lab=vdda}
-T {Vbe/R share of the 20 uA ZTAT} -80 1570 0 0 0.2 0.2 {}
+T {20 uA PTAT, so the DAC step follows RD/R1 and not the resistor corner} 2420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1500 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1470 0 1 {name=l111 lab=ph}
+C {lab_pin.sym} -20 1500 0 0 {name=l112 lab=vs2}
+C {lab_pin.sym} 20 1530 0 1 {name=l113 lab=nh}
+C {lab_pin.sym} 20 1500 0 1 {name=l114 lab=vss}
+T {follower puts one Vbe on R3} -80 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 1500 0 0 {name=R3 w=1e-6 l=38e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 1470 0 0 {name=l115 lab=nh}
+C {lab_pin.sym} 500 1530 0 0 {name=l116 lab=vss}
+T {rhigh moves 25% at the resistor corners against 10% for rppd, so taking Vbe / R3 (13 uA) off the rppd shares holds ib_cp over them} 420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1500 0 0 {name=MW1 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 1 {name=l117 lab=ph}
+C {lab_pin.sym} 980 1500 0 0 {name=l118 lab=ph}
+C {lab_pin.sym} 1020 1470 0 1 {name=l119 lab=vdda}
+C {lab_pin.sym} 1020 1500 0 1 {name=l120 lab=vdda}
+T {diode of the Vbe / R3 mirror, same as MV1} 920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MW2 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1530 0 1 {name=l121 lab=pv}
+C {lab_pin.sym} 1480 1500 0 0 {name=l122 lab=ph}
+C {lab_pin.sym} 1520 1470 0 1 {name=l123 lab=vdda}
+C {lab_pin.sym} 1520 1500 0 1 {name=l124 lab=vdda}
+T {feeds Vbe / R3 into pv, so MV1 and MZ2 carry Vbe / R2 - Vbe / R3} 1420 1570 0 0 0.2 0.2 {}

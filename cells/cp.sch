@@ -29,13 +29,13 @@ C {lab_pin.sym} 230 0 0 0 {name=l902 lab=ib}
 C {lab_pin.sym} 270 30 0 1 {name=l903 lab=vbn}
 C {lab_pin.sym} 270 0 0 1 {name=l904 lab=vss}
 T {off at the 0.24 V across RN, keeps ib out of the rppd model's range before MN1 conducts} 170 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN1 model=sg13_hv_nmos w=4u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN1 model=sg13_hv_nmos w=4u l=1u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l3 lab=sn}
 C {lab_pin.sym} 480 0 0 0 {name=l4 lab=vbn}
 C {lab_pin.sym} 520 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l6 lab=vss}
-T {20 uA at the unit density of 15 uA per 3 um} 420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN2 model=sg13_hv_nmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
+T {20 uA at the unit density of 15 uA per 3 um, in 0.5 um fingers like every unit so the narrow-width shift cancels in the ratios} 420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN2 model=sg13_hv_nmos w=4u l=0.5u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 980 0 0 0 {name=l8 lab=ib}
 C {lab_pin.sym} 1020 30 0 1 {name=l9 lab=sn}
@@ -53,13 +53,13 @@ C {lab_pin.sym} 1980 0 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 2020 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l18 lab=vss}
 T {inverter for en} 1920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=MDbase1 model=sg13_hv_nmos w=3u l=1u ng=1 m=10 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=MDbase1 model=sg13_hv_nmos w=3u l=1u ng=6 m=10 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l27 lab=dbases}
 C {lab_pin.sym} 480 300 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 520 330 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l30 lab=vss}
 T {10 x 15 uA unit, the 150 uA base} 420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MDbase2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=10 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MDbase2 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=10 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l31 lab=dbasec}
 C {lab_pin.sym} 980 300 0 0 {name=l32 lab=ib}
 C {lab_pin.sym} 1020 330 0 1 {name=l33 lab=dbases}
@@ -71,13 +71,13 @@ C {lab_pin.sym} 1480 300 0 0 {name=l36 lab=vdda}
 C {lab_pin.sym} 1520 330 0 1 {name=l37 lab=dbasec}
 C {lab_pin.sym} 1520 300 0 1 {name=l38 lab=vss}
 T {always on, matches the code switches} 1420 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MDb01 model=sg13_hv_nmos w=1.5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MDb01 model=sg13_hv_nmos w=1.5u l=1u ng=3 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l39 lab=db0s}
 C {lab_pin.sym} 1980 300 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 2020 330 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l42 lab=vss}
-T {half unit, 1.5 um: the LSB of 7.5 uA} 1920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MDb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=1 m=1 spiceprefix=X}
+T {half unit, three of the 0.5 um fingers: the LSB of 7.5 uA} 1920 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=MDb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=3 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 1 {name=l43 lab=db0c}
 C {lab_pin.sym} 2480 300 0 0 {name=l44 lab=ib}
 C {lab_pin.sym} 2520 330 0 1 {name=l45 lab=db0s}
@@ -89,13 +89,13 @@ C {lab_pin.sym} -20 600 0 0 {name=l48 lab=icp0}
 C {lab_pin.sym} 20 630 0 1 {name=l49 lab=db0c}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} -80 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDb11 model=sg13_hv_nmos w=3u l=1u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l51 lab=db1s}
 C {lab_pin.sym} 480 600 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 520 630 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l54 lab=vss}
-T {one 15 uA unit (3 um)} 420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MDb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+T {one 15 uA unit (3 um in six fingers)} 420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MDb12 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l55 lab=db1c}
 C {lab_pin.sym} 980 600 0 0 {name=l56 lab=ib}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=db1s}
@@ -107,13 +107,13 @@ C {lab_pin.sym} 1480 600 0 0 {name=l60 lab=icp1}
 C {lab_pin.sym} 1520 630 0 1 {name=l61 lab=db1c}
 C {lab_pin.sym} 1520 600 0 1 {name=l62 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} 1420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MDb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MDb21 model=sg13_hv_nmos w=3u l=1u ng=6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l63 lab=db2s}
 C {lab_pin.sym} 1980 600 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 2020 630 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l66 lab=vss}
 T {2 x 15 uA unit} 1920 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 600 0 0 {name=MDb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 600 0 0 {name=MDb22 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 1 {name=l67 lab=db2c}
 C {lab_pin.sym} 2480 600 0 0 {name=l68 lab=ib}
 C {lab_pin.sym} 2520 630 0 1 {name=l69 lab=db2s}
@@ -125,13 +125,13 @@ C {lab_pin.sym} -20 900 0 0 {name=l72 lab=icp2}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=db2c}
 C {lab_pin.sym} 20 900 0 1 {name=l74 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} -80 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MDb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MDb31 model=sg13_hv_nmos w=3u l=1u ng=6 m=4 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l75 lab=db3s}
 C {lab_pin.sym} 480 900 0 0 {name=l76 lab=vbn}
 C {lab_pin.sym} 520 930 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l78 lab=vss}
 T {4 x 15 uA unit} 420 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MDb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=MDb32 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l79 lab=db3c}
 C {lab_pin.sym} 980 900 0 0 {name=l80 lab=ib}
 C {lab_pin.sym} 1020 930 0 1 {name=l81 lab=db3s}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 1480 900 0 0 {name=l84 lab=icp3}
 C {lab_pin.sym} 1520 930 0 1 {name=l85 lab=db3c}
 C {lab_pin.sym} 1520 900 0 1 {name=l86 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} 1420 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MRbase1 model=sg13_hv_nmos w=3u l=1u ng=1 m=10 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MRbase1 model=sg13_hv_nmos w=3u l=1u ng=6 m=10 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l87 lab=rbases}
 C {lab_pin.sym} 1980 900 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
 T {10 x 15 uA unit, the 150 uA base} 1920 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=MRbase2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=10 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=MRbase2 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=10 spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 1 {name=l91 lab=rbasec}
 C {lab_pin.sym} 2480 900 0 0 {name=l92 lab=ib}
 C {lab_pin.sym} 2520 930 0 1 {name=l93 lab=rbases}
@@ -161,13 +161,13 @@ C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=vdda}
 C {lab_pin.sym} 20 1230 0 1 {name=l97 lab=rbasec}
 C {lab_pin.sym} 20 1200 0 1 {name=l98 lab=vss}
 T {always on, matches the code switches} -80 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=MRb01 model=sg13_hv_nmos w=1.5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1200 0 0 {name=MRb01 model=sg13_hv_nmos w=1.5u l=1u ng=3 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l99 lab=rb0s}
 C {lab_pin.sym} 480 1200 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 520 1230 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=l102 lab=vss}
-T {half unit, 1.5 um: the LSB of 7.5 uA} 420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MRb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=1 m=1 spiceprefix=X}
+T {half unit, three of the 0.5 um fingers: the LSB of 7.5 uA} 420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MRb02 model=sg13_hv_nmos w=1.5u l=0.5u ng=3 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l103 lab=rb0c}
 C {lab_pin.sym} 980 1200 0 0 {name=l104 lab=ib}
 C {lab_pin.sym} 1020 1230 0 1 {name=l105 lab=rb0s}
@@ -179,13 +179,13 @@ C {lab_pin.sym} 1480 1200 0 0 {name=l108 lab=icp0}
 C {lab_pin.sym} 1520 1230 0 1 {name=l109 lab=rb0c}
 C {lab_pin.sym} 1520 1200 0 1 {name=l110 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} 1420 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MRb11 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MRb11 model=sg13_hv_nmos w=3u l=1u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l111 lab=rb1s}
 C {lab_pin.sym} 1980 1200 0 0 {name=l112 lab=vbn}
 C {lab_pin.sym} 2020 1230 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l114 lab=vss}
-T {one 15 uA unit (3 um)} 1920 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1200 0 0 {name=MRb12 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+T {one 15 uA unit (3 um in six fingers)} 1920 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1200 0 0 {name=MRb12 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 1170 0 1 {name=l115 lab=rb1c}
 C {lab_pin.sym} 2480 1200 0 0 {name=l116 lab=ib}
 C {lab_pin.sym} 2520 1230 0 1 {name=l117 lab=rb1s}
@@ -197,13 +197,13 @@ C {lab_pin.sym} -20 1500 0 0 {name=l120 lab=icp1}
 C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=rb1c}
 C {lab_pin.sym} 20 1500 0 1 {name=l122 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} -80 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MRb21 model=sg13_hv_nmos w=3u l=1u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1500 0 0 {name=MRb21 model=sg13_hv_nmos w=3u l=1u ng=6 m=2 spiceprefix=X}
 C {lab_pin.sym} 520 1470 0 1 {name=l123 lab=rb2s}
 C {lab_pin.sym} 480 1500 0 0 {name=l124 lab=vbn}
 C {lab_pin.sym} 520 1530 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 520 1500 0 1 {name=l126 lab=vss}
 T {2 x 15 uA unit} 420 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MRb22 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MRb22 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 1 {name=l127 lab=rb2c}
 C {lab_pin.sym} 980 1500 0 0 {name=l128 lab=ib}
 C {lab_pin.sym} 1020 1530 0 1 {name=l129 lab=rb2s}
@@ -215,13 +215,13 @@ C {lab_pin.sym} 1480 1500 0 0 {name=l132 lab=icp2}
 C {lab_pin.sym} 1520 1530 0 1 {name=l133 lab=rb2c}
 C {lab_pin.sym} 1520 1500 0 1 {name=l134 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} 1420 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MRb31 model=sg13_hv_nmos w=3u l=1u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MRb31 model=sg13_hv_nmos w=3u l=1u ng=6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l135 lab=rb3s}
 C {lab_pin.sym} 1980 1500 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 2020 1530 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2020 1500 0 1 {name=l138 lab=vss}
 T {4 x 15 uA unit} 1920 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1500 0 0 {name=MRb32 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1500 0 0 {name=MRb32 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2520 1470 0 1 {name=l139 lab=rb3c}
 C {lab_pin.sym} 2480 1500 0 0 {name=l140 lab=ib}
 C {lab_pin.sym} 2520 1530 0 1 {name=l141 lab=rb3s}
@@ -517,13 +517,13 @@ C {lab_pin.sym} 980 6000 0 0 {name=l442 lab=enb}
 C {lab_pin.sym} 1020 6030 0 1 {name=l443 lab=vss}
 C {lab_pin.sym} 1020 6000 0 1 {name=l444 lab=vss}
 T {en at the 1.2 V level for xup1 and xdn1} 920 6070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6000 0 0 {name=MDb41 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6000 0 0 {name=MDb41 model=sg13_hv_nmos w=3u l=1u ng=6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1520 5970 0 1 {name=l445 lab=db4s}
 C {lab_pin.sym} 1480 6000 0 0 {name=l446 lab=vbn}
 C {lab_pin.sym} 1520 6030 0 1 {name=l447 lab=vss}
 C {lab_pin.sym} 1520 6000 0 1 {name=l448 lab=vss}
 T {8 x 15 uA unit} 1420 6070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6000 0 0 {name=MDb42 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6000 0 0 {name=MDb42 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=8 spiceprefix=X}
 C {lab_pin.sym} 2020 5970 0 1 {name=l449 lab=db4c}
 C {lab_pin.sym} 1980 6000 0 0 {name=l450 lab=ib}
 C {lab_pin.sym} 2020 6030 0 1 {name=l451 lab=db4s}
@@ -535,13 +535,13 @@ C {lab_pin.sym} 2480 6000 0 0 {name=l454 lab=icp4}
 C {lab_pin.sym} 2520 6030 0 1 {name=l455 lab=db4c}
 C {lab_pin.sym} 2520 6000 0 1 {name=l456 lab=vss}
 T {code switch, under 50 mV at 15 uA per 2 um} 2420 6070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MRb41 model=sg13_hv_nmos w=3u l=1u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MRb41 model=sg13_hv_nmos w=3u l=1u ng=6 m=8 spiceprefix=X}
 C {lab_pin.sym} 20 6270 0 1 {name=l457 lab=rb4s}
 C {lab_pin.sym} -20 6300 0 0 {name=l458 lab=vbn}
 C {lab_pin.sym} 20 6330 0 1 {name=l459 lab=vss}
 C {lab_pin.sym} 20 6300 0 1 {name=l460 lab=vss}
 T {8 x 15 uA unit} -80 6370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 6300 0 0 {name=MRb42 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6300 0 0 {name=MRb42 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=8 spiceprefix=X}
 C {lab_pin.sym} 520 6270 0 1 {name=l461 lab=rb4c}
 C {lab_pin.sym} 480 6300 0 0 {name=l462 lab=ib}
 C {lab_pin.sym} 520 6330 0 1 {name=l463 lab=rb4s}
@@ -705,13 +705,13 @@ C {lab_pin.sym} 1980 5400 0 0 {name=l916 lab=pre1}
 C {lab_pin.sym} 2020 5370 0 1 {name=l917 lab=vctrl}
 C {lab_pin.sym} 2020 5400 0 1 {name=l918 lab=vdda}
 T {small, carries no current: holds p6p at vctrl while MTp6c is off, as MKp6n does for p6n} 1920 5470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6600 0 0 {name=MB1 model=sg13_hv_nmos w=3u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6600 0 0 {name=MB1 model=sg13_hv_nmos w=3u l=1u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 6570 0 1 {name=l921 lab=bs}
 C {lab_pin.sym} -20 6600 0 0 {name=l922 lab=vbn}
 C {lab_pin.sym} 20 6630 0 1 {name=l923 lab=vss}
 C {lab_pin.sym} 20 6600 0 1 {name=l924 lab=vss}
 T {one 15 uA unit for the buffer bias, drain held by MB3 so vctrl steps stay off vbn} -80 6670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 6600 0 0 {name=MB2 model=sg13_hv_nmos w=3u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6600 0 0 {name=MB2 model=sg13_hv_nmos w=3u l=0.5u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 6570 0 1 {name=l925 lab=bp}
 C {lab_pin.sym} 480 6600 0 0 {name=l926 lab=ib}
 C {lab_pin.sym} 520 6630 0 1 {name=l927 lab=bs}

@@ -11,6 +11,8 @@ The CI corners pair slow silicon with heat and fast silicon with cold. The speci
 
 ## Results
 
+The core in the cells is now the redrawn common-mode-controlled core (design review, section "Review of the drawn core"). The figures below that name "the core of the main line" are of the previous core, and those of the `cmfb-core` branch are of the first drawing of the common-mode-controlled core. Neither is the core in the cells, and the `osc`, `dac` and `spur` benches have not been run at the crossings on it; the pending list carries that.
+
 The blocks whose circuits are final were run on commit 26f5202 with `signoff sim benches/crossings.toml bias div2 divider buffer` at the four crossings (schematic, no mismatch samples).
 
 | Row | slow_cold | fast_hot_low | mos_slow_passive_fast | mos_fast_passive_slow |
@@ -34,6 +36,15 @@ The pump and spur benches were run on a tree identical to commit 802a77c (its co
 | `ref_spur` (at most -35 dBc) | -77.5 dBc | no figure | -48.0 dBc | no figure |
 
 The PFD's reset overlap and perr delay follow gate delay, so slow MOS at -40 C and low VDDD pushes the overlap past 0.6 ns, and both slow-MOS crossings put the perr threshold at 420 ps, as at the slow CI corner. Both are listed in `signoff/pending`. The spur bench stopped at t = 0 at `fast_hot_low` and `mos_fast_passive_slow`, with "trouble with xcore.xqap", in the core of the main line, which also stops at the hot CI corners. At `slow_cold` that core tunes by only 4.1 MHz/V at the lock point, so the spur figures there are not representative of a working loop.
+
+The pump bench was run again at the four crossings after the pump's reference was centred (`ib_cp` with its Vbe/rhigh share, design review, section "Review of the drawn core", T7), on the working tree of commit 8411de3 with `signoff sim benches/crossings.toml pump` (runs `a2_crossings_1` and `a2_crossings_2`, schematic, no mismatch samples). Those figures replace the pump rows above; the spur bench was not rerun at the crossings.
+
+| Row | slow_cold | fast_hot_low | mos_slow_passive_fast | mos_fast_passive_slow |
+|---|---|---|---|---|
+| `pump_current` (240 to 270 uA) | 249.58 uA | 252.52 uA | 250.54 uA | 251.19 uA |
+| `pump_mismatch` (at most 2%) | 0.55% | 0.84% | 0.64% | 0.42% |
+| `pfd_overlap` (at most 0.6 ns) | 0.614 ns (missed) | 0.406 ns | 0.490 ns | 0.356 ns |
+| `perr_threshold` (250 to 400 ps) | 420 ps (missed) | 260 ps | 420 ps (missed) | 260 ps |
 
 The oscillator and DAC benches were not run on the core of the main line. They were run on the drawn common-mode-controlled core of the `cmfb-core` branch (see below).
 
