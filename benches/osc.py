@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -13,13 +14,40 @@ TARGET_HZ = 3.2e9
 RATING = {'npn': 1.6, 'lv': 1.32, 'hv': 3.63}
 WINDOW = (0.2, 0.8)
 MIDDLE = (0.35, 0.5, 0.65)
+EDGES = (0.35, 0.65)
 REFINE = 0.02
 START = 1.2e-9
 FIXED_STOP = 3.0e-9
 STRESS_STOP = 3.0e-9
+STRESS_RAMP = 2.0e-9
+SETTLE_STOP = 60e-9
+SETTLE_WINDOW = 3e-9
+BAND_START = 4e-9
+BAND_STOP = 6e-9
 TIME_STEP = 6e-12
 RETRY_STEP = 5e-12
+SWEEP_STEP = 0.01
+ANCHOR_BANDS = (3, 12)
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# The supply sweep that gives each settled run its start tries these solver settings in turn.
+# The first is enough at most points; the others mend a sweep that stops in the bias cell's start-up
+# or in a divider latch.
+SWEEP_OPTIONS = ('rshunt=1e8', 'rshunt=1e9', 'rshunt=1e9 gmin=1e-10')
+
+# Nodes the snapshot of a settled run leaves out, so that each short deck solves them for its own
+# setting: the bench's own sources, the shifted control voltage with the inner node of its capacitor,
+# and the DAC, whose filter would otherwise hold the previous code.
+SOURCE_NODES = re.compile(r'^(vdda|vfcd|en|fast|vctrl|band\d|code\d|0)$')
+FOLLOWS_VCTRL = re.compile(r'^xcore\.(vcs|xcvs\..*)$')
+FOLLOWS_CODE = re.compile(r'^(gyr|xdac\..*)$')
+
+# A step of vctrl to a rail also needs the varactor gates solved afresh; held at their snapshot
+# values, the first time step stops in the gyrator.
+VARACTORS = re.compile(r'^xcore\.(vg\d[pn]|x(cv|mv|rv)\d[pn]\..*)$')
+
+# A band change flips bank switches, whose nodes the snapshot holds in the other state.
+BANK = re.compile(r'^xcore\.(b[xy]\d[pn]|x(cb|rb)[xy]\d[pn]\..*|xmb[xy]\d\..*)$')
 
 
 class BenchError(RuntimeError):
@@ -121,6 +149,39 @@ def largest_change_pct(reference, values):
     return max(100.0 * abs(v - reference) / reference for v in values)
 
 
+def sweep_step(supply, step=SWEEP_STEP):
+    """Whole-step sweep increment that ends exactly on the supply.
+
+    ngspice drops the last point of a DC sweep when the steps add up to a hair over the stop value,
+    so the step is rounded down in its ninth decimal."""
+    if not supply > 0:
+        raise BenchError(f'supply {supply!r} V is not positive')
+    steps = max(1, int(round(supply / step)))
+    return np.floor(supply / steps * 1e9) / 1e9
+
+
+def snapshot_lines(text, drop):
+    """The .ic lines of a wrnodev file, less the nodes that drop matches."""
+    kept = []
+    for line in text.splitlines():
+        found = re.match(r'^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$', line, re.I)
+        if not found:
+            continue
+        node, value = found.group(1).lower(), found.group(2)
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f'snapshot value {value!r} of {node} is not a number')
+        if not np.isfinite(number):
+            raise BenchError(f'snapshot value of {node} is not finite')
+        if SOURCE_NODES.match(node) or any(pattern.match(node) for pattern in drop):
+            continue
+        kept.append(f'.ic v({node})={value}')
+    if len(kept) < 10:
+        raise BenchError('snapshot holds too few nodes')
+    return kept
+
+
 # deck writing
 
 def read_environment():
@@ -143,6 +204,7 @@ def read_environment():
     env['vdd'] = float(vdd)
     env['temp'] = float(temp)
     env['netlist_text'] = open(env['SIGNOFF_NETLIST']).read()
+    env['anchors'] = {}
     return env
 
 
@@ -151,6 +213,10 @@ def subckt_text(netlist, name):
     if not found:
         raise BenchError(f'netlist lacks {name}')
     return found.group(0)
+
+
+def subckt_ports(netlist, name):
+    return subckt_text(netlist, name).split('\n', 1)[0].split()[2:]
 
 
 def tail_variant(netlist, scale):
@@ -171,53 +237,69 @@ def tail_variant(netlist, scale):
     return name, text
 
 
-def loads(netlist):
-    """Tank loads: the first divider, with the second as its load, and the buffer into the driver fixture."""
-    missing = [c for c in ('cml_div2', 'cml_buf') if not re.search(rf'^\.subckt\s+{c}\b', netlist, re.M | re.I)]
+# top-level nets of each cell's ports in the bench
+NETS = {
+    'bias_dvbe': {'vdda': 'vdda', 'vss': '0', 'en': 'en', 'ib_cp': 'ibcp', 'ib_dac': 'ibdac', 'ib_neg': 'ibneg',
+                  'ib_div1': 'ibdiv1', 'ib_div2': 'ibdiv2', 'ib_div3': 'ibdiv3', 'ib_c2c': 'ibc2c',
+                  'ib_buf': 'ibbuf', 'ib_win': 'ibwin'},
+    'gyro_dac': {'vdda': 'vdda', 'vss': '0', 'ib_ref': 'ibdac', 'fast': 'fast', 'gyr': 'gyr', 'gref': 'gref',
+                 **{f'code{k}': f'code{k}' for k in range(6)}},
+    'aivco_core': {'vdda': 'vdda', 'vss': '0', 'outp': 'outp', 'outn': 'outn', 'vctrl': 'vctrl', 'gyr': 'gyr',
+                   'gref': 'gref', 'ib_neg': 'ibneg', **{f'band{k}': f'band{k}' for k in range(4)}},
+}
+
+
+def instance(netlist, cell, prefix, model=None):
+    """Instance line of a cell, its ports joined to the bench nets by name."""
+    ports = subckt_ports(netlist, cell)
+    unknown = [p for p in ports if p.lower() not in NETS[cell]]
+    if unknown:
+        raise BenchError(f'{cell} has ports the bench does not know: ' + ', '.join(unknown))
+    return f"{prefix} {' '.join(NETS[cell][p.lower()] for p in ports)} {model or cell}"
+
+
+def circuit(env, core='aivco_core'):
+    """Bias cell, DAC, core and its loads: the first divider with the second as its load, the
+    output buffer into the driver fixture, and the top level's wire estimates."""
+    netlist = env['netlist_text']
+    missing = [c for c in ('bias_dvbe', 'gyro_dac', 'aivco_core', 'cml_div2', 'cml_buf')
+               if not re.search(rf'^\.subckt\s+{c}\b', netlist, re.M | re.I)]
     if missing:
-        raise BenchError('netlist lacks the tank loads ' + ', '.join(missing))
-    return '\n'.join([
-        f".include {ROOT / 'benches' / 'fcd_load.spice'}",
-        'Vfcd vfcd 0 {vdd}',
-        'Idiv1 vdda ibdiv1 40u',
-        'Idiv2 vdda ibdiv2 30u',
-        'Ibuf vdda ibbuf 20u',
+        raise BenchError('netlist lacks ' + ', '.join(missing))
+    return [
+        instance(netlist, 'bias_dvbe', 'Xbias'),
+        instance(netlist, 'gyro_dac', 'Xdac'),
+        instance(netlist, 'aivco_core', 'Xcore', core),
         'Xdiv1 vdda 0 outp outn div1p div1n ibdiv1 cml_div2',
         'Xdiv2 vdda 0 div1p div1n div2p div2n ibdiv2 cml_div2',
-        # wire and input of the third divider
-        'XCdiv2p div2p 0 cparasitic C=20f',
-        'XCdiv2n div2n 0 cparasitic C=20f',
         'Xbuf vdda 0 outp outn bufp bufn ibbuf cml_buf',
         'Xfcd bufp bufn vfcd 0 fcd_load',
-    ])
+        # wire: tank, first divider output, input of the third divider
+        'XCtankp outp 0 cparasitic C=15f', 'XCtankn outn 0 cparasitic C=15f',
+        'XCdiv1p div1p 0 cparasitic C=8f', 'XCdiv1n div1n 0 cparasitic C=8f',
+        'XCdiv2p div2p 0 cparasitic C=20f', 'XCdiv2n div2n 0 cparasitic C=20f',
+        # bias outputs this bench does not use, each into a resistor
+        'Rcp ibcp 0 20k', 'Rdiv3 ibdiv3 0 20k', 'Rc2c ibc2c 0 20k', 'Rwin ibwin 0 40k',
+    ]
 
 
-def deck(env, name, band, code, vctrl, stop, core='aivco_core', extra=''):
-    vdd, temp = env['vdd'], env['temp']
-    ptat = 20e-6 * (temp + 273.15) / 298.15
-    load_lines = loads(env['netlist_text'])
+def levels(env, band, code, share, supply):
+    """(name, node, volts) of every static level of the bench."""
     bits = [(band >> k) & 1 for k in range(4)]
     codes = [(code >> k) & 1 for k in range(6)]
-    lines = [f'* osc bench {name}',
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             extra,
-             'Vdda vdda 0 {vdd}',
-             f'Ineg vdda ibneg {ptat:.6e}',
-             'Iref vdda ibref 20u',
-             'Vfast fast 0 0']
-    lines += [f'Vband{k} band{k} 0 {vdd * b:.4f}' for k, b in enumerate(bits)]
-    lines += [f'Vcode{k} code{k} 0 {vdd * c:.4f}' for k, c in enumerate(codes)]
-    lines += [vctrl,
-              'Xdac vdda 0 code0 code1 code2 code3 code4 code5 ibref fast gyr gyro_dac',
-              f'Xcore vdda 0 outp outn vctrl band0 band1 band2 band3 gyr ibneg {core}',
-              load_lines,
-              'Ikick outp 0 pwl(0 0 0.1n 100u 0.2n 0)',
-              f'.tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}',
-              '.options method=trap',
-              '.control',
-              'set num_threads=1']
-    return lines
+    out = [('Vdda', 'vdda', supply), ('Vfcd', 'vfcd', supply), ('Ven', 'en', supply), ('Vfast', 'fast', 0.0),
+           ('Vctrl', 'vctrl', share * env['vdd'])]
+    out += [(f'Vband{k}', f'band{k}', supply * b) for k, b in enumerate(bits)]
+    out += [(f'Vcode{k}', f'code{k}', supply * c) for k, c in enumerate(codes)]
+    return out
+
+
+def header(env, name, core_text=''):
+    return [f'* osc bench {name}',
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            f".include {ROOT / 'benches' / 'fcd_load.spice'}",
+            core_text]
 
 
 def run_ngspice(path, folder, name):
@@ -228,22 +310,111 @@ def run_ngspice(path, folder, name):
 
 
 def aborted(result):
-    return re.search(r'timestep too small|simulation\(s\) aborted', result.stdout + result.stderr, re.I) is not None
+    return re.search(r'timestep too small|simulation\(s\) aborted|trouble with', result.stdout + result.stderr,
+                     re.I) is not None
 
 
-def simulate(env, name, lines, vectors, stop, changes=((),)):
-    """Run the deck once for each set of source changes, (source, volts) pairs, and read every run."""
+# bias outputs that the oscillator's circuit draws, and a load like each one's own
+BIAS_LOADS = (('ibneg', 'Xlneg ibneg ibneg 0 0 sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1'),
+              ('ibdac', 'Xldac ibdac ibdac 0 0 sg13_hv_nmos w=2e-6 l=8e-6 ng=1 m=10'),
+              ('ibdiv1', 'Xldiv1 ibdiv1 ibdiv1 0 0 npn13G2 Nx=1'),
+              ('ibdiv2', 'Xldiv2 ibdiv2 ibdiv2 0 0 npn13G2 Nx=1'),
+              ('ibbuf', 'Xlbuf ibbuf ibbuf 0 0 npn13G2 Nx=1'))
+
+
+def dc_sweep(env, name, lines, supply, probes=()):
+    """DC sweep of VDDA from 0 V to the supply, trying each solver setting in turn; the end point's .ic
+    lines and the probes' values there."""
     folder = env['SIGNOFF_DIR']
-    files = [os.path.join(folder, f'{name}_{k}.dat') for k in range(len(changes))]
+    step = sweep_step(supply)
+    icfile = f'{name}.ic'
+    deck_path = os.path.join(folder, f'{name}.sp')
+    target = os.path.join(folder, icfile)
+    for attempt, options in enumerate(SWEEP_OPTIONS):
+        control = ['.control', 'set num_threads=1', f'dc Vdda 0 {supply:.6f} {step:.9f}', f'wrnodev {icfile}']
+        for k, p in enumerate(probes):
+            control += [f'let probe{k} = {p}[length({p}) - 1]', f'echo "probe {p} = $&probe{k}"']
+        text = '\n'.join(lines + [f'.options {options}'] + control + ['.endc', '.end']) + '\n'
+        with open(deck_path, 'w') as handle:
+            handle.write(text)
+        if os.path.exists(target):
+            os.remove(target)
+        result = run_ngspice(deck_path, folder, f'{name}{attempt}')
+        if aborted(result) or result.returncode != 0 or not os.path.exists(target):
+            print(f'  {name}: supply sweep stopped with {options}, trying the next setting', flush=True)
+            continue
+        snapshot = open(target).read()
+        found = re.search(r'Recorded at simulation time:\s*(\S+)', snapshot)
+        if not found or abs(float(found.group(1)) - supply) > 1e-6:
+            print(f'  {name}: supply sweep ended short of {supply:g} V with {options}', flush=True)
+            continue
+        values = dict(re.findall(r'^probe (\S+) = (\S+)$', result.stdout, re.M))
+        if len(values) != len(probes):
+            raise BenchError(f'{name}: the sweep gave {len(values)} of {len(probes)} probes')
+        return snapshot_lines(snapshot, ()), {p: float(v) for p, v in values.items()}
+    raise BenchError(f'{name}: no supply sweep reached {supply:g} V')
+
+
+def sweep_start(env, name, setting):
+    """End point of a supply sweep from 0 V with every level in proportion, as .ic lines.
+
+    This is how the chip powers up, and it reaches the operating point where the operating-point
+    search of the core's nested loops fails. The bias cell is swept first on its own, into loads
+    like its own, because the whole circuit's sweep stops where the cell starts up; its output
+    currents then feed the whole circuit's sweep in proportion to VDDA, and both end points
+    together guide the operating point of the settled run."""
+    supply = setting['supply']
+    core, core_text = setting.get('core', ('aivco_core', ''))
+    scale = f'v(vdda)/{supply:.6f}'
+
+    # bias cell on its own
+    key = round(supply, 6)
+    if key not in env.setdefault('bias_starts', {}):
+        netlist = env['netlist_text']
+        lines = header(env, f'{name} bias sweep') + ['Vdda vdda 0 0', f'Ben en 0 V={scale}*{supply:.6f}',
+                                                     instance(netlist, 'bias_dvbe', 'Xbias')]
+        lines += [f'Vm{node} {node} m{node} 0' for node, _ in BIAS_LOADS]
+        lines += [load.replace(f' {node} {node} ', f' m{node} m{node} ', 1) for node, load in BIAS_LOADS]
+        lines += ['Rcp ibcp 0 20k', 'Rdiv3 ibdiv3 0 20k', 'Rc2c ibc2c 0 20k', 'Rwin ibwin 0 40k']
+        bias_start, currents = dc_sweep(env, f'bias_sweep{len(env["bias_starts"])}', lines, supply,
+                                        [f'i(vm{node})' for node, _ in BIAS_LOADS])
+        env['bias_starts'][key] = (bias_start, currents)
+    bias_start, currents = env['bias_starts'][key]
+
+    # whole circuit with the bias cell's outputs as currents in proportion to VDDA
+    lines = header(env, f'{name} supply sweep', core_text) + ['Vdda vdda 0 0']
+    for source, node, volts in levels(env, setting['band'], setting['code'], setting['share'], supply)[1:]:
+        lines.append(f'B{source[1:]} {node} 0 V={scale}*{volts:.6f}')
+    lines += [line for line in circuit(env, core) if not line.startswith('Xbias ')]
+    lines += [f'B{node} vdda {node} I={scale}*{currents[f"i(vm{node})"]:.6e}' for node, _ in BIAS_LOADS]
+    start, _ = dc_sweep(env, f'{name}_sweep', lines, supply)
+    inside = [line for line in bias_start if line.startswith('.ic v(xbias.')]
+    return start + inside
+
+
+def transient_deck(env, name, setting, stop, initial, kick, saves, control):
+    core, core_text = setting.get('core', ('aivco_core', ''))
+    lines = header(env, name, core_text)
+    lines += [f'{source} {node} 0 {volts:.6f}'
+              for source, node, volts in levels(env, setting['band'], setting['code'], setting['share'],
+                                                setting['supply'])]
+    lines += circuit(env, core)
+    if kick:
+        lines.append('Ikick outp 0 pwl(0 0 0.1n 100u 0.2n 0)')
+    lines += initial
+    lines += [f'.tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}', '.options method=trap', '.save ' + ' '.join(saves),
+              '.control', 'set num_threads=1'] + control + ['.endc', '.end']
+    return lines
+
+
+def run_transient(env, name, lines, stop, vectors, runs):
+    """Write and run a deck whose control block makes one or more runs, with one retry at a finer step."""
+    folder = env['SIGNOFF_DIR']
+    path = os.path.join(folder, f'{name}.sp')
+    files = [os.path.join(folder, f'{name}_{k}.dat') for k in range(runs)]
     for data in files:
         if os.path.exists(data):
             os.remove(data)
-    lines = list(lines)
-    for change, data in zip(changes, files):
-        lines += [f'alter {source} dc = {volts:.4f}' for source, volts in change]
-        lines += ['run', f"wrdata {data} {' '.join(vectors)}"]
-    lines += ['.endc', '.end']
-    path = os.path.join(folder, f'{name}.sp')
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
     result = run_ngspice(path, folder, name)
@@ -273,32 +444,127 @@ def simulate(env, name, lines, vectors, stop, changes=((),)):
     return waves
 
 
-# measurements
+def tank_figures(wave, after):
+    t = wave['time']
+    differential = wave['v(outp)'] - wave['v(outn)']
+    settled = t > after
+    return dict(frequency=mean_frequency(t, differential, after),
+                swing=float(np.max(np.abs(differential[settled]))),
+                common=float(np.mean(0.5 * (wave['v(outp)'] + wave['v(outn)'])[settled])))
 
-def fixed_runs(env, name, band, code, fractions, core='aivco_core', extra='', codes=None, supplies=None):
-    """Frequency, peak differential swing and common mode at each fixed vctrl (or DAC code, or VDDA), one ngspice call."""
-    vdd = env['vdd']
-    changes = [[('Vctrl', fraction * vdd)] for fraction in fractions]
+
+def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_core', ''), near=None):
+    """Settled run from a supply sweep; its last point becomes the anchor that short decks start from.
+
+    near is a settled anchor of a neighbouring setting and the nodes that differ from it; where no
+    supply sweep reaches the supply, the run starts from that anchor's snapshot instead."""
+    setting = dict(band=band, code=code, share=share, supply=supply_scale * env['vdd'], core=core,
+                   scale=supply_scale)
+    folder = env['SIGNOFF_DIR']
+    snapshot = f'{name}_settled.ic'
+    vectors = ['v(outp)', 'v(outn)']
+    control = ['run', f"wrdata {name}_0.dat {' '.join(vectors)}", f'wrnodev {snapshot}']
+    try:
+        start = sweep_start(env, name, setting)
+    except BenchError as error:
+        if near is None:
+            raise
+        anchor, drop = near
+        print(f'  {name}: {error}, so the run starts from the snapshot of {os.path.basename(anchor["path"])}',
+              flush=True)
+        initial = snapshot_lines(open(anchor['path']).read(), drop)
+        lines = transient_deck(env, name, setting, SETTLE_STOP, initial, True, vectors, control)
+        try:
+            wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
+        except BenchError as error:
+            # A supply step held on every node can stop the first step (fast 25 C at 105%); the
+            # snapshot then only guides the operating point at the new setting.
+            print(f'  {name}: {error}, so the snapshot only guides the operating point', flush=True)
+            guided = [line.replace('.ic ', '.nodeset ', 1) for line in initial]
+            lines = transient_deck(env, name, setting, SETTLE_STOP, guided, True, vectors, control)
+            wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
+        return record_anchor(env, name, setting, wave, snapshot)
+
+    # The sweep's node shunts pull a little current from every node, and the DAC filter would carry
+    # that error on gyr far beyond the settled run, so the sweep's end point only guides the operating
+    # point of the run. Where that search fails, the run starts from the sweep's end point itself.
+    guided = [line.replace('.ic ', '.nodeset ', 1) for line in start]
+    try:
+        lines = transient_deck(env, name, setting, SETTLE_STOP, guided, True, vectors, control)
+        wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
+    except BenchError as error:
+        print(f'  {name}: operating point from the sweep as a guide failed ({error}), starting from it instead',
+              flush=True)
+        lines = transient_deck(env, name, setting, SETTLE_STOP, start, True, vectors, control)
+        wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
+    return record_anchor(env, name, setting, wave, snapshot)
+
+
+def record_anchor(env, name, setting, wave, snapshot):
+    folder = env['SIGNOFF_DIR']
+    band, code, core = setting['band'], setting['code'], setting['core']
+    supply_scale = setting['scale']
+    path = os.path.join(folder, snapshot)
+    if not os.path.exists(path):
+        raise BenchError(f'{name}: settled run wrote no snapshot')
+    figures = tank_figures(wave, SETTLE_STOP - SETTLE_WINDOW)
+    key = (supply_scale, core[0], code)
+    env['anchors'].setdefault(key, {})[band] = dict(path=path, setting=setting, figures=figures)
+    print(f'  anchor {name}: band {band}, {figures["frequency"] / 1e9:.4f} GHz, swing '
+          f'{figures["swing"] * 1e3:.0f} mV after {SETTLE_STOP * 1e9:.0f} ns', flush=True)
+    return figures
+
+
+def nearest_anchor(env, band, supply_scale=1.0, core='aivco_core', code=32):
+    anchors = env['anchors'].get((supply_scale, core, code))
+    if not anchors:
+        raise BenchError(f'no settled run at supply x{supply_scale:g} and code {code} for {core}')
+    return anchors[min(anchors, key=lambda b: (abs(b - band), b))]
+
+
+def settled(env, band, supply_scale=1.0, core='aivco_core', code=32):
+    return band in env['anchors'].get((supply_scale, core, code), {})
+
+
+def fixed_runs(env, name, band, code, fractions, core=('aivco_core', ''), codes=None, supply_scale=1.0,
+               stop=FIXED_STOP, after=START):
+    """Frequency, peak differential swing and common mode at each fixed vctrl (or DAC code), one ngspice
+    call, every run started from the snapshot of the nearest settled band at the same code, tail and
+    supply (code 32 when the runs step the code)."""
+    anchor = nearest_anchor(env, band, supply_scale, core[0], code if codes is None else 32)
+    drop = [FOLLOWS_VCTRL]
+    if anchor['setting']['band'] != band:
+        drop.append(BANK)
+    changes = [[('Vctrl', fraction * env['vdd'])] for fraction in fractions]
     if codes is not None:
-        changes = [[(f'Vcode{k}', vdd * ((c >> k) & 1)) for k in range(6)] for c in codes]
-    if supplies is not None:
-        changes = [[('Vdda', supply), ('Vctrl', fractions[0] * vdd)] for supply in supplies]
-    source = f'Vctrl vctrl 0 {fractions[0] * vdd:.4f}'
-    waves = simulate(env, name, deck(env, name, band, code, source, FIXED_STOP, core, extra),
-                     ['v(outp)', 'v(outn)'], FIXED_STOP, changes)
-    results = []
-    for wave in waves:
-        t = wave['time']
-        differential = wave['v(outp)'] - wave['v(outn)']
-        settled = t > START
-        results.append(dict(frequency=mean_frequency(t, differential, START),
-                            swing=np.max(np.abs(differential[settled])),
-                            common=np.mean(0.5 * (wave['v(outp)'] + wave['v(outn)'])[settled])))
-    return results
+        drop.append(FOLLOWS_CODE)
+        supply = supply_scale * env['vdd']
+        changes = [[(f'Vcode{k}', supply * ((c >> k) & 1)) for k in range(6)] for c in codes]
+    setting = dict(band=band, code=code if codes is None else codes[0], share=fractions[0],
+                   supply=supply_scale * env['vdd'], core=core)
+    vectors = ['v(outp)', 'v(outn)']
+    control = []
+    for k, change in enumerate(changes):
+        control += [f'alter {source} dc = {volts:.6f}' for source, volts in change]
+        control += ['run', f"wrdata {name}_{k}.dat {' '.join(vectors)}"]
+    try:
+        initial = snapshot_lines(open(anchor['path']).read(), drop)
+        lines = transient_deck(env, name, setting, stop, initial, False, vectors, control)
+        waves = run_transient(env, name, lines, stop, vectors, len(changes))
+    except BenchError as error:
+        # Held at the anchor's vctrl, the varactor nodes can stop the first step in the HBT model
+        # (fast 125 C); the operating point then solves them at the new vctrl.
+        if VARACTORS in drop:
+            raise
+        print(f'  {name}: {error}, so the varactor nodes are solved afresh', flush=True)
+        initial = snapshot_lines(open(anchor['path']).read(), drop + [VARACTORS])
+        lines = transient_deck(env, name, setting, stop, initial, False, vectors, control)
+        waves = run_transient(env, name, lines, stop, vectors, len(changes))
+    return [tank_figures(wave, after) for wave in waves]
 
 
-def fixed_run(env, name, band, code, fraction, core='aivco_core', extra=''):
-    return fixed_runs(env, name, band, code, [fraction], core, extra)[0]
+def fixed_run(env, name, band, code, fraction, core=('aivco_core', '')):
+    return fixed_runs(env, name, band, code, [fraction], core)[0]
 
 
 def target_crossing(env, band, known):
@@ -337,16 +603,54 @@ def target_crossing(env, band, known):
     return share, slope, max(known[shares[left]]['swing'], known[shares[right]]['swing'])
 
 
+def lock_point(env, band_step, direction, span=REFINE, code=32):
+    """Band nearest the target at mid window, the vctrl share of the target in it and the gain there.
+
+    band_step is the nominal band step as a fraction of f, and direction is +1 when f rises with the
+    band code and -1 when it falls. Every run starts warm from a settled band."""
+    middle = {}
+    band = 8
+    if not settled(env, band):
+        settle(env, f'anchor{band}', band)
+    while band not in middle:
+        middle[band] = fixed_run(env, f'band{band}', band, code, 0.5)['frequency']
+        print(f'  band {band}: {middle[band] / 1e9:.4f} GHz at 0.5 VDDA', flush=True)
+        steps = round(np.log(TARGET_HZ / middle[band]) / np.log(1 + band_step))
+        band = int(min(max(band + direction * steps, 0), 15))
+    nearest = min(middle, key=lambda b: abs(np.log(middle[b] / TARGET_HZ)))
+    neighbour = nearest + direction * (1 if middle[nearest] < TARGET_HZ else -1)
+    if 0 <= neighbour <= 15 and neighbour not in middle:
+        middle[neighbour] = fixed_run(env, f'band{neighbour}', neighbour, code, 0.5)['frequency']
+        print(f'  band {neighbour}: {middle[neighbour] / 1e9:.4f} GHz at 0.5 VDDA', flush=True)
+        nearest = min(middle, key=lambda b: abs(np.log(middle[b] / TARGET_HZ)))
+    band = nearest
+
+    # settle the chosen band, then place the target inside its middle half
+    if not settled(env, band):
+        settle(env, f'anchor{band}', band)
+    shares = (MIDDLE[0], 0.5, MIDDLE[2])
+    values = [run['frequency'] for run in fixed_runs(env, 'middle', band, code, list(shares))]
+    print(f'  band {band}: ' + ', '.join(f'{f / 1e9:.4f}' for f in values) + ' GHz at 0.35, 0.5 and 0.65 VDDA',
+          flush=True)
+    if not min(values) <= TARGET_HZ <= max(values):
+        raise BenchError(f'band {band} does not reach {TARGET_HZ / 1e9:g} GHz inside the middle half')
+    share = crossing_value(shares, values, TARGET_HZ)
+
+    # gain either side of the lock point
+    below, above = [run['frequency'] for run in fixed_runs(env, 'kvco', band, code, [share - span, share + span])]
+    gain = (above - below) / (2 * span * env['vdd'])
+    if not gain > 0:
+        raise BenchError(f'gain {gain / 1e6:.1f} MHz/V at the lock point is not positive')
+    share += (TARGET_HZ - 0.5 * (above + below)) / gain / env['vdd']
+    return band, share, gain
+
+
 def device_terminals(netlist):
     """(instance, kind, nodes) for every device of the core and the DAC."""
     devices = []
     for cell, prefix in (('aivco_core', 'xcore'), ('gyro_dac', 'xdac')):
         text = subckt_text(netlist, cell)
-        ports = text.split('\n', 1)[0].split()[2:]
-        rename = {p: top for p, top in zip(ports, {
-            'aivco_core': ['vdda', '0', 'outp', 'outn', 'vctrl', 'band0', 'band1', 'band2', 'band3', 'gyr', 'ibneg'],
-            'gyro_dac': ['vdda', '0', 'code0', 'code1', 'code2', 'code3', 'code4', 'code5', 'ibref', 'fast', 'gyr'],
-        }[cell])}
+        rename = {p: NETS[cell][p.lower()] for p in subckt_ports(netlist, cell)}
         for line in text.splitlines():
             fields = line.split()
             if not fields or not fields[0].upper().startswith('X'):
@@ -354,8 +658,7 @@ def device_terminals(netlist):
             model = next((f for f in fields[1:] if f.lower().startswith(('npn13g2', 'sg13_'))), None)
             if model is None:
                 continue
-            count = 4
-            nodes = [rename.get(n, f'{prefix}.{n}') for n in fields[1:1 + count]]
+            nodes = [rename.get(n, f'{prefix}.{n}') for n in fields[1:5]]
             kind = 'npn' if model.lower().startswith('npn') else ('hv' if '_hv_' in model.lower() else 'lv')
             devices.append((f'{prefix}.{fields[0]}', kind, nodes))
     if not devices:
@@ -364,16 +667,36 @@ def device_terminals(netlist):
 
 
 def stress_pct(env, devices):
+    """Largest device voltage over its rating, vctrl at 0 and at VDDA, every node of the core and DAC."""
     nodes = sorted({n for _, _, ns in devices for n in ns if n != '0'})
-    worst, worst_device = 0.0, None
     vdd = env['vdd']
     cases = (('vctrl 0', 0.0, 0b0101), ('vctrl VDDA', 1.0, 0b1010))
-    changes = [[('Vctrl', fraction * vdd)] + [(f'Vband{k}', vdd * ((band >> k) & 1)) for k in range(4)]
-               for _, fraction, band in cases]
-    waves = simulate(env, 'stress', deck(env, 'stress', 0, 32, 'Vctrl vctrl 0 0', STRESS_STOP),
-                     [f'v({n})' for n in nodes], STRESS_STOP, changes)
-    for (case, _, _), wave in zip(cases, waves):
-        settled = wave['time'] > START
+    worst, worst_device = 0.0, None
+    for case, fraction, band in cases:
+        anchor = nearest_anchor(env, band)
+        setting = dict(band=band, code=32, share=fraction, supply=vdd)
+        initial = snapshot_lines(open(anchor['path']).read(), [FOLLOWS_VCTRL, VARACTORS])
+        vectors = [f'v({n})' for n in nodes]
+        name = f'stress{band}'
+        control = ['run', f"wrdata {name}_0.dat {' '.join(vectors)}"]
+        lines = transient_deck(env, name, setting, STRESS_STOP, initial, False, vectors, control)
+        after = START
+        try:
+            wave = run_transient(env, name, lines, STRESS_STOP, vectors, 1)[0]
+        except BenchError as error:
+            # A step of vctrl to a rail can stop the first time step in a Gm1 tail (fast 125 C, vctrl 0);
+            # vctrl then ramps there from the anchor's level, and the stress is read after the ramp.
+            print(f'  {name}: {error}, so vctrl ramps to its rail over {STRESS_RAMP * 1e9:g} ns', flush=True)
+            start_volts = anchor['setting']['share'] * vdd
+            ramp = f'Vctrl vctrl 0 pwl(0 {start_volts:.6f} {STRESS_RAMP:g} {fraction * vdd:.6f})'
+            lines = [ramp if line.startswith('Vctrl vctrl 0 ') else line for line in lines]
+            if ramp not in lines:
+                raise BenchError(f'{name}: no Vctrl source to ramp')
+            stop = STRESS_STOP + STRESS_RAMP
+            lines = [re.sub(r'^\.tran (\S+) \S+ ', rf'.tran \1 {stop:g} ', line) for line in lines]
+            wave = run_transient(env, name, lines, stop, vectors, 1)[0]
+            after = START + STRESS_RAMP
+        settled = wave['time'] > after
         volts = {n: wave[f'v({n})'][settled] for n in nodes}
         volts['0'] = np.zeros(np.count_nonzero(settled))
         for device, kind, (a, b, c, d) in devices:
@@ -391,38 +714,73 @@ def stress_pct(env, devices):
 def main():
     started = time.process_time()
     env = read_environment()
+    if shutil.which('ngspice') is None:
+        raise BenchError('ngspice not found')
     print(f"osc bench at {env['temp']:g} C, vdda {env['vdd']:g} V", flush=True)
 
-    # every band at the middle-half ends and centre
+    # settle the middle and end bands
+    for band in ANCHOR_BANDS:
+        settle(env, f'anchor{band}', band)
+
+    # every band at the middle-half ends, started from the nearest settled band and read once the
+    # swing has followed the band change
     runs = {}
-    points = {}
     for band in range(16):
-        runs[band] = dict(zip(MIDDLE, fixed_runs(env, f'band{band}', band, 32, MIDDLE)))
-        points[band] = tuple(runs[band][x]['frequency'] for x in MIDDLE)
+        try:
+            found = fixed_runs(env, f'band{band}', band, 32, EDGES, stop=BAND_STOP, after=BAND_START)
+        except BenchError as error:
+            # a start several bands from its anchor can stop in the HBT model; settle the band itself
+            if settled(env, band):
+                raise
+            print(f'  band{band}: {error}, so the band is settled on its own', flush=True)
+            settle(env, f'anchor{band}', band)
+            found = fixed_runs(env, f'band{band}', band, 32, EDGES, stop=BAND_STOP, after=BAND_START)
+        runs[band] = dict(zip(EDGES, found))
         swing = max(r['swing'] for r in runs[band].values())
-        print(f'band {band:2d}: ' + ' '.join(f'{f / 1e9:.4f}' for f in points[band]) +
-              f' GHz at 0.35/0.5/0.65 VDDA, swing {swing * 1e3:.0f} mV', flush=True)
+        print(f'band {band:2d}: ' + ' '.join(f"{runs[band][x]['frequency'] / 1e9:.4f}" for x in EDGES) +
+              f' GHz at 0.35/0.65 VDDA, swing {swing * 1e3:.0f} mV', flush=True)
     every_run = [r for band in runs.values() for r in band.values()]
+    points = {b: (r[EDGES[0]]['frequency'], 0.5 * (r[EDGES[0]]['frequency'] + r[EDGES[1]]['frequency']),
+                  r[EDGES[1]]['frequency']) for b, r in runs.items()}
+    lowest = min(points, key=lambda b: points[b][1])
+    highest = max(points, key=lambda b: points[b][1])
+    print(f'lowest band {lowest}: {points[lowest][0] / 1e9:.4f} GHz at 0.35 VDDA; highest band {highest}: '
+          f'{points[highest][2] / 1e9:.4f} GHz at 0.65 VDDA', flush=True)
 
-    # target band across the window
+    # target band, settled at its centre, then across the window
     target = min(points, key=lambda b: abs(points[b][1] - TARGET_HZ))
-    control_at_target, slope, swing_at_target = target_crossing(env, target, dict(runs[target]))
+    if not settled(env, target):
+        settle(env, f'anchor{target}', target)
+    known = dict(runs[target])
+    known[0.5] = fixed_run(env, f'centre{target}', target, 32, 0.5)
+    control_at_target, slope, swing_at_target = target_crossing(env, target, known)
 
-    # bias DAC and cross-pair tail at fixed codes
-    frequency = {32: points[target][1]}
-    codes = (0, 33, 63)
-    for code, run in zip(codes, fixed_runs(env, 'codes', target, codes[0], [0.5] * len(codes), codes=codes)):
-        frequency[code] = run['frequency']
+    # bias DAC at fixed codes, the end codes each settled on their own
+    frequency = {32: known[0.5]['frequency']}
+    frequency[33] = fixed_runs(env, 'code33', target, 32, [0.5], codes=(33,))[0]['frequency']
+    for code in (0, 63):
+        settle(env, f'anchor_code{code}', target, code=code, near=(nearest_anchor(env, target), [FOLLOWS_CODE]))
+        frequency[code] = fixed_run_at(env, f'code{code}', target, code=code)
+    print('codes 0, 32, 33, 63: ' + ', '.join(f'{frequency[c] / 1e9:.4f}' for c in (0, 32, 33, 63)) + ' GHz',
+          flush=True)
+
+    # cross-pair tail, each settled on its own
     tails = []
     for scale in (0.8, 1.2):
-        name, text = tail_variant(env['netlist_text'], scale)
-        tails.append(fixed_run(env, f'tail{round(scale * 100)}', target, 32, 0.5, name, text)['frequency'])
+        core = tail_variant(env['netlist_text'], scale)
+        settle(env, f'anchor_tail{round(scale * 100)}', target, core=core, near=(nearest_anchor(env, target), []))
+        tails.append(fixed_run_at(env, f'tail{round(scale * 100)}', target, core=core))
+    print('tails 80, 120%: ' + ', '.join(f'{f / 1e9:.4f}' for f in tails) + ' GHz', flush=True)
 
-
-    # supply pushing at fixed codes and fixed vctrl in volts
-    supplies = (0.95 * env['vdd'], 1.05 * env['vdd'])
-    pushed = fixed_runs(env, 'supply', target, 32, [0.5], supplies=supplies)
-    pushing = pushing_mhz_per_v(*[(v, run['frequency']) for v, run in zip(supplies, pushed)])
+    # supply pushing at fixed codes and fixed vctrl in volts, each supply settled on its own
+    pushed = []
+    for scale in (0.95, 1.05):
+        settle(env, f'anchor_supply{round(scale * 100)}', target, supply_scale=scale,
+               near=(nearest_anchor(env, target), []))
+        pushed.append((scale * env['vdd'], fixed_run_at(env, f'supply{round(scale * 100)}', target,
+                                                        supply_scale=scale)))
+    print('VDDA 95, 105%: ' + ', '.join(f'{f / 1e9:.4f}' for _, f in pushed) + ' GHz', flush=True)
+    pushing = pushing_mhz_per_v(*pushed)
 
     stress = stress_pct(env, device_terminals(env['netlist_text']))
 
@@ -430,7 +788,8 @@ def main():
         'vctrl_at_target_pct': 100.0 * (control_at_target - WINDOW[0]) / (WINDOW[1] - WINDOW[0]),
         'band_overlap_pct': least_overlap_pct(list(points.values())),
         'stress_pct': stress,
-        'top_band_ghz': max(p[2] for p in points.values()) / 1e9,
+        'top_band_ghz': points[highest][2] / 1e9,
+        'bottom_band_ghz': points[lowest][0] / 1e9,
         'kvco_mhz_per_v': slope / env['vdd'] / 1e6,
         'dac_range_pct': 100.0 * (frequency[63] - frequency[0]) / frequency[32],
         'dac_step_pct': 100.0 * (frequency[33] - frequency[32]) / frequency[32],
@@ -448,6 +807,14 @@ def main():
     for name, value in figures.items():
         print(f'{name} = {value:.6g}')
     print(f'cpu_seconds = {time.process_time() - started + cpu_children():.1f}')
+
+
+def fixed_run_at(env, name, band, code=32, core=('aivco_core', ''), supply_scale=1.0):
+    """Frequency at mid window from the snapshot of the same setting's own settled run."""
+    anchor = nearest_anchor(env, band, supply_scale, core[0], code)
+    if anchor['setting']['band'] != band:
+        raise BenchError(f'{name}: band {band} has no settled run of its own')
+    return fixed_runs(env, name, band, code, [0.5], core, supply_scale=supply_scale)[0]['frequency']
 
 
 def cpu_children():

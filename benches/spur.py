@@ -15,6 +15,9 @@ sys.path.insert(0, str(REPOSITORY))
 
 from model import measure  # noqa: E402
 
+sys.path.insert(0, str(REPOSITORY / "benches"))
+import osc  # noqa: E402
+
 FIXTURE = REPOSITORY / "benches" / "fcd_load.spice"
 
 TARGET_HZ = 3.2e9
@@ -25,13 +28,8 @@ BAND_STEP = 0.038
 # Band 15 is the lowest frequency, so f falls as the code rises.
 BAND_DIRECTION = -1
 DAC_CODE = 32
-MIDDLE = (0.35, 0.65)
 
-# core runs, as in the oscillator bench
-CORE_STOP = 3.0e-9
-CORE_SETTLE = 1.2e-9
-CORE_STEP = 6e-12
-CORE_RETRY_STEP = 5e-12
+# lock point in the oscillator's own runs
 KVCO_SPAN = 0.02
 
 # pump runs
@@ -200,11 +198,6 @@ def instance(name, cell, cell_ports, nets):
     return f"{name} {' '.join(nets[port.lower()] for port in cell_ports)} {cell}"
 
 
-def shared_nets(first, second):
-    """Ports that two cells have in common and the bench does not drive, such as a bias link."""
-    return {port.lower(): port.lower() for port in set(map(str.lower, first)) & set(map(str.lower, second))}
-
-
 def icp_width(cp_ports):
     found = sorted(int(match.group(1)) for port in cp_ports if (match := re.fullmatch(r"icp(\d+)", port, re.I)))
     if not found or found != list(range(len(found))):
@@ -233,7 +226,7 @@ class Bench:
         self.directory.mkdir(parents=True, exist_ok=True)
         text = self.netlist.read_text(errors="replace")
         self.ports = {cell: ports(text, cell) for cell in
-                      ("pfd", "cp", "lpf", "lvl_up", "aivco_core", "gyro_dac", "cml_div2", "cml_buf", "vctrl_win")}
+                      ("pfd", "cp", "lpf", "lvl_up", "bias_dvbe", "aivco_core", "gyro_dac", "cml_div2", "cml_buf", "vctrl_win")}
         self.icp_bits = icp_width(self.ports["cp"])
         self.fixture_in_header = "fcd_load" in self.header.read_text(errors="replace")
 
@@ -246,19 +239,20 @@ class Bench:
         return lines + ["", "* supplies", "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vsub sub! 0 0"]
 
     def core(self, band):
-        """Core and gyrator DAC at the preset code, biased as in the oscillator bench."""
-        core_ports, dac_ports = self.ports["aivco_core"], self.ports["gyro_dac"]
-        nets = shared_nets(core_ports, dac_ports)
-        nets.update(vdda="vdda", vss="0", outp="outp", outn="outn", vctrl="vctrl", ib_neg="ibneg",
-                    ib_ref="ibref", fast="fast", gyr="gyr")
+        """Core and gyrator DAC at the preset code, fed by their own bias cell as in the oscillator bench."""
+        nets = dict(vdda="vdda", vss="0", en="hi", ib_cp="corecp", ib_dac="ibdac", ib_neg="ibneg", ib_div1="corediv1",
+                    ib_div2="corediv2", ib_div3="corediv3", ib_c2c="corec2c", ib_buf="corebuf", ib_win="corewin",
+                    outp="outp", outn="outn", vctrl="vctrl", ib_ref="ibdac", fast="fast", gyr="gyr", gref="gref")
         nets.update({f"band{k}": f"band{k}" for k in range(4)})
         nets.update({f"code{k}": f"code{k}" for k in range(6)})
-        ptat = 20e-6 * (float(self.temp) + 273.15) / 298.15
-        lines = ["", "* core and gyrator DAC", f"ineg vdda ibneg {ptat:.6e}", "iref vdda ibref 20u", "vfast fast 0 0"]
+        lines = ["", "* core, DAC and their bias cell", "vfast fast 0 0"]
         lines += [f"vband{k} band{k} 0 {self.vdda * ((band >> k) & 1):.4f}" for k in range(4)]
         lines += [f"vcode{k} code{k} 0 {self.vdda * ((DAC_CODE >> k) & 1):.4f}" for k in range(6)]
-        lines.append(instance("xdac", "gyro_dac", dac_ports, nets))
-        lines.append(instance("xcore", "aivco_core", core_ports, nets))
+        lines.append(instance("xbias", "bias_dvbe", self.ports["bias_dvbe"], nets))
+        lines.append(instance("xdac", "gyro_dac", self.ports["gyro_dac"], nets))
+        lines.append(instance("xcore", "aivco_core", self.ports["aivco_core"], nets))
+        lines += [f"r{net} {net} 0 20k" for net in ("corecp", "corediv1", "corediv2", "corediv3", "corec2c", "corebuf",
+                                                  "corewin")]
         return lines
 
     def run(self, name, text):
@@ -302,92 +296,25 @@ class Bench:
                 process.wait()
         return folders
 
-    # Oscillator gain
+    # Oscillator gain, read warm as in the oscillator bench
 
-    def core_frequencies(self, name, band, shares):
-        """Tank frequency at each fixed vctrl (share of VDDA), one ngspice call."""
-        # Retry once with a finer step, because some starts stop in the kit's HBT temperature limiter
-        try:
-            return self.core_run(name, band, shares, CORE_STEP)
-        except Aborted:
-            say(f"{name} stopped early, repeating with a {CORE_RETRY_STEP * 1e12:g} ps step")
-            return self.core_run(name, band, shares, CORE_RETRY_STEP)
-
-    def core_run(self, name, band, shares, step):
-        lines = self.opening(f"{name}: core at fixed vctrl, band {band}")
-        lines += [f"vctrl vctrl 0 {shares[0] * self.vdda:.4f}"]
-        lines += self.core(band)
-        lines += ["", "* tank loads: first divider with the second as its load, buffer into the driver fixture",
-                  "vfcd vfcd 0 {vdd}", "idiv1 vdda ibdiv1 40u", "idiv2 vdda ibdiv2 30u", "ibuf vdda ibbuf 20u"]
-        for label, (inp, inn, outp, outn, bias) in (("xdiv1", ("outp", "outn", "div1p", "div1n", "ibdiv1")),
-                                                   ("xdiv2", ("div1p", "div1n", "div2p", "div2n", "ibdiv2"))):
-            nets = dict(vdda="vdda", vss="0", inp=inp, inn=inn, outp=outp, outn=outn, ib=bias)
-            lines.append(instance(label, "cml_div2", self.ports["cml_div2"], nets))
-        lines += ["xcdiv2p div2p 0 cparasitic C=20f", "xcdiv2n div2n 0 cparasitic C=20f"]
-        lines.append(instance("xbuf", "cml_buf", self.ports["cml_buf"],
-                              dict(vdda="vdda", vss="0", inp="outp", inn="outn", outp="bufp", outn="bufn", ib="ibbuf")))
-        lines += ["xfcd bufp bufn vfcd 0 fcd_load", "ikick outp 0 pwl(0 0 0.1n 100u 0.2n 0)",
-                  "", ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        for index, share in enumerate(shares):
-            lines += [f"alter vctrl dc = {share * self.vdda:.4f}",
-                      f"tran {step:g} {CORE_STOP:g} 0 {step:g}",
-                      f"wrdata {name}_{index}.txt v(outp) v(outn)", "destroy all"]
-        lines += [".endc", ".end", ""]
-        folder = self.simulate([(name, "\n".join(lines))])[name]
-        frequencies = []
-        for index in range(len(shares)):
-            data = measure.read_wrdata(str(folder / f"{name}_{index}.txt"), ["v(outp)", "v(outn)"])
-            t = data["time"]
-            if t[-1] < 0.999 * CORE_STOP:
-                raise BenchError(f"{name} stopped at {t[-1]:.4g} s")
-            late = t >= CORE_SETTLE
-            try:
-                frequencies.append(measure.frequency(t[late], (data["v(outp)"] - data["v(outn)"])[late], 0.0))
-            except ValueError as error:
-                raise BenchError(f"{name}: no tank frequency at vctrl {shares[index]:.3f} VDDA in band {band} "
-                                 f"({error})") from None
-        return frequencies
+    def oscillator(self):
+        folder = self.directory / "core"
+        folder.mkdir(parents=True, exist_ok=True)
+        return dict(SIGNOFF_HEADER=str(self.header), SIGNOFF_NETLIST=str(self.netlist), SIGNOFF_DIR=str(folder),
+                    vdd=self.vdda, temp=float(self.temp), netlist_text=self.netlist.read_text(errors="replace"),
+                    anchors={})
 
     def gain(self):
         """Band nearest the target at mid window, the vctrl of 3.2 GHz in it and KVCO there."""
-        middle = {}
-        band = BANDS // 2
-        while band not in middle:
-            middle[band] = self.core_frequencies(f"band{band}", band, [0.5])[0]
-            say(f"band {band}: {middle[band] / 1e9:.4f} GHz at 0.5 VDDA")
-            steps = round(math.log(TARGET_HZ / middle[band]) / math.log(1 + BAND_STEP))
-            band = int(min(max(band + BAND_DIRECTION * steps, 0), BANDS - 1))
-        nearest = min(middle, key=lambda b: abs(math.log(middle[b] / TARGET_HZ)))
-        neighbour = nearest + BAND_DIRECTION * (1 if middle[nearest] < TARGET_HZ else -1)
-        if 0 <= neighbour < BANDS and neighbour not in middle:
-            middle[neighbour] = self.core_frequencies(f"band{neighbour}", neighbour, [0.5])[0]
-            say(f"band {neighbour}: {middle[neighbour] / 1e9:.4f} GHz at 0.5 VDDA")
-            nearest = min(middle, key=lambda b: abs(math.log(middle[b] / TARGET_HZ)))
-        band = nearest
+        try:
+            return self.warm_gain(self.oscillator())
+        except osc.BenchError as error:
+            raise BenchError(str(error)) from None
 
-        # Lock vctrl from the middle half
-        shares = [MIDDLE[0], MIDDLE[1]]
-        low, high = self.core_frequencies("middle", band, shares)
-        points = sorted([(MIDDLE[0], low), (0.5, middle[band]), (MIDDLE[1], high)])
-        if TARGET_HZ <= points[0][1]:
-            share = MIDDLE[0]
-        elif TARGET_HZ >= points[-1][1]:
-            share = MIDDLE[1]
-        else:
-            for (x1, f1), (x2, f2) in zip(points[:-1], points[1:]):
-                if min(f1, f2) <= TARGET_HZ <= max(f1, f2) and f1 != f2:
-                    share = x1 + (TARGET_HZ - f1) * (x2 - x1) / (f2 - f1)
-                    break
-            else:
-                raise BenchError(f"band {band} does not tune monotonically over the middle half")
-        say(f"band {band}: {low / 1e9:.4f} and {high / 1e9:.4f} GHz at {MIDDLE[0]} and {MIDDLE[1]} VDDA, "
-            f"3.2 GHz at {share:.3f} VDDA")
-
-        # Gain either side of the lock point
-        below, above = self.core_frequencies("kvco", band, [share - KVCO_SPAN, share + KVCO_SPAN])
-        kvco = (above - below) / (2 * KVCO_SPAN * self.vdda)
-        if not kvco > 0:
-            raise BenchError(f"KVCO {kvco / 1e6:.1f} MHz/V is not positive")
+    def warm_gain(self, env):
+        band, share, kvco = osc.lock_point(env, BAND_STEP, BAND_DIRECTION, KVCO_SPAN, DAC_CODE)
+        say(f"band {band}: 3.2 GHz at {share:.3f} VDDA, {kvco / 1e6:.1f} MHz/V")
         return band, share, kvco
 
     # Pump at lock

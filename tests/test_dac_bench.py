@@ -95,9 +95,3 @@ def test_read_sweep_out_of_order_fails(tmp_path):
 def test_read_sweep_without_file_fails(tmp_path):
     with pytest.raises(dac.BenchError):
         dac.read_sweep(tmp_path / 'absent.dat', 1)
-
-
-def test_unknown_port_fails():
-    netlist = '.subckt gyro_dac vdda vss code0 bias_x gyr\n.ends\n'
-    with pytest.raises(dac.BenchError):
-        dac.instance(netlist, 'gyro_dac', 'Xdac')

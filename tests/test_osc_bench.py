@@ -107,3 +107,50 @@ def test_supply_pushing_swapped_runs_fail():
 def test_supply_pushing_missing_run_fails(runs):
     with pytest.raises(osc.BenchError):
         osc.pushing_mhz_per_v(*runs) if len(runs) == 2 else osc.pushing_mhz_per_v(runs[0], None)
+
+
+def test_unknown_port_fails():
+    netlist = '.subckt gyro_dac vdda vss code0 bias_x gyr\n.ends\n'
+    with pytest.raises(osc.BenchError):
+        osc.instance(netlist, 'gyro_dac', 'Xdac')
+
+
+@pytest.mark.parametrize('supply', [2.375, 2.5, 2.625, 2.49375])
+def test_sweep_step_ends_on_the_supply(supply):
+    step = osc.sweep_step(supply)
+    steps = round(supply / step)
+    assert steps * step <= supply
+    assert supply - steps * step < 1e-6
+    assert step == pytest.approx(0.01, rel=0.05)
+
+
+def test_sweep_step_bad_supply_fails():
+    with pytest.raises(osc.BenchError):
+        osc.sweep_step(0.0)
+
+
+SNAPSHOT = '\n'.join(['* Intermediate Transient Solution', '.ic v(vdda) = 2.5', '.ic v(vctrl) = 1.25',
+                      '.ic v(band3) = 2.5', '.ic v(gyr) = 1.8', '.ic v(xdac.gyr_raw) = 1.8',
+                      '.ic v(xcore.vcs) = 0.3'] + [f'.ic v(xcore.n{k}) = {0.1 * k:.3f}' for k in range(12)])
+
+
+def test_snapshot_keeps_circuit_nodes_and_drops_sources():
+    kept = osc.snapshot_lines(SNAPSHOT, [])
+    assert '.ic v(xcore.n3)=0.300' in kept
+    assert not any('v(vdda)' in line or 'v(vctrl)' in line or 'v(band3)' in line for line in kept)
+    assert '.ic v(gyr)=1.8' in kept
+
+
+def test_snapshot_drops_the_nodes_a_setting_moves():
+    kept = osc.snapshot_lines(SNAPSHOT, [osc.FOLLOWS_VCTRL, osc.FOLLOWS_CODE])
+    assert not any('vcs' in line or 'gyr' in line for line in kept)
+    assert len(kept) == 12
+
+
+def test_garbled_snapshot_fails():
+    with pytest.raises(osc.BenchError):
+        osc.snapshot_lines(SNAPSHOT.replace('= 0.300', '= nan'), [])
+    with pytest.raises(osc.BenchError):
+        osc.snapshot_lines(SNAPSHOT.replace('= 0.300', '= x1'), [])
+    with pytest.raises(osc.BenchError):
+        osc.snapshot_lines('.ic v(xcore.a) = 1\n', [])

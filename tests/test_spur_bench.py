@@ -146,10 +146,3 @@ def test_unknown_port_fails():
         spur.ports(".subckt lpf vctrl vss\n.ends\n", "cp")
     with pytest.raises(spur.BenchError):
         spur.icp_width(["icp0", "icp2"])
-
-
-def test_shared_port_connects_by_name():
-    print("a port that the core and the DAC share")
-    nets = spur.shared_nets(["vdda", "vss", "gyr", "gref"], ["vdda", "gyr", "gref", "code0"])
-    line = spur.instance("xdac", "gyro_dac", ["vdda", "gyr", "gref"], nets)
-    assert line == "xdac vdda gyr gref gyro_dac"

@@ -32,10 +32,10 @@ These are HBTs with self-heating: the kit's npn13G2 has a thermal network of abo
 
 This is not a fault of the loop. A locked loop tracks a drift of a few percent over tens of nanoseconds. But the bench's 8 ns search runs measure a frequency that the pre-run and the lock run never see.
 
-## What it needs
+## Fix
 
-The loop bench must let the core settle before it measures the lock point and places the first reference edge:
-- search runs of about 60 ns, measured after 45 ns;
-- a divider release near 50 ns, so that the pre-run's edges fall after that settling.
+Every bench that reads the core's frequency or swing now starts each short deck warm: from a `wrnodev` snapshot of every node, electrical and thermal (the VBIC instances' `t` nodes), taken at the end of a settled run of 60 ns at the nearest setting that the same script has settled (failure note "osc bench: warm starts that carried the wrong state"). The `osc` bench reads f from 1.2 to 3 ns of such a deck, and the `loop` bench searches on settled core runs and starts its lock run from a settled 60 ns pre-run of the whole deck; the loop locks with the drawn core at typical (run `loop_t2`).
 
-Those settings would make the whole typical run about 7,000 CPU-s, against 3,750 to 4,140 s now. That does not fit CI's time, so it waits for the two-run method (a behavioural settling run and a short transistor run), which the model brings. The oscillator bench's 1.2 to 3 ns window has the same limit: its figures are the frequency before the devices warm, and a run to 60 ns at each point would show how far the settled frequency lies from them. The core stays on its branch until the loop locks with it.
+`make warmcheck` compares, at each setting, the figure read warm as the bench reads it with the frequency over the last 3 ns of a 100 ns run of the same setting from its own supply-sweep start, and gives the cold figure, read at 1.2 to 3 ns of that run, beside it (run `warm_t3`, `benches/warm_check.py`, working tree of 8411de3, schematic):
+
+WARMTABLE
