@@ -12,8 +12,10 @@ import numpy as np
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
+sys.path.insert(0, str(REPOSITORY / "benches"))
 
 from model import measure, stress  # noqa: E402
+import osc  # noqa: E402
 
 DEFAULT_TOP = "cells/dulgyro.spice"
 FIXTURE = "benches/fcd_load.spice"
@@ -21,40 +23,44 @@ FIXTURE = "benches/fcd_load.spice"
 TARGET_HZ = 3.2e9
 DIVIDE = 32
 REFERENCE_PERIOD = 10e-9
-BANDS = 16
 BAND_STEP = 0.038
 # Band 15 is the lowest frequency, so f falls as the code rises.
 BAND_DIRECTION = -1
-KVCO_HZ_PER_V = 330e6
+
+# middle half of the 0.2 to 0.8 VDDA window, where the lock point must sit
+MIDDLE_LOW = 0.35
+MIDDLE_HIGH = 0.65
 DAC_CODE = 32
 ICP_CODE = 14
 
 # transient settings
 TIME_STEP = 5e-12
 MAX_STEP = 6.25e-12
-SEARCH_TIME = 8e-9
-SEARCH_SETTLE = 2e-9
-RESET_RELEASE = 10e-9
-PRE_RUN_TIME = 35e-9
-LOCK_TIME = 0.6e-6
+RESET_RELEASE = 5e-9
+SETTLE_TIME = 60e-9
+EDGE_RUN_TIME = 28e-9
+LOCK_TIME = 0.5e-6
 EDGE_TIME = 50e-12
 SOURCE_OHMS = 50
-TANK_KICK_V = 0.05
 
-# The whole transistor loop runs at these corners; elsewhere a 20 ns slice of the same deck is timed,
-# because the whole run would pass 30 minutes and the two-run method takes its place.
+# Only the typical corner runs the whole transistor loop. At slow and fast the whole run would pass
+# 30 minutes a corner, so the two-run method takes its place, and the bench stops after its checks.
 WHOLE_RUN_CORNERS = ("typical",)
-SLICE_TIME = 20e-9
 
 # phase step and figures
 PHASE_STEP = 0.7e-9
 LOCK_CYCLES = 20
 POWER_WINDOW = 200e-9
-MAX_SEARCH_RUNS = 6
 
-# middle half of the 0.2 to 0.8 VDDA window, where the lock point must sit
-MIDDLE_LOW = 0.35
-MIDDLE_HIGH = 0.65
+# Nodes of the settled pre-run that the edge and lock runs solve afresh, because the pump is
+# enabled in them: the enable level, its level shifter and the pump itself.
+PUMP_NODES = re.compile(r"^(cp_en|code_cp_en|xdut\.cp_en_hb?|xdut\.xlvl_cp_en\..*|xdut\.xcp\..*)$")
+
+# The pre-run holds dac_fast high, as the start-up sequence does, so that the gyrator bias settles
+# through the bypassed DAC filter: behind the 0.43 us filter the bias of the loop deck, which
+# differs from the oscillator bench's by a fraction of a millivolt, drifted through the whole lock
+# run. The edge and lock runs release it, and solve its path afresh.
+FAST_NODES = re.compile(r"^(dac_fast|xdut\.dac_fast_hb?|xdut\.xlvl_dac_fast\..*|xdut\.xdac\.fast_b)$")
 
 PINS = ("vdda vddd 0 ref_in clk_outp clk_outn fb state0 state1 up dn perr win_hi win_lo "
         "band0 band1 band2 band3 dac0 dac1 dac2 dac3 dac4 dac5 icp0 icp1 icp2 icp3 icp4 pre0 pre1 "
@@ -135,24 +141,6 @@ def bits(code, width):
     return [(int(code) >> index) & 1 for index in range(width)]
 
 
-def band_guess(band, frequency, target=TARGET_HZ, step=BAND_STEP, bands=BANDS, direction=BAND_DIRECTION):
-    """Band expected nearest the target, from one band's mid-window frequency."""
-    frequency = _finite(frequency, "frequency")
-    if frequency <= 0:
-        raise ValueError(f"frequency must be positive, got {frequency}")
-    guess = band + direction * round(math.log(target / frequency) / math.log(1 + step))
-    return int(min(max(guess, 0), bands - 1))
-
-
-def interpolate_vctrl(first, second, target=TARGET_HZ):
-    """Control voltage for the target frequency from two (vctrl, frequency) points."""
-    (v1, f1), (v2, f2) = first, second
-    slope = (f2 - f1) / (v2 - v1)
-    if not math.isfinite(slope) or slope <= 0:
-        raise ValueError(f"tuning slope {slope:.4g} Hz/V is not positive")
-    return v1 + (target - f1) / slope
-
-
 def analysis_seconds(log_text):
     """CPU seconds of the analysis, from ngspice's rusage report."""
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
@@ -187,37 +175,32 @@ class Bench:
                 raise BenchError(f"{label} file {path} is missing")
         self.directory.mkdir(parents=True, exist_ok=True)
         self.fixture_in_header = "fcd_load" in self.header.read_text(errors="replace")
-        self.kick = None
 
-    def deck(self, title, band, vctrl, pump, reference, saves, control, release=True):
+    def deck(self, title, band, vctrl, pump, reference, saves, control, release=None, initial=(), kick=False,
+             fast=False):
         lines = [f"* dulgyro loop {title}",
                  f".include {self.header}",
                  f".include {self.netlist}",
                  f".include {self.top}",
                  *([] if self.fixture_in_header else [f".include {self.fixture}"]),
-                 "",
-                 "* supplies",
-                 "vvdda vdda 0 {vdd}",
-                 "vvddd vddd 0 {vddd}",
-                 "vvfcd vfcd 0 {vdd}",
-                 "vsub sub! 0 0",
-                 "",
-                 "* static codes at 1.2 V levels"]
+                 ""]
+
+        lines += ["* supplies", "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vvfcd vfcd 0 {vdd}", "vsub sub! 0 0"]
+
+        lines += ["", "* static codes at 1.2 V levels"]
         codes = {f"band{i}": b for i, b in enumerate(bits(band, 4))}
         codes.update({f"dac{i}": b for i, b in enumerate(bits(DAC_CODE, 6))})
         codes.update({f"icp{i}": b for i, b in enumerate(bits(ICP_CODE, 5))})
-        codes.update(pre0=0, pre1=0, cp_en=int(pump), bias_en=1, dac_fast=0, win_en=1)
+        codes.update(pre0=0, pre1=0, cp_en=int(pump), bias_en=1, dac_fast=int(fast), win_en=1)
         for name, level in codes.items():
-            value = "{vddd}" if level else "0"
-            lines += [f"vcode_{name} code_{name} 0 {value}", f"rcode_{name} code_{name} {name} 1e3"]
+            lines += [f"vcode_{name} code_{name} 0 {'{vddd}' if level else '0'}", f"rcode_{name} code_{name} {name} 1e3"]
 
         lines += ["", "* divider reset release"]
-        if release:
-            lines.append(f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE_TIME:.6g} {{vddd}})")
-        else:
+        if release is None:
             lines.append("vreset reset_source 0 0")
-        lines += [
-                  f"rreset reset_source div_rst_n {SOURCE_OHMS}"]
+        else:
+            lines.append(f"vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release + EDGE_TIME:.6g} {{vddd}})")
+        lines.append(f"rreset reset_source div_rst_n {SOURCE_OHMS}")
 
         lines += ["", "* reference"]
         if reference is None:
@@ -232,12 +215,9 @@ class Bench:
         lines += ["", "* device under test, logic inputs and driver fixture as loads", TOP_INSTANCE]
         lines += [f"cload_{name} {name} 0 5f" for name in LOGIC_OUTPUTS]
         lines.append("xfcd clk_outp clk_outn vfcd 0 fcd_load")
-
-        initial = [f"v(xdut.vctrl)={vctrl:.6f}", f"v(xdut.xlpf.mid)={vctrl:.6f}"]
-        if self.kick is not None:
-            positive, negative = self.kick
-            initial += [f"v(xdut.tankp)={positive + TANK_KICK_V:.6f}", f"v(xdut.tankn)={negative - TANK_KICK_V:.6f}"]
-        lines += ["", "* held control voltage and tank kick", ".ic " + " ".join(initial)]
+        if kick:
+            lines.append("ikick xdut.tankp 0 pwl(0 0 0.1n 100u 0.2n 0)")
+        lines += list(initial)
 
         # The disabled pump leaves high-impedance nodes, on which the operating point fails. A 10 GOhm
         # shunt on every node lets it converge, and draws 125 pA from vctrl.
@@ -259,13 +239,14 @@ class Bench:
         output = log.read_text(errors="replace")
         problems = [line.strip() for line in output.splitlines()
                     if re.search(r"^\s*error|simulation interrupted|timestep too small|"
-                                 r"aborted|no such vector", line, re.IGNORECASE)]
+                                 r"aborted|no such vector|trouble with", line, re.IGNORECASE)]
         if result.returncode != 0 or problems:
             detail = problems[0] if problems else f"exit code {result.returncode}"
             raise BenchError(f"{name} simulation failed ({detail}), see {log}")
         return folder, output
 
-    def transient(self, name, band, vctrl, pump, reference, stop, vectors, stress_pairs=(), release=True):
+    def transient(self, name, band, vctrl, pump, reference, stop, vectors, stress_pairs=(), release=None,
+                  initial=(), kick=False, snapshot=None, fast=False):
         saves = [f"v({node})" if not node.startswith("i(") else node for node in vectors]
         nodes = sorted({node for a, b, _ in stress_pairs for node in (a, b)} - {"0"})
         saves += [f"v({node})" for node in nodes]
@@ -274,13 +255,16 @@ class Bench:
                    "set wr_singlescale",
                    "set wr_vecnames",
                    f"wrdata {name}.txt " + " ".join(saves[:len(vectors)])]
+        if snapshot:
+            control.append(f"wrnodev {snapshot}")
 
         # Take each watched pair's largest voltage inside ngspice, which keeps the waveforms off the disk
         for index, (a, b, _) in enumerate(stress_pairs):
             difference = f"v({a})" if b == "0" else (f"v({b})" if a == "0" else f"v({a})-v({b})")
             control += [f"let pair_{index} = vecmax(abs({difference}))",
                         f"echo \"pair_{index} = $&pair_{index}\""]
-        text = self.deck(name, band, vctrl, pump, reference, saves, control, release)
+        text = self.deck(name, band, vctrl, pump, reference, saves, control, release, initial=initial, kick=kick,
+                         fast=fast)
         folder, log = self.simulate(name, text)
         data = measure.read_wrdata(str(folder / f"{name}.txt"), vectors)
         if data["time"][-1] < 0.999 * stop:
@@ -290,76 +274,69 @@ class Bench:
             raise BenchError(f"{name} gave {len(maxima)} of {len(stress_pairs)} stress pairs")
         return data, log, [maxima[index] for index in range(len(stress_pairs))]
 
-    # Tank common mode for the start-up kick
-    def tank_bias(self, band, vctrl):
-        # A plain op ignores .ic and leaves C1 floating, so take the transient's first point.
-        control = [f"tran {TIME_STEP:.6g} {2 * TIME_STEP:.6g}",
-                   "let tank_p = v(xdut.tankp)[0]",
-                   "let tank_n = v(xdut.tankn)[0]",
-                   "echo \"tank_p_v = $&tank_p\"",
-                   "echo \"tank_n_v = $&tank_n\""]
-        text = self.deck("operating point", band, vctrl, False, None, [], control)
-        _, log = self.simulate("bias_point", text)
-        values = dict(re.findall(r"^(tank_[pn]_v) = ([0-9.eE+-]+)", log, re.MULTILINE))
-        if len(values) != 2:
-            raise BenchError("the operating point gave no tank voltages")
-        return float(values["tank_p_v"]), float(values["tank_n_v"])
-
-    # Oscillator frequency with the pump off and vctrl held
-    def oscillator(self, band, vctrl, runs):
-        if len(runs) >= MAX_SEARCH_RUNS:
-            raise BenchError(f"lock-point search used its {MAX_SEARCH_RUNS} runs without an answer")
-        name = f"search{len(runs)}"
-        data, _, _ = self.transient(name, band, vctrl, False, None, SEARCH_TIME,
-                                    ["xdut.tankp", "xdut.tankn", "xdut.vctrl"], release=False)
-        time = data["time"]
-        late = time >= SEARCH_SETTLE
-        swing = data["xdut.tankp"][late] - data["xdut.tankn"][late]
-        frequency = measure.frequency(time[late], swing, 0.0)
-        drift = abs(data["xdut.vctrl"][-1] - vctrl)
-        runs.append((band, vctrl, frequency))
-        say(f"{name}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz"
-            f" (vctrl moved {drift * 1e3:.2f} mV)")
-        return frequency
-
+    # Lock point, read warm on the core, its DAC, bias cell and tank loads
     def search(self):
-        middle = 0.5 * self.vdda
-        runs, at_middle = [], {}
-
-        # Walk from the middle band by the nominal band step
-        band = BANDS // 2
-        at_middle[band] = self.oscillator(band, middle, runs)
-        while True:
-            guess = band_guess(band, at_middle[band])
-            if guess in at_middle:
-                break
-            band = guess
-            at_middle[band] = self.oscillator(band, middle, runs)
-
-        # Check the neighbour when the nearest band sits far from the target
-        def distance(b):
-            return abs(math.log(at_middle[b] / TARGET_HZ))
-
-        best = min(at_middle, key=distance)
-        if distance(best) > 0.4 * math.log(1 + BAND_STEP):
-            neighbour = best + BAND_DIRECTION * (1 if at_middle[best] < TARGET_HZ else -1)
-            if 0 <= neighbour < BANDS and neighbour not in at_middle:
-                at_middle[neighbour] = self.oscillator(neighbour, middle, runs)
-                best = min(at_middle, key=distance)
-
-        # Second point in the chosen band for the local slope
-        frequency = at_middle[best]
-        slope = KVCO_HZ_PER_V * (frequency / TARGET_HZ) ** 3
-        offset = (TARGET_HZ - frequency) / slope
-        if abs(offset) < 0.04 * self.vdda:
-            offset = math.copysign(0.04 * self.vdda, offset)
-        probe = min(max(middle + offset, MIDDLE_LOW * self.vdda), MIDDLE_HIGH * self.vdda)
-        probed = self.oscillator(best, probe, runs)
-        vctrl = interpolate_vctrl((middle, frequency), (probe, probed))
+        folder = self.directory / "core"
+        folder.mkdir(parents=True, exist_ok=True)
+        env = dict(SIGNOFF_HEADER=str(self.header), SIGNOFF_NETLIST=str(self.netlist), SIGNOFF_DIR=str(folder),
+                   vdd=self.vdda, temp=float(os.environ["SIGNOFF_TEMP"]),
+                   netlist_text=self.netlist.read_text(errors="replace"), anchors={})
+        try:
+            band, share, gain = osc.lock_point(env, BAND_STEP, BAND_DIRECTION, code=DAC_CODE)
+            anchor = osc.nearest_anchor(env, band)
+        except osc.BenchError as error:
+            raise BenchError(f"lock-point search: {error}") from None
+        vctrl = share * self.vdda
         if not MIDDLE_LOW * self.vdda <= vctrl <= MIDDLE_HIGH * self.vdda:
-            raise BenchError(f"3.2 GHz needs vctrl {vctrl:.3f} V in band {best}, outside the middle half "
+            raise BenchError(f"3.2 GHz needs vctrl {vctrl:.3f} V in band {band}, outside the middle half "
                              f"of the window ({MIDDLE_LOW * self.vdda:.3f} to {MIDDLE_HIGH * self.vdda:.3f} V)")
-        return best, vctrl, len(runs)
+        return band, vctrl, gain, Path(anchor["path"])
+
+    # Whole deck settled with the pump off and the divider held in reset, started from the core's
+    # settled run at the lock band. The loop deck's own operating-point search fails on the core, also
+    # with that run's nodes as a guide, so they are held at t = 0 instead.
+    def settled_start(self, band, vctrl, anchor):
+        guide = []
+        # the DAC and gyr are solved afresh: the loop deck's bias gives them a slightly different level
+        for line in osc.snapshot_lines(anchor.read_text(errors="replace"), [osc.FOLLOWS_CODE]):
+            found = re.match(r"^\.ic v\(([^)]+)\)=(\S+)$", line)
+            node = top_node(found.group(1))
+            if node:
+                guide.append(f".ic v({node})={found.group(2)}")
+        held = [f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.mid)={vctrl:.6f}"]
+        say(f"started from {len(guide)} nodes of the core's settled run")
+        snapshot = self.directory / "settle" / "settled.ic"
+        data, _, _ = self.transient("settle", band, vctrl, False, None, SETTLE_TIME,
+                                    ["xdut.tankp", "xdut.tankn", "xdut.vctrl"], initial=guide + held,
+                                    snapshot="settled.ic", fast=True)
+        late = data["time"] >= SETTLE_TIME - 3e-9
+        frequency = measure.frequency(data["time"][late], (data["xdut.tankp"] - data["xdut.tankn"])[late], 0.0)
+        say(f"settled run: {frequency / 1e9:.4f} GHz after {SETTLE_TIME * 1e9:.0f} ns, vctrl "
+            f"{data['xdut.vctrl'][-1]:.4f} V")
+        return osc.snapshot_lines(snapshot.read_text(errors="replace"),
+                                  [PUMP_NODES, FAST_NODES,
+                                   re.compile(r"^(vddd|vfcd|sub!|code_.*|reset_source|ref_source)$")])
+
+
+# The oscillator bench's nets and the top level's
+TOP_NETS = {"outp": "xdut.tankp", "outn": "xdut.tankn", "gyr": "xdut.gyr", "gref": "xdut.gref",
+            "ibneg": "xdut.ib_neg", "ibdac": "xdut.ib_dac", "ibcp": "xdut.ib_cp", "ibdiv1": "xdut.ib_div1",
+            "ibdiv2": "xdut.ib_div2", "ibdiv3": "xdut.ib_div3", "ibc2c": "xdut.ib_c2c", "ibbuf": "xdut.ib_buf",
+            "ibwin": "xdut.ib_win", "div1p": "xdut.div1p", "div1n": "xdut.div1n", "div2p": "xdut.div2p",
+            "div2n": "xdut.div2n", "bufp": "clk_outp", "bufn": "clk_outn"}
+TOP_CELLS = ("xcore.", "xdac.", "xbias.", "xdiv1.", "xdiv2.", "xbuf.")
+
+
+def top_node(node):
+    """The loop deck's name of an oscillator-bench node, or None where the loop has no such node."""
+    node = node.lower()
+    if node in TOP_NETS:
+        return TOP_NETS[node]
+    if node.startswith(TOP_CELLS):
+        return "xdut." + node
+    if node.startswith("xfcd."):
+        return node
+    return None
 
 
 # Worst stress from each pair's largest voltage
@@ -386,9 +363,35 @@ def _node(word):
     return word[2:-1] if word.startswith("v(") and word.endswith(")") else word
 
 
+def timed_slice(bench, slice_time):
+    """CPU time of a slice of the lock deck from the settled start, and the whole lock run that it
+    extrapolates to (CPU time per simulated second times LOCK_TIME)."""
+    if not slice_time > 0:
+        raise BenchError(f"a slice must be longer than 0 s ({slice_time})")
+    band, vctrl, _, anchor = bench.search()
+    initial = bench.settled_start(band, vctrl, anchor)
+    say(f"slice run: {slice_time * 1e9:.0f} ns of the lock deck at band {band}, vctrl {vctrl:.4f} V")
+    data, log, _ = bench.transient("slice", band, vctrl, True, RESET_RELEASE + REFERENCE_PERIOD / 2,
+                                   slice_time, ["fb", "xdut.vctrl"], release=RESET_RELEASE, initial=initial)
+    cpu = analysis_seconds(log)
+    print(f"slice_ns = {slice_time * 1e9:.1f}")
+    print(f"slice_points = {data['time'].size}")
+    print(f"slice_cpu_s = {cpu:.2f}")
+    print(f"whole_run_minutes = {cpu * LOCK_TIME / slice_time / 60:.1f}")
+    return 0
+
+
 def main():
     bench = Bench(os.environ)
     say(f"corner {bench.corner}, VDDA {bench.vdda} V, VDDD {bench.vddd} V, {os.environ['SIGNOFF_TEMP']} C")
+    slice_ns = os.environ.get("DULGYRO_SLICE_NS")
+    if slice_ns is not None:
+        # Timing run outside CI: a slice of the lock deck at any corner, to size the whole run
+        return timed_slice(bench, _finite(slice_ns, "DULGYRO_SLICE_NS") * 1e-9)
+    if bench.corner not in WHOLE_RUN_CORNERS and not bench.behavioural:
+        say("this corner is judged by the two-run method, whose behavioural settling run is not built yet, "
+            "so no transistor run is made here and no lock figure is given")
+        return 0
     if bench.behavioural:
         say(f"behavioural run: the top level is {bench.top}, not the transistor loop, so its figures only "
             "check the bench")
@@ -406,46 +409,31 @@ def main():
     else:
         raise BenchError("no rated devices found in the transistor top level")
 
-    # Kick the tank off its operating point
-    middle = 0.5 * bench.vdda
-    bench.kick = bench.tank_bias(BANDS // 2, middle)
-    say(f"tank bias {bench.kick[0]:.3f} V / {bench.kick[1]:.3f} V, kicked by {TANK_KICK_V * 1e3:.0f} mV a side")
-
     # Lock point
-    band, vctrl, count = bench.search()
-    say(f"lock point from {count} search runs")
+    band, vctrl, gain, anchor = bench.search()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
+    say(f"lock point: band {band}, vctrl {vctrl:.4f} V, {gain / 1e6:.1f} MHz/V")
 
-    # Pre-run for the fb edges
+    # Settled whole deck, then the feedback edges after the divider's release with the pump off
+    initial = bench.settled_start(band, vctrl, anchor)
     threshold = 0.5 * bench.vddd
-    data, _, _ = bench.transient("prerun", band, vctrl, False, None, PRE_RUN_TIME, ["fb", "xdut.vctrl"])
+    data, _, _ = bench.transient("edges", band, vctrl, False, None, EDGE_RUN_TIME, ["fb", "xdut.vctrl"],
+                                 release=RESET_RELEASE, initial=initial)
     fb_edges = measure.crossings(data["time"], data["fb"], threshold, "rise")
     first = reference_edge(fb_edges, vctrl, bench.vdda)
     frequency = DIVIDE / float(np.median(np.diff(fb_edges)))
-    say(f"pre-run: {fb_edges.size} fb edges, first at {fb_edges[0] * 1e9:.4f} ns, "
-        f"{frequency / 1e9:.4f} GHz")
-    # Only the first fb edge is used. After it the PFD holds DN with no reference, and the disabled
-    # pump's switches move vctrl, so later edges in the pre-run are not the lock run's.
+    say(f"edge run: {fb_edges.size} fb edges, first at {fb_edges[0] * 1e9:.4f} ns, {frequency / 1e9:.4f} GHz")
+    # Only the first fb edge is used. The lock run enables the pump, but the PFD sees no edge before
+    # it, so the first edge comes at the same time there.
     lead = "leads" if first > fb_edges[0] else "lags"
     say(f"first reference edge at {first * 1e9:.4f} ns, so feedback {lead} by {PHASE_STEP * 1e9:.1f} ns")
 
-    # Time a slice where the whole run is not made
-    if bench.corner not in WHOLE_RUN_CORNERS and not bench.behavioural:
-        _, log, _ = bench.transient("slice", band, vctrl, True, first, SLICE_TIME, ["ref_in", "fb"])
-        cpu = analysis_seconds(log)
-        minutes = cpu * LOCK_TIME / SLICE_TIME / 60
-        print(f"slice_cpu_s = {cpu:.2f}")
-        print(f"whole_run_minutes = {minutes:.1f}")
-        say(f"a {SLICE_TIME * 1e9:.0f} ns slice took {cpu:.1f} s, so the whole {LOCK_TIME * 1e6:.1f} us run would take "
-            f"about {minutes:.0f} minutes. This corner is judged by the two-run method, whose behavioural settling "
-            "run is not built yet, so no lock figures are given here")
-        return 0
-
-    # Lock run
+    # Lock run from the same settled state
     say(f"lock run: {LOCK_TIME * 1e6:.1f} us, step at most {MAX_STEP * 1e12:.2f} ps")
     vectors = ["ref_in", "fb", "xdut.vctrl", "xdut.xlpf.mid", "i(vvdda)", "i(vvddd)"]
-    data, log, maxima = bench.transient("lock", band, vctrl, True, first, LOCK_TIME, vectors, pairs)
+    data, log, maxima = bench.transient("lock", band, vctrl, True, first, LOCK_TIME, vectors, pairs,
+                                        release=RESET_RELEASE, initial=initial)
     time = data["time"]
 
     # Edge errors
@@ -480,6 +468,8 @@ def main():
         pct, device, terminals = worst_stress(pairs, maxima, devices)
         say(f"worst stress on {device} {'-'.join(terminals)}")
         print(f"stress_pct = {pct:.2f}")
+    usage = os.times()
+    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
     return 0
 
 

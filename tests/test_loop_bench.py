@@ -93,23 +93,6 @@ def test_bad_code_raises(code, width):
         loop.bits(code, width)
 
 
-def test_band_guess_steps_toward_target():
-    assert loop.band_guess(8, 3.3072e9) == 9
-    assert loop.band_guess(8, 3.0810e9) == 7
-    assert loop.band_guess(8, 3.2e9) == 8
-    assert loop.band_guess(2, 1.0e9) == 0
-    assert loop.band_guess(12, 9.0e9) == 15
-    with pytest.raises(ValueError):
-        loop.band_guess(8, -1.0)
-
-
-def test_interpolated_vctrl():
-    vctrl = loop.interpolate_vctrl((1.25, 3.1855e9), (1.35, 3.2185e9))
-    assert vctrl == pytest.approx(1.25 + 0.0145e9 / 0.33e9, rel=1e-9)
-    with pytest.raises(ValueError):
-        loop.interpolate_vctrl((1.25, 3.2e9), (1.35, 3.1e9))
-
-
 def test_analysis_seconds_from_log():
     text = "Transient timepoints = 10\nTotal analysis time (seconds) = 22.24\n"
     assert loop.analysis_seconds(text) == 22.24
@@ -170,3 +153,20 @@ def test_stress_with_missing_maxima_fails():
         loop.worst_stress(pairs, [1.0], devices)
     with pytest.raises(loop.BenchError):
         loop.worst_stress(pairs, [float("nan")] * len(pairs), devices)
+
+
+def test_oscillator_nodes_map_to_the_top_level():
+    assert loop.top_node("outp") == "xdut.tankp"
+    assert loop.top_node("xcore.xqap.t") == "xdut.xcore.xqap.t"
+    assert loop.top_node("xfcd.cp") == "xfcd.cp"
+    assert loop.top_node("bufn") == "clk_outn"
+    assert loop.top_node("band3") is None
+    assert loop.top_node("xctankp.1") is None
+
+
+# Timing slice
+
+@pytest.mark.parametrize("length", [0.0, -20e-9, math.nan])
+def test_slice_of_no_length_raises(length):
+    with pytest.raises(loop.BenchError):
+        loop.timed_slice(None, length)
