@@ -20,6 +20,7 @@ START = 1.2e-9
 FIXED_STOP = 3.0e-9
 STRESS_STOP = 3.0e-9
 STRESS_RAMP = 2.0e-9
+SUPPLY_RAMP = 2.0e-9
 SETTLE_STOP = 60e-9
 SETTLE_WINDOW = 3e-9
 BAND_START = 4e-9
@@ -474,6 +475,7 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
               flush=True)
         initial = snapshot_lines(open(anchor['path']).read(), drop)
         lines = transient_deck(env, name, setting, SETTLE_STOP, initial, True, vectors, control)
+        lines = ramp_supply(lines, anchor['setting']['supply'], setting['supply'])
         try:
             wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
         except BenchError as error:
@@ -498,6 +500,23 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
         lines = transient_deck(env, name, setting, SETTLE_STOP, start, True, vectors, control)
         wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
     return record_anchor(env, name, setting, wave, snapshot)
+
+
+def ramp_supply(lines, start, supply):
+    """The deck's supply-scaled levels ramped over SUPPLY_RAMP from the anchor's supply, so that a
+    start from its snapshot sees no step of VDDA (fast 25 C stopped at the first step at 105%)."""
+    if abs(start - supply) <= 1e-9 * supply:
+        return lines
+    ratio = start / supply
+    ramped = []
+    for line in lines:
+        found = re.match(r'^(V(?:dda|fcd|en|band\d|code\d)) (\S+) 0 (\S+)$', line)
+        if found:
+            volts = float(found.group(3))
+            line = (f'{found.group(1)} {found.group(2)} 0 '
+                    f'pwl(0 {volts * ratio:.6f} {SUPPLY_RAMP:g} {volts:.6f})')
+        ramped.append(line)
+    return ramped
 
 
 def record_anchor(env, name, setting, wave, snapshot):
@@ -532,7 +551,10 @@ def fixed_runs(env, name, band, code, fractions, core=('aivco_core', ''), codes=
     call, every run started from the snapshot of the nearest settled band at the same code, tail and
     supply (code 32 when the runs step the code)."""
     anchor = nearest_anchor(env, band, supply_scale, core[0], code if codes is None else 32)
-    drop = [FOLLOWS_VCTRL]
+    # The varactor gates and their inner nodes are solved afresh: held at the anchor's vctrl they
+    # stopped the first step at fast 125 C, and solved afresh they move a band's figures by under
+    # 0.02% at typical 25 C (band 9 at 0.35, 0.5 and 0.65 VDDA).
+    drop = [FOLLOWS_VCTRL, VARACTORS]
     if anchor['setting']['band'] != band:
         drop.append(BANK)
     changes = [[('Vctrl', fraction * env['vdd'])] for fraction in fractions]
@@ -552,12 +574,9 @@ def fixed_runs(env, name, band, code, fractions, core=('aivco_core', ''), codes=
         lines = transient_deck(env, name, setting, stop, initial, False, vectors, control)
         waves = run_transient(env, name, lines, stop, vectors, len(changes))
     except BenchError as error:
-        # Held at the anchor's vctrl, the varactor nodes can stop the first step in the HBT model
-        # (fast 125 C); the operating point then solves them at the new vctrl.
-        if VARACTORS in drop:
-            raise
-        print(f'  {name}: {error}, so the varactor nodes are solved afresh', flush=True)
-        initial = snapshot_lines(open(anchor['path']).read(), drop + [VARACTORS])
+        # where the operating point at the new vctrl fails, the varactor nodes start held instead
+        print(f'  {name}: {error}, so the varactor nodes start from the anchor', flush=True)
+        initial = snapshot_lines(open(anchor['path']).read(), [pattern for pattern in drop if pattern is not VARACTORS])
         lines = transient_deck(env, name, setting, stop, initial, False, vectors, control)
         waves = run_transient(env, name, lines, stop, vectors, len(changes))
     return [tank_figures(wave, after) for wave in waves]

@@ -154,3 +154,19 @@ def test_garbled_snapshot_fails():
         osc.snapshot_lines(SNAPSHOT.replace('= 0.300', '= x1'), [])
     with pytest.raises(osc.BenchError):
         osc.snapshot_lines('.ic v(xcore.a) = 1\n', [])
+
+
+# Supply ramp from a neighbouring anchor's snapshot
+
+def test_supply_ramp_scales_supply_levels_only():
+    lines = ['Vdda vdda 0 2.756250', 'Vctrl vctrl 0 1.312500', 'Vcode5 code5 0 2.756250',
+             'Vfast fast 0 0.000000']
+    ramped = osc.ramp_supply(lines, 2.625, 2.75625)
+    assert ramped[0] == f'Vdda vdda 0 pwl(0 2.625000 {osc.SUPPLY_RAMP:g} 2.756250)'
+    assert ramped[1] == lines[1] and ramped[3] == lines[3]
+    assert ramped[2].startswith('Vcode5 code5 0 pwl(0 2.625000 ')
+
+
+def test_supply_ramp_leaves_equal_supply_alone():
+    lines = ['Vdda vdda 0 2.625000']
+    assert osc.ramp_supply(lines, 2.625, 2.625) == lines

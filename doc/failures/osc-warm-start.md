@@ -20,12 +20,12 @@ The stress deck at typical 125 C (vctrl 0, bands 0101) stopped at its first time
 
 ## A supply sweep that does not reach the supply
 
-At fast 25 C the settled run for the 80% cross-pair tail stopped: none of its supply sweeps reached the corner's VDDA from the bias cell's start-up, so the run had no operating point to start from (run `osc_t4`, working tree of 8411de3). A setting whose sweep fails now starts its settled run from the snapshot of a neighbouring settled run (the code-32 run for the tails, the supplies and codes 0 and 63), with the nodes that follow the setting (`gyr` and the DAC's inner nodes, the tail nodes) solved afresh. Run `osc_t5` repeats fast 25 C with this start.
+At fast 25 C the settled run for the 80% cross-pair tail stopped: none of its supply sweeps reached the corner's VDDA from the bias cell's start-up, so the run had no operating point to start from (run `osc_t4`, working tree of 8411de3). A setting whose sweep fails now starts its settled run from the snapshot of a neighbouring settled run (the code-32 run for the tails, the supplies and codes 0 and 63), with the nodes that follow the setting (`gyr` and the DAC's inner nodes, the tail nodes) solved afresh. In run `osc_t5` the 105% supply's run then stopped at its first step from that snapshot, and the point ran past the bench's 30-minute time-out while its sweeps failed in turn. A start from a neighbour at another supply now ramps every supply-scaled level from the neighbour's supply over 2 ns, the snapshot only guides the operating point if that run still stops, and the bench's time-out is 45 minutes for a loaded machine. Run `osc_t9` repeats fast 25 C with these starts.
 
 ## A band deck that aborts on a stale varactor state
 
-At fast 125 C the deck of band 0 at 0.35 VDDA aborted at its first time step (run `osc_t4`). When a band deck aborts, the bench now settles that band itself for 60 ns and, if a fixed-vctrl deck still aborts, repeats it with the varactor gates and their capacitors solved afresh, as the stress decks do. Band 0 at 0.35 VDDA at fast 125 C ran through by hand from a copy of the bench's deck with the varactor nodes dropped, and run `osc_t6` repeated the whole point.
+At fast 125 C the deck of band 0 at 0.35 VDDA aborted at its first time step (run `osc_t4`), and in runs `osc_t6` and `osc_t7` every band deck stopped twice before it ran with the varactor gates and their inner nodes solved afresh, which made the bands take 22 minutes and run `osc_t7` pass the bench's 30-minute time-out. Solving those nodes afresh moves a band's figures by under 0.02% at typical 25 C (band 9: 3.0591, 3.1568 and 3.2789 GHz against 3.0587, 3.1566 and 3.2794 GHz held, copies of a `warm_t3` deck), so every fixed-vctrl deck now solves them afresh and holds them only if that fails; an aborted band deck still settles its band itself. Runs `osc_t9` and `osc_t10` repeat fast 25 and 125 C with it.
 
 ## A step of vctrl to ground at fast 125 C
 
-With the varactor nodes solved afresh, the stress deck at vctrl 0 (bands 0101) still stopped at its first time step in a Gm1 tail at fast 125 C, also with a 5 ps step (run `osc_t6`). When the step aborts, vctrl now ramps from the anchor's level to its rail over 2 ns and the stress is read over the same 1.8 ns after the ramp; a copy of that deck with the ramp ran through in 12 CPU-seconds. Run `osc_t7` repeats the point with it.
+With the varactor nodes solved afresh, the stress deck at vctrl 0 (bands 0101) still stopped at its first time step in a Gm1 tail at fast 125 C, also with a 5 ps step (run `osc_t6`). When the step aborts, vctrl now ramps from the anchor's level to its rail over 2 ns and the stress is read over the same 1.8 ns after the ramp; a copy of that deck with the ramp ran through in 12 CPU-seconds. Run `osc_t10` repeats the point with it.
