@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock crossings clean
+.PHONY: all netlists test pytest signoff pending lock crossings warmcheck loopslices clean
 
 all: netlists
 
@@ -42,7 +42,19 @@ lock: netlists
 # each block's shortest bench at the range crossings, outside CI
 CROSSINGS := slow_cold,fast_hot_low,mos_slow_passive_fast,mos_fast_passive_slow
 crossings: netlists
-	signoff sim benches/crossings.toml bias div2 divider pump buffer osc dac spur --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml bias div2 divider divider_fast pump buffer osc dac spur --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# warm-started oscillator figures against 100 ns runs of the same settings, outside CI
+warmcheck: netlists
+	signoff sim benches/warm.toml warm_check --corner typical,slow --out build/warmcheck
+
+# CPU time of a 20 ns slice of the whole transistor lock deck at slow and fast (outside CI; doc/runtime.md)
+# A slice judges no row, so signoff's row lines are not its result: the slice times are.
+loopslices: netlists
+	-DULGYRO_SLICE_NS=20 signoff sim signoff/dulgyro.toml loop --corner slow,fast -j 2 --out build/loopslices
+	@for corner in slow fast; do \
+	  grep -H "slice_cpu_s\|whole_run_minutes" build/loopslices/spec/loop/$$corner/command.log \
+	    || { echo "loopslices: no slice time at $$corner"; exit 1; }; done
 
 clean:
 	rm -rf build

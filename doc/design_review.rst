@@ -254,3 +254,62 @@ The plan above has been drawn, with the unit-device DAC, and both are kept on th
      - Only the first run at each supply sweeps, the others take its point as nodesets, and the bands run at the ends of the middle half. The slowest point now takes 27 CPU-minutes (slow 125 C).
    * - With the drawn core the ``loop`` bench stops in its pre-run at typical: the feedback edges come 3.37 to 3.42 GHz apart, against the 3.2 GHz of the search.
      - The core's frequency settles over tens of nanoseconds after start (+9% in the loop deck, -4.4% in the oscillator deck, time constant about 15 ns), through the HBTs' self-heating. The loop tracks such a drift, but the bench's 8 ns search runs do not see it. Searching after the settling would make the typical run about 7,000 CPU-s, so the core waits for the two-run method (failure note "aivco_core: the drawn core's frequency settles for tens of nanoseconds after start").
+
+Review of the drawn core
+------------------------
+
+The first drawn common-mode-controlled core and its unit-device DAC were kept off the main line, and that drawing was not carried to this tree, so the core and the DAC were drawn again in the main line from the subsection "First drawn core" above and the failure notes. The drawing changed the architecture in several places, so the failing cases met on the way are recorded here with their fixes, followed by the findings of the review of that work.
+
+Changes against the first drawing, each a failing case found in simulation (schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failing case
+     - Fix
+   * - The tank and y common-mode loops rang with the rail regulator at about 15 MHz and never settled (failure note "aivco_core: common-mode loops ring with the rail regulator").
+     - One loop sets the rail from the tank common mode, with the tank loads on a fixed gate referred to ground; a 3 kOhm zero in the Miller capacitor; a faster y loop.
+   * - Ten-emitter tails loaded the gyrator's emitter nodes, and band 0 barely oscillated at slow 125 C (failure note "aivco_core: tail capacitance adds tank loss").
+     - Tails of 3 and 4 emitters, a short trim device.
+   * - With temperature-independent tails the frequency at a fixed code fell 12% from -40 to 125 C (failure note "aivco_core: fixed-code drift with temperature-independent tails").
+     - PTAT tails, and a PTAT cross-pair current from a Vbe-plus-PTAT base bias, so the swing also holds over temperature.
+   * - The emitter follower of the trim replica saw 1.9 V from collector to emitter (stress 116% at typical, run ``osc_t1``).
+     - Its collector, and that of the tail reference's follower, is on the rail.
+   * - Varactor groups 1 and up on vctrl itself need replica gates near 2.1 V, which the 0.5 uA sources cannot reach at 0.95 VDDA at slow 125 C.
+     - Only group 0 sits on vctrl; groups 1 to 4 sit on the follower-shifted vctrl.
+   * - The first whole-loop run with the drawn core missed ``lock_typical`` (69.8 ps over the last 20 cycles, run ``loop_t1``): ``gyr`` started from the oscillator bench's settled run and drifted behind the DAC filter (432 ns) through the lock run (failure note "loop bench: the gyrator bias drifted behind the DAC filter through the lock run").
+     - The pre-run solves ``gyr`` and the DAC's nodes in the loop deck's own bias and holds ``dac_fast`` high, as the start-up sequence does before its first count.
+   * - The oscillator bench stopped or ran past its time-out at fast 25 and 125 C: no supply sweep reached the supply for the 80% tail and 105% VDDA, band decks and the stress deck at vctrl 0 stopped at their first step on the anchor's varactor state, and a start at 105% from a neighbour's snapshot stopped on the supply step (runs ``osc_t4`` to ``osc_t7``; failure note "osc bench: warm starts that carried the wrong state").
+     - A setting whose sweep fails starts from a neighbour's snapshot, with the supply-scaled levels ramped over 2 ns from the neighbour's supply; fixed-vctrl decks solve the varactor nodes afresh (under 0.02% from holding them at typical 25 C); the stress deck ramps vctrl to its rail over 2 ns where the step stops; the bench's time-out is 45 minutes.
+
+Findings T1 to T7 of the review of that work, each with the run or test that answers it (schematic, ``signoff sim`` on the working tree of commit 8411de3 unless a commit is named):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Finding
+     - Change
+     - Run or test and result
+   * - T1. The working core is not in the product.
+     - The redrawn core (``cells/aivco_core.sch``) and unit-device DAC (``cells/gyro_dac.sch``) replace the old core and DAC in the cells and in the top level; nothing is kept on a branch.
+     - ``osc`` at all nine points (runs ``osc_t4``, ``osc_t9``, ``osc_t10`` and ``osc_t11``), ``dac`` at all nine (run ``dac_t1``), and the whole loop with the drawn core (T5).
+   * - T2. Oscillator figures are cold.
+     - Every deck of ``osc``, the ``spur`` bench's lock-point search and ``loop`` starts from a ``wrnodev`` snapshot of every node, thermal nodes included, at the end of a 60 ns settled run made by the same script at the nearest setting; the bench reads f from 1.2 to 3 ns of that deck. The ``dac`` bench reads no frequency: its row comes from a DC sweep.
+     - ``make warmcheck`` (``benches/warm_check.py``, run ``warm_t3``) at typical 25 C and slow 125 C: for the target band at code 32, codes 0 and 63, tails of 80 and 120% and VDDA of 95 and 105%, every warm figure lies within 0.042% (typical) and 0.024% (slow) of a 100 ns run of the same setting, against 0.3%, while the cold figures at 1.2 to 3 ns lie up to 5.8% and 1.9% away (failure note "aivco_core: the drawn core's frequency settles for tens of nanoseconds after start").
+   * - T3. The oscillator bench's bias is not the loop's.
+     - ``bias_dvbe`` is one of the cells of the ``osc`` and ``dac`` benches and feeds the core and the DAC there, as in the loop.
+     - ``supply_pushing`` 46.9 to 66.6 MHz/V and ``dac_range`` 27.7 to 30.8% at the seven points of run ``osc_t4``, and 64.4 and 84.0 MHz/V, 28.5 and 26.1% at fast 25 and 125 C (runs ``osc_t9`` and ``osc_t10``); the figures of the CI run at all nine points are in the README.
+   * - T4. The band plan is centred on cold figures.
+     - The bank and code 32 were re-centred on the warm figures with the bias cell in the deck; the bench prints each end band's edges.
+     - At fast -40 C band 15 starts at 3.1287 GHz at 0.35 VDDA, 71 MHz under 3.2 GHz against a half band step of 36 MHz; at slow 125 C band 0 ends at 3.6407 GHz at 0.65 VDDA, 441 MHz over it against 75 MHz (run ``osc_t4``). ``reach_3g2`` and ``band_overlap`` are met at all nine points (runs ``osc_t4``, ``osc_t9``, ``osc_t10`` and ``osc_t11``). The fourth round's misses are gone: band 15 reaches 3.2 GHz at fast -40 C (41.7% of the window), the DAC's worst step error is 0.0047 LSB at slow 125 C, and the ``dac`` sweep runs at fast 25 C (run ``dac_t1``).
+   * - T5. The loop bench's search is cold and its run fills CI.
+     - The search runs from settled core runs (a settled middle band, short runs from its snapshot, a settled run at the chosen band), then one settled 60 ns pre-run of the whole deck at the lock point with the pump off and ``dac_fast`` high; the edge and lock runs start from its snapshot. The lock run is 500 ns.
+     - ``lock_typical`` 42.76 ps over the last 20 reference cycles of the 500 ns run, ``lock_from_step`` 700.1 ps and ``power`` 33.46 mW at typical (run ``loop_t2``); the first whole run, before the fix of the pre-run's ``gyr``, gave 69.8 ps (run ``loop_t1``). The search, settled runs, pre-run and edge run took 405 CPU-s and the lock run 1,545 CPU-s; 20 ns slices of the lock deck at slow and fast extrapolate to 31 and 35 CPU-minutes for 500 ns (run ``loopslices``), so those corners wait for the two-run method. The CI run and its time are recorded in "Run time of the benches", section "CI".
+   * - T6. The divider is not tested where the tank goes.
+     - ``div2`` drives the first stage through a source of 400 Ohm and 60 fF a side at the lowest tank common mode (1.25 V), with 0.16 V differential peak, under the least warm swing of the ``osc`` bench (164 mV, slow 125 C), at 3.2 GHz and at 5.2 GHz, above the highest band edge (5.089 GHz, band 0 at fast -40 C); ``divider_fast`` runs the whole divider there. The source impedance is a stand-in, not measured from the core.
+     - ``div2_count`` 32 at both points at every corner (run ``div2_t1``), ``divider_count_fast`` 32 at every corner (run ``divf_t2``). With a source of 1.3 kOhm and 110 fF a side the stage also counted 32 at both points at slow and fast (scratch copies of the ``div2_t1`` decks).
+   * - T7. The pump current is centred on ideal references.
+     - The ``pump`` bench feeds each pump from its own ``bias_dvbe`` and reads the settled current; the pump's NMOS mirror is cut into 0.5 um fingers; ``ib_cp`` takes a Vbe/rhigh share off its rppd shares, because rhigh moves 2.5 times as far (failure note "Charge pump: code-14 current above nominal and spread by the bias resistors").
+     - ``pump_current`` 257.05, 249.17 and 253.97 uA at typical, slow and fast (runs ``a2_pump_typical``, ``a2_pump_slow``, ``a2_pump_fast``), 249.2 to 257.4 uA at every temperature of the corners, and 249.58 to 252.52 uA at the four crossings (runs ``a2_crossings_1`` and ``a2_crossings_2``). The larger PTAT share raises the mismatch spread of the current from 8.7 to 14.4 uA (failure note, section "Second attempt").

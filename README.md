@@ -45,7 +45,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
 | Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.080 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
 
-At typical 125 C, slow 25 and 125 C and fast 125 C the core's gyrator transistors saturate at their operating point and the oscillator does not run, so the oscillator rows, the DAC sweep at fast 125 C and the spur bench at slow have no figure. The common-mode-controlled core and its unit-device DAC are drawn on the `cmfb-core` branch, where they meet every oscillator row at eight of the nine points and at the four range crossings (schematic, run `osc9` and the crossing runs of Range crossings, section "Results", outside this run). They are not merged, because the whole loop does not lock with them yet: the core's frequency settles for tens of nanoseconds after start, which the loop bench's short search does not see (the design review, section "Review of the common-mode-controlled core"). The pump's two-stage dummy-node buffer lets the pump bench solve at fast, where `pump_current` and `perr_threshold` miss. The trials of the core and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
+The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run of 60 ns in the same script, and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 
@@ -62,6 +62,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 | `make test` | Netlists every leaf, runs the unit tests, runs `signoff run signoff/dulgyro.toml` over every corner, and prints `signoff/pending` |
 | `make lock` | Runs the closed transistor loop at the typical corner and writes `doc/lock_transient.png` |
 | `make netlists` | Netlists the xschem leaves into `build/xschem` |
+| `make warmcheck` | Compares the `osc` bench's warm-started figures with 100 ns runs of the same settings at typical 25 C and slow 125 C (outside CI) |
+| `make loopslices` | Times a 20 ns slice of the whole transistor lock deck at slow and fast (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the range crossings of the specification (outside CI) into `build/crossings` |
 
 `.ci/run` installs what the checks need and calls `make test`.

@@ -1,44 +1,47 @@
-# Run time of the loop bench
+# Run time of the benches
 
-The closed transistor loop has about 720 kit devices (354 thin-oxide and 262 thick-oxide MOS, 103 npn13G2, 144 rppd) and 5,400 circuit equations. The `loop` bench runs it with trap integration, KLU, a 6.25 ps largest step (50 points a 3.2 GHz cycle) and one ngspice thread. Larger steps stop with "timestep too small" in the HBT model with self-heating on, so the step is kept.
+Every time below is CPU time of one ngspice thread a run, on the schematic. Where a figure comes from a run made outside the CI run, the run is named; those runs were made on the working tree of commit 8411de3 with the drawn core, on an 8-core machine that other simulations shared.
 
-## Measured CPU time
+## The loop bench
+
+The closed transistor loop with the drawn core has 826 rated devices, and its lock deck runs with trap integration, KLU, a 6.25 ps largest step (50 points a 3.2 GHz cycle) and one ngspice thread. Larger steps stop with "timestep too small" in the HBT model with self-heating on, so the step is kept.
 
 | Run | Corner | Simulated time | Time points | CPU time | Source |
 |---|---|---|---|---|---|
-| 20 ns slice of the loop deck | typical | 20 ns | 3,232 | 153 s | schematic, loop deck with the pump off, 8-core machine with other runs |
-| 20 ns slice of the loop deck | slow | 20 ns | 3,221 | 125 s | same |
-| 20 ns slice of the loop deck | fast | 20 ns | 3,229 | 185 s | same |
-| Whole lock run | typical | 600 ns | 96,736 | 4,068 s (68 minutes) | schematic, `loop` bench run on its own |
-| Whole lock run | typical | 600 ns | 96,733 | 4,086 s (68 minutes) | schematic, `loop` bench inside `signoff run` |
-| Whole lock run, final pump | typical | 600 ns | 96,733 | 4,031 s (67 minutes) | schematic, `loop` bench run on its own |
-| Whole lock run, five-bit pump | typical | 600 ns | 96,733 | 3,343 s (56 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit e231879 |
-| Whole lock run, clamped pump | typical | 600 ns | 96,733 | 4,136 s (69 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit 6dc54b1, with up to four design simulations sharing the machine |
-| Whole lock run, two-stage dummy-node buffer | typical | 600 ns | 96,733 | 4,705 s (78 minutes) | schematic, `loop` bench inside the clean-clone `signoff run` of commit cbd00c0, alone on the machine for most of the run |
+| Warm search, settled core runs, settled pre-run and edge run | typical | 60 ns pre-run, 28 ns edge run | | 405 s (pre-run 220 s, edge run 108 s) | run `loop_t2`, `signoff sim` of the `loop` bench |
+| Whole lock run | typical | 500 ns | 80,611 | 1,545 s (26 minutes) | run `loop_t2` |
+| 20 ns slice of the lock deck | slow (125 C) | 20 ns | 3,243 | 74 s, so 31 minutes for 500 ns | run `loopslices` (`make loopslices`) |
+| 20 ns slice of the lock deck | fast (-40 C) | 20 ns | 3,247 | 84 s, so 35 minutes for 500 ns | run `loopslices` |
 
-Extrapolated from the slices, a 600 ns lock run takes about 76 minutes at typical, 62 at slow and 92 at fast, and the search, operating point and pre-run add about 10 minutes. The whole run at typical took 68 minutes of CPU time, close to the extrapolation.
+The lock run is 500 ns, which the 0.7 ns phase step allows because the warm loop's error over its last 20 reference cycles is 42.76 ps, within 50 ps (run `loop_t2`). The error falls under 50 ps at the 29th reference cycle and under 10 ps at the 39th.
 
-A whole `signoff run` on a clean clone took 101 minutes on 8 cores: 78 minutes for the rows, bound by the typical loop run, and 19 minutes for the planted divider fault, which reruns the divider bench at every corner after the rows are done.
+At slow and fast a whole lock run would pass the 30 CPU-minutes that a CI bench may take at its corner, so those corners are judged by the two-run method, which needs the loop model (not built yet). The slices are a timing run only, outside CI: `make loopslices` sets `DULGYRO_SLICE_NS=20`, and the bench then finds the lock point warm, makes the settled pre-run and times 20 ns of the lock deck from its snapshot. At slow and fast in CI the bench stops after saying that the two-run method judges that corner.
 
-## Method at each corner
+## Every bench at every point
 
-Every corner is over the 30 minutes that a whole-loop run may take, so the two-run method is the one that judges the corners: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock. That method needs the loop model, which is not built yet, so `lock_corners`, `lock_from_step`, `stress_loop` and `model_agreement` stand in `signoff/pending`.
+CPU time of each bench at each corner or point, with the bench's own search and settled runs. The `osc`, `dac`, `spur` and `loop` benches print it themselves; the deck benches were timed one at a time with `/usr/bin/time` around `signoff sim` at each corner; the `pump` figures are ngspice's analysis time.
 
-The typical corner also keeps the whole transistor run as its own figure for `lock_typical` and `power`, with the bench's `minutes` set to cover it. At slow and fast the bench finds the lock point, places the phase step and times a 20 ns slice of the same deck, and prints `slice_cpu_s` and `whole_run_minutes` in place of lock figures.
+| Bench | Typical | Slow | Fast | Sum | Source |
+|---|---|---|---|---|---|
+| `loop` | 1,950 s | stops (two-run method) | stops (two-run method) | 1,950 s | run `loop_t2` |
+| `osc` at -40, 25 and 125 C | 1,225, 947, 1,263 s | 1,118, 903, 999 s | 1,270, 1,404, 1,191 s | 10,320 s | runs `osc_t4` (typical, slow -40 and 25 C, fast -40 C), `osc_t11` (slow 125 C), `osc_t9` and `osc_t10` (fast 25 and 125 C) |
+| `dac` at -40, 25 and 125 C | 144, 156, 127 s | 174, 91, 24 s | 138, 82, 113 s | 1,049 s | run `dac_t1` |
+| `spur` | 362 s | 398 s | 530 s | 1,290 s | run `spur_t1` |
+| `pump` | 156 s | 130 s | 187 s | 473 s | runs `a2_pump_typical`, `a2_pump_slow`, `a2_pump_fast` |
+| `hold` | 110 s | 103 s | 114 s | 327 s | `/usr/bin/time` |
+| `divider` | 163 s | 231 s | 220 s | 614 s | `/usr/bin/time` |
+| `divider_fast` | 53 s | 62 s | 61 s | 176 s | `/usr/bin/time` |
+| `buffer` | 51 s | 63 s | 66 s | 180 s | `/usr/bin/time` |
+| `div2` | 9 s | 10 s | 10 s | 29 s | `/usr/bin/time` |
+| `bias` | 2 s | 2 s | 2 s | 6 s | `/usr/bin/time` |
+| Planted fault (`div2` on the patched copy) | | | | about 30 s | |
 
-The lock run is 600 ns. In the behavioural loop (`benches/loop_behavioural.spice`, typical values) the error from a 0.7 ns step falls under 50 ps by the 24th reference cycle and under 20 ps by the 40th, so the last 20 cycles of a 60-cycle run measure a settled loop.
+The sum is about 16,440 CPU-s, 274 CPU-minutes. The `osc` bench is most of it: at each point it makes about ten settled runs of 60 ns (the anchors of bands, codes 0 and 63, both tails and both supplies) before its short decks. No CI bench passes 30 CPU-minutes at its corner or point except the whole typical lock run, which may.
 
-## Other benches and CI
+## CI
 
-The last clean-clone run of `.ci/run`, on commit cbd00c0 (8 cores, empty HOME), took 97 minutes from start to verdict: exit 0, SIGNOFF OPEN, the fault passed in 13 seconds. The rows took 96.4 minutes (5,782 s), bound by the typical loop run, whose lock transient took 78 CPU-minutes with the pump's two-stage dummy-node buffer. Other design simulations shared the machine for its first 35 minutes. The new `hold` bench took 9 to 11 CPU-minutes at each corner in its own runs, and the pump bench, now on KLU, takes under 2 minutes a corner.
+CIRUN
 
-The run before it, on commit 6dc54b1, took 89 minutes from start to verdict: exit 0, SIGNOFF OPEN, the fault passed. The rows took 88.2 minutes (5,294 s), bound by the typical loop run, whose lock transient took 69 CPU-minutes (56 in the run before) while up to four other design simulations shared the machine. The crossed-latch fault on the one-stage `div2` bench took 12 seconds. That is inside the 120-minute hard limit but over the 60-minute target, and the typical lock run alone is over the 30 CPU-minutes that one CI bench may take at its corner. The two-run lock method with the loop model replaces it in CI.
+## A smaller machine
 
-The run before that, on commit e231879, took 75 minutes with other simulations sharing the machine for its first 45 minutes, and 74.7 minutes for the rows.
-
-| Bench | CPU time at one corner or point | Source |
-|---|---|---|
-| `osc` | 307 to 395 s where the core runs | the run on commit 6dc54b1 |
-| `spur` | 569 s at typical and 716 s at fast | the run on commit 6dc54b1 |
-| `dac` | 4 to 19 s | the run on commit 6dc54b1 |
-| `div2` | about 15 s | `signoff sim` at typical |
+On 2 cores the sum above takes at least 137 minutes of wall time, over the 120-minute hard limit, and over the 200 CPU-minutes that CI's runs together may take once the two-run method replaces the whole typical lock run. That method takes about 26 CPU-minutes of lock run out of the sum, and the `osc` bench's settled runs are the next part to shorten. This is not met yet and stands in the pending list.

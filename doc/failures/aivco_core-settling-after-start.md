@@ -38,4 +38,14 @@ Every bench that reads the core's frequency or swing now starts each short deck 
 
 `make warmcheck` compares, at each setting, the figure read warm as the bench reads it with the frequency over the last 3 ns of a 100 ns run of the same setting from its own supply-sweep start, and gives the cold figure, read at 1.2 to 3 ns of that run, beside it (run `warm_t3`, `benches/warm_check.py`, working tree of 8411de3, schematic):
 
-WARMTABLE
+| Setting | typical 25 C (band 9): cold | warm | 100 ns | slow 125 C (band 2): cold | warm | 100 ns |
+|---|---|---|---|---|---|---|
+| code 32 | 3.28785 GHz (+4.197%) | 3.15662 GHz (+0.038%) | 3.15543 GHz | 3.28535 GHz (+1.029%) | 3.25183 GHz (-0.002%) | 3.25188 GHz |
+| code 0 | 2.81857 GHz (+5.235%) | 2.67950 GHz (+0.042%) | 2.67837 GHz | 2.79412 GHz (+1.752%) | 2.74596 GHz (-0.002%) | 2.74601 GHz |
+| code 63 | 3.72872 GHz (+3.221%) | 3.61288 GHz (+0.014%) | 3.61237 GHz | 3.71400 GHz (+0.475%) | 3.69642 GHz (-0.001%) | 3.69645 GHz |
+| tail 80% | 3.26292 GHz (+2.647%) | 3.17910 GHz (+0.010%) | 3.17880 GHz | 3.23302 GHz (-0.457%) | 3.24781 GHz (-0.002%) | 3.24787 GHz |
+| tail 120% | 3.31074 GHz (+5.765%) | 3.13137 GHz (+0.035%) | 3.13028 GHz | 3.31278 GHz (+1.928%) | 3.25090 GHz (+0.024%) | 3.25013 GHz |
+| VDDA 95% | 3.28079 GHz (+4.191%) | 3.14938 GHz (+0.018%) | 3.14881 GHz | 3.28109 GHz (+1.065%) | 3.24659 GHz (+0.003%) | 3.24650 GHz |
+| VDDA 105% | 3.29486 GHz (+4.202%) | 3.16284 GHz (+0.027%) | 3.16199 GHz | 3.29063 GHz (+1.007%) | 3.25801 GHz (+0.006%) | 3.25782 GHz |
+
+Every warm figure lies within 0.042% of its 100 ns run, against 0.3%; the cold figures lie up to 5.8% away. The check took 1,544 and 1,702 CPU-s. Its first form started the 100 ns runs from the supply sweep's end point held as `.ic`, whose node shunts left `gyr` off behind the DAC filter, and gave -1.38% at code 32 at typical; the 100 ns runs now use that point as a guide only, as the bench's settled runs do.
