@@ -16,36 +16,40 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit cbd00c0 with an empty HOME. Where a cell of an oscillator or DAC row lists several figures they are at -40, 25 and 125 C, and "none" means that the bench stopped there.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit c82023a with an empty HOME. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`) | at most 50 ps | 17.0 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 600 ns |
+| Lock on transistors (`lock_typical`) | at most 50 ps | 42.9 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 500 ns |
 | Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.1 ps | not run | not run | `loop` |
-| Power, both supplies (`power`) | at most 40 mW | 32.6 mW | | | `loop`, last 200 ns of the lock run |
-| Device stress in the loop (`stress_loop`) | at most 100% | 117.4% (not met) | not run | not run | `loop` |
-| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 47.9, 56.1%, none | 61.6%, none, none | 50.1, 46.0%, none | `osc` |
-| Band overlap (`band_overlap`) | at least 33.34% | 133.6, 88.7%, none | 97.9%, none, none | 163.2, 153.2%, none | `osc` |
-| Oscillator stress (`stress_oscillator`) | at most 100% | 88.7, 98.2%, none | 92.5%, none, none | 97.7, 97.6%, none | `osc`, vctrl at 0 and VDDA |
-| DAC range (`dac_range`) | at least 19.2% | 23.6, 16.5%, none | 22.7%, none, none | 18.3, 13.9%, none | `osc`, codes 0 and 63 |
-| Tail sensitivity (`tail_sensitivity`) | at most 3% | 8.9, 18.1%, none | 11.9%, none, none | 11.3, 10.7%, none | `osc`, cross-pair tail at 80 and 120% |
-| Supply pushing (`supply_pushing`) | at most 100 MHz/V | 386, 673 MHz/V, none | 178 MHz/V, none, none | 405, 290 MHz/V, none | `osc`, VDDA at 95 and 105% |
-| KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 548, 518 MHz/V, none | 119 MHz/V, none, none | 502, 496 MHz/V, none | `osc` |
-| DAC step error (`dac_monotonic`) | at most 0.5 LSB | 1.14, 0.59, 0.28 LSB | 1.23, 0.75, 0.62 LSB | 1.13, 0.58 LSB, none | `dac`, 64-code DC sweep |
-| Static phase offset (`static_offset`) | at most 25 ps | 17.1 ps | none | 4.6 ps | `spur`, icp codes 0 and 31 |
-| Reference spur (`ref_spur`) | at most -35 dBc | -58.5 dBc | none | -55.6 dBc | `spur`, icp codes 0 and 31 |
+| Power, both supplies (`power`) | at most 40 mW | 33.5 mW | | | `loop`, last 200 ns of the lock run |
+| Device stress in the loop (`stress_loop`) | at most 100% | 118.1% (not met) | not run | not run | `loop` |
+| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 53.0, 59.2, 52.9% | 50.7, 57.1, 37.0% | 41.7, 48.3, 52.0% | `osc` |
+| Band overlap (`band_overlap`) | at least 33.34% | 103.3, 91.3, 82.0% | 66.9, 58.3, 51.8% | 132.1, 117.9, 108.3% | `osc` |
+| Oscillator stress (`stress_oscillator`) | at most 100% | 80.8, 81.4, 83.5% | 82.3, 82.6, 84.1% | 84.1, 80.1, 82.4% | `osc`, vctrl at 0 and VDDA |
+| DAC range (`dac_range`) | at least 19.2% | 29.8, 29.6, 27.7% | 30.8, 30.7, 29.2% | 28.9, 28.5, 26.1% | `osc`, codes 0 and 63 |
+| Tail sensitivity (`tail_sensitivity`) | at most 3% | 1.08, 0.77, 0.16% | 1.01, 0.70, 0.11% | 1.10, 0.81, 0.45% | `osc`, cross-pair tail at 80 and 120% |
+| Supply pushing (`supply_pushing`) | at most 100 MHz/V | 62.9, 50.6, 64.5 MHz/V | 67.7, 48.0, 44.8 MHz/V | 61.5, 64.4, 84.0 MHz/V | `osc`, VDDA at 95 and 105% |
+| KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 335, 321, 271 MHz/V | 329, 330, 320 MHz/V | 276, 285, 266 MHz/V | `osc` |
+| DAC step error (`dac_monotonic`) | at most 0.5 LSB | 0.0031, 0.0026, 0.0032 LSB | 0.0037, 0.0032, 0.0047 LSB | 0.0026, 0.0022, 0.0024 LSB | `dac`, 64-code DC sweep |
+| Static phase offset (`static_offset`) | at most 25 ps | 15.0 ps | 13.4 ps | 30.9 ps (not met) | `spur`, icp codes 0 and 31 |
+| Reference spur (`ref_spur`) | at most -35 dBc | -57.4 dBc | -47.3 dBc | -57.8 dBc | `spur`, icp codes 0 and 31 |
 | Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` |
-| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.13 to 51.72% | | | `buffer`, 30 seeds |
+| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 48.98 to 51.06% | | | `buffer`, 30 seeds |
 | Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` |
-| First divider stage (`div2_count`) | exactly 32 | 32 | 32 | 32 | `div2`, 64 input periods |
-| Bias start-up (`bias_startup`) | at most 12 us | 7.79 us | 7.74 us | 7.57 us | `bias`, 10 us supply ramp |
-| Pump current, code 14 (`pump_current`) | 240 to 270 uA | 265.4 uA | 258.5 uA | 271.8 uA (not met) | `pump` |
-| Pump mismatch (`pump_mismatch`) | at most 2% | 0.61% | 1.27% | 0.59% | `pump` |
-| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.44 ns | 0.59 ns | 0.33 ns | `pump` |
+| First divider stage (`div2_count`) | exactly 32 | 32 | 32 | 32 | `div2`, 0.16 V tank swing at 3.2 GHz |
+| First divider stage, highest band (`div2_count_fast`) | exactly 32 | 32 | 32 | 32 | `div2`, 0.16 V at 5.2 GHz |
+| Whole divider, highest band (`divider_count_fast`) | exactly 32 | 32 | 32 | 32 | `divider_fast`, 0.16 V at 5.2 GHz |
+| Bias start-up (`bias_startup`) | at most 12 us | 6.43 us | 6.82 us | 6.25 us | `bias`, 10 us supply ramp |
+| Pump current, code 14 (`pump_current`) | 240 to 270 uA | 257.0 uA | 249.2 uA | 254.0 uA | `pump`, fed from `bias_dvbe` |
+| Pump mismatch (`pump_mismatch`) | at most 2% | 0.46% | 1.54% | 0.62% | `pump` |
+| PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | 0.33 ns | `pump` |
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
-| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.080 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
+| Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.076 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
 
-The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run of 60 ns in the same script, and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`. Every unmet row is listed, with its cause and best figure, in `signoff/pending`.
+The same run took 42 minutes on 8 cores and ended SIGNOFF OPEN: every row that is not met stands, with its cause and best figure, in `signoff/pending`.
+
+The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run of 60 ns in the same script, and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 
