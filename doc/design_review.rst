@@ -302,7 +302,7 @@ Findings T1 to T7 of the review of that work, each with the run or test that ans
      - ``bias_dvbe`` is one of the cells of the ``osc`` and ``dac`` benches and feeds the core and the DAC there, as in the loop.
      - ``supply_pushing`` 46.9 to 66.6 MHz/V and ``dac_range`` 27.7 to 30.8% at the seven points of run ``osc_t4``, and 64.4 and 84.0 MHz/V, 28.5 and 26.1% at fast 25 and 125 C (runs ``osc_t9`` and ``osc_t10``); the figures of the CI run at all nine points are in the README.
    * - T4. The band plan is centred on cold figures.
-     - The bank and code 32 were re-centred on the warm figures with the bias cell in the deck; the bench prints each end band's edges.
+     - The ends of the bank are judged on warm figures with the bias cell in the deck, code 32 stays the DAC's centre with the range spread round it, and the bench prints each end band's edges.
      - At fast -40 C band 15 starts at 3.1287 GHz at 0.35 VDDA, 71 MHz under 3.2 GHz against a half band step of 36 MHz; at slow 125 C band 0 ends at 3.6407 GHz at 0.65 VDDA, 441 MHz over it against 75 MHz (run ``osc_t4``). ``reach_3g2`` and ``band_overlap`` are met at all nine points (runs ``osc_t4``, ``osc_t9``, ``osc_t10`` and ``osc_t11``). The fourth round's misses are gone: band 15 reaches 3.2 GHz at fast -40 C (41.7% of the window), the DAC's worst step error is 0.0047 LSB at slow 125 C, and the ``dac`` sweep runs at fast 25 C (run ``dac_t1``).
    * - T5. The loop bench's search is cold and its run fills CI.
      - The search runs from settled core runs (a settled middle band, short runs from its snapshot, a settled run at the chosen band), then one settled 60 ns pre-run of the whole deck at the lock point with the pump off and ``dac_fast`` high; the edge and lock runs start from its snapshot. The lock run is 500 ns.
