@@ -78,7 +78,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 |---|---|
 | `cells/` | One xschem schematic a leaf, and the hand-written top level `dulgyro.spice` |
 | `benches/` | ngspice decks and the Python bench scripts that the sign-off configuration runs |
-| `model/` | Measurement code (edges, frequency, duty, power, device stress) |
+| `model/` | Measurement code (edges, frequency, duty, power, device stress), the sampled loop gain with its unity-gain frequency and phase margin, the jitter integral and the bench-figure reader |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |
 | `tests/` | Unit tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, run times, design failures and plots |
