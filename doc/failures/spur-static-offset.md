@@ -49,3 +49,11 @@ The push-pull follower no longer breaks the pump bench's operating point at typi
 With `MNC`, the preset keepers `MKp6n` and `MKp6p` (see the fast operating-point note), the tracking perr detector (since withdrawn, see the perr threshold note) and the bare 5-transistor buffer, the spur bench at typical (run7, schematic) gives an offset of -12.0 ps at code 0 and +0.1 ps at code 31, and a reference spur of -62.1 and -61.3 dBc. This is within 0.2 ps and 0.2 dB of the figures above for the pump without these changes, so they leave the pump at lock as it was.
 
 At fast (run8, schematic) the same bench found the core's lock point (band 13, vctrl 1.314 V, 513 MHz/V), but its pump deck at code 0 (PFD, pump on the lpf cell, window comparator and core) found no operating point: gmin and source stepping failed and the transient method stopped with a time step too small, after vmax warnings at `RN` and `RP`. Unlike the pump bench, this deck has no static pump and no held `vctrl`, so its failure has a cause of its own that has not been looked for yet.
+
+## With the drawn core: 30.9 ps at fast
+
+With the drawn core and the pump's reference centred on `bias_dvbe`, the spur bench gave zero-charge offsets of -15.0 and -8.8 ps at typical, +13.4 and +3.5 ps at slow and +30.9 and +18.8 ps at fast (-40 C) for icp codes 0 and 31, so `static_offset` misses at fast (clean-clone signoff run of commit c82023a, schematic; the lock point at fast is band 15 at 0.45 VDDA). It was 4.6 ps at fast with the previous core.
+
+Cause, as far as read: in copies of the fast decks of run `spur_t1`, the PFD's UP pulse is 4.5 ps wider than DN at zero input, yet the pump delivers about -3 fC a cycle at zero offset at both codes, so a charge that does not scale with the current (switch charge, or the dummy-node buffer at -40 C) sets the offset, not the current mismatch. The offset spreads 46 ps over the corners at code 0, so a fixed edge trim could centre it only to about 23 ps.
+
+Fix: none yet; the row stands in the pending list with these figures, and no attempt has been made.
