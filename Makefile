@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock crossings warmcheck loopslices clean
+.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices clean
 
 all: netlists
 
@@ -34,10 +34,16 @@ signoff: netlists
 pending:
 	@cat signoff/pending
 
-# closed loop at the typical corner, and its plot
+# whole transistor lock run from a phase step at typical, outside CI, and its plot (doc/runtime.md)
+# signoff sim exits 1 on any missed row (stress_loop is open), so the plot is drawn from the record either way.
 lock: netlists
-	signoff sim signoff/dulgyro.toml loop --corner typical
-	$(PYTHON) doc/plot_lock.py
+	rm -rf build/lock
+	-DULGYRO_LOOP_RUN=whole signoff sim signoff/dulgyro.toml loop --corner typical --out build/lock
+	$(PYTHON) doc/plot_lock.py build/lock/spec/loop/typical/lock/lock.txt
+
+# phase noise by source at typical, from the model bench of the last signoff run
+noiseplot:
+	$(PYTHON) doc/plot_phase_noise.py build/signoff/dulgyro/spec/model/typical/phase_noise.csv
 
 # each block's shortest bench at the range crossings, outside CI
 CROSSINGS := slow_cold,fast_hot_low,mos_slow_passive_fast,mos_fast_passive_slow

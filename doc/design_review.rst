@@ -313,3 +313,28 @@ Findings T1 to T7 of the review of that work, each with the run or test that ans
    * - T7. The pump current is centred on ideal references.
      - The ``pump`` bench feeds each pump from its own ``bias_dvbe`` and reads the settled current; the pump's NMOS mirror is cut into 0.5 um fingers; ``ib_cp`` takes a Vbe/rhigh share off its rppd shares, because rhigh moves 2.5 times as far (failure note "Charge pump: code-14 current above nominal and spread by the bias resistors").
      - ``pump_current`` 257.05, 249.17 and 253.97 uA at typical, slow and fast (runs ``a2_pump_typical``, ``a2_pump_slow``, ``a2_pump_fast``), 249.2 to 257.4 uA at every temperature of the corners, and 249.58 to 252.52 uA at the four crossings (runs ``a2_crossings_1`` and ``a2_crossings_2``). The larger PTAT share raises the mismatch spread of the current from 8.7 to 14.4 uA (failure note, section "Second attempt").
+
+Review of the loop model
+------------------------
+
+The model bench and the two-run loop bench measured every block at the three corners, so the plan's loop budgets could be read against figures of the drawn circuits for the first time. Each finding below names its run (``signoff sim`` on the working tree after commit 6bb60e5, schematic; phase noise and jitter are estimates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Case
+     - Run and what stands
+   * - M1. The bandwidth budget leaves out the filter resistor.
+     - The plan spends the 4 to 6 MHz window on the calibration error, KVCO across the calibration window and the ZTAT current. The rppd zero resistor moves -10.8% at fast and +12.2% at slow (10.89 and 13.70 kOhm against 12.20), and the bandwidth follows R above the zero, while the gain calibration sees only Icp x KVCO. The warm KVCO also varies from 257 to 318 MHz/V across the window at typical.
+     - ``bandwidth_low`` and ``bandwidth_high`` are met with 4.08 MHz at fast and 5.86 MHz at slow, 2% from each limit (run ``model_t5``). No change is made; a resistor-tracking pump reference would take it out but moves ``pump_current`` with R.
+   * - M2. Jitter at slow.
+     - The oscillator's device noise gives 5.40 ps at slow (125 C), where q_max is 20.8 fC against 33.4 fC at typical.
+     - ``jitter`` 5.72 ps at slow against 5 ps, 3.67 and 3.79 ps at typical and fast (run ``model_t5``); pending, failure note "aivco_core: oscillator noise sets the jitter at slow".
+   * - M3. Pump mismatch at the highest code.
+     - The plan asks for 2% at the lowest and highest codes across the middle half. Code 31 gives 6.96% at slow at 0.65 VDDA.
+     - Pump runs of run ``blocks_dev/run5``; pending under ``pump_skew``, failure note "cp: mismatch at the highest code at slow". The calibration picks codes 16 to 18 at the corners.
+   * - M4. Short tuning runs are not warm away from their anchor.
+     - 3 ns runs at vctrl away from the settled 0.5 VDDA point read up to 0.4% off the settled frequency at the ends of the middle half (fast), and their local slopes scatter by 1 to 2 MHz rms.
+     - The model bench reads a slow up-and-down ramp a band (failure note "model: tuning curve from short runs is not warm"). The loop bench keeps the 3 ns curve for its settling run and step comparison, so at fast its gain calibration picks code 16 where the model bench's picks 18.

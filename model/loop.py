@@ -131,3 +131,45 @@ def loop_figures(icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, reference_hz, 
     frequency_hz = np.logspace(math.log10(reference_hz) - 5, math.log10(reference_hz / 2), points)
     gain = sampled_gain(numerator, denominator, 2j * math.pi * frequency_hz, 1.0 / reference_hz)
     return unity_gain(frequency_hz, gain)
+
+
+def sampled_gain_delayed(numerator, denominator, s, period_s, delay_s):
+    """L(s) = sum over k of Lc(s + j k w_ref) exp(-(s + j k w_ref) tau) for a loop delay 0 < tau < T.
+
+    No sample falls on the step of lc at t = 0, so the Poisson sum needs no half-sample term:
+
+        L(s) = T sum over n >= 1 of lc(n T - tau) z^-n,   z = exp(s T)
+
+    and each partial fraction r t^(m-1) exp(p t) sums in closed form."""
+    period_s = _positive(period_s, "T")
+    delay_s = _positive(delay_s, "loop delay")
+    if delay_s >= period_s:
+        raise ModelError(f"the loop delay {delay_s} s must be shorter than the reference period {period_s} s")
+    if len(np.atleast_1d(numerator)) >= len(np.atleast_1d(denominator)):
+        raise ModelError("the open-loop gain must be strictly proper")
+    residues, poles, direct = signal.residue(numerator, denominator)
+    if np.any(np.abs(direct) > 0):
+        raise ModelError("the open-loop gain must be strictly proper")
+    z = np.exp(np.asarray(s, dtype=complex) * period_s)
+    total = np.zeros_like(z)
+    for residue, pole, power in zip(residues, poles, _multiplicities(poles)):
+        ratio = np.exp(pole * period_s) / z
+        shift = residue * np.exp(-pole * delay_s)
+        if power == 1:
+            # r exp(p (n T - tau)): sum over n >= 1 of x^n = x / (1 - x)
+            total += shift * ratio / (1 - ratio)
+        elif power == 2:
+            # r (n T - tau) exp(p (n T - tau)): T sum n x^n - tau sum x^n
+            total += shift * (period_s * ratio / (1 - ratio) ** 2 - delay_s * ratio / (1 - ratio))
+        else:
+            raise ModelError(f"a pole of multiplicity {power} is not handled")
+    return period_s * total
+
+
+def loop_figures_delayed(icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f, reference_hz, delay_s, points=4000):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the sampled loop with a loop delay."""
+    reference_hz = _positive(reference_hz, "reference frequency")
+    numerator, denominator = open_loop_polynomials(icp_a, kvco_hz_per_v, divide, r_ohm, c1_f, c2_f)
+    frequency_hz = np.logspace(math.log10(reference_hz) - 5, math.log10(reference_hz / 2), points)
+    gain = sampled_gain_delayed(numerator, denominator, 2j * math.pi * frequency_hz, 1.0 / reference_hz, delay_s)
+    return unity_gain(frequency_hz, gain)

@@ -111,8 +111,16 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path} holds NaN or infinite values")
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise ValueError(f"time in {path} does not increase")
+
+    # Keep the last of points whose times print alike: after a source's breakpoint ngspice takes steps
+    # far below wrdata's ten significant digits.
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    time = table[:, 0]
+    if time.size < 2:
+        raise ValueError(f"{path} holds fewer than two distinct times")
 
     result = {"time": time}
     for name, index in wanted.items():

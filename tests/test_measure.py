@@ -55,6 +55,12 @@ def test_read_wrdata_garbled(tmp_path, body):
         read_wrdata(write(tmp_path, body), ["a"])
 
 
+def test_read_wrdata_keeps_the_last_of_times_that_print_alike(tmp_path):
+    data = read_wrdata(write(tmp_path, " time v(a)\n 0 0\n 1e-9 1\n 1e-9 2\n 2e-9 3\n"), ["a"])
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["a"]) == [0, 2, 3]
+
+
 # crossings
 
 def test_crossings_interpolate_both_directions():

@@ -111,3 +111,68 @@ def test_figures_are_read():
 def test_missing_or_garbled_figure_fails(text):
     with pytest.raises(loop.ModelError):
         figures.read_figures(text, ["kvco_mhz_per_v", "icp_ua"])
+
+
+# Sampled loop with a loop delay, against the alias sum taken term by term
+
+def brute_alias_sum(numerator, denominator, s, period, delay, terms):
+    w_ref = 2 * math.pi / period
+    k = np.arange(-terms, terms + 1)
+    shifted = s + 1j * k * w_ref
+    return np.sum(loop.continuous_gain(numerator, denominator, shifted) * np.exp(-shifted * delay))
+
+
+@pytest.mark.parametrize("fraction", [0.02, 0.1, 0.3])
+def test_delayed_sampled_gain_against_its_alias_sum(fraction):
+    numerator, denominator = loop.open_loop_polynomials(255e-6, 320e6, 32, 12.2e3, 15e-12, 0.48e-12)
+    s = 2j * math.pi * fraction * REFERENCE_HZ
+    exact = loop.sampled_gain_delayed(numerator, denominator, s, PERIOD_S, 0.4e-9)
+    assert exact == pytest.approx(brute_alias_sum(numerator, denominator, s, PERIOD_S, 0.4e-9, 200000), rel=1e-4)
+
+
+def test_short_delay_approaches_the_undelayed_gain():
+    numerator, denominator = loop.open_loop_polynomials(255e-6, 320e6, 32, 12.2e3, 15e-12, 0.48e-12)
+    s = 2j * math.pi * 5e6
+    delayed = loop.sampled_gain_delayed(numerator, denominator, s, PERIOD_S, 1e-15)
+    assert delayed == pytest.approx(loop.sampled_gain(numerator, denominator, s, PERIOD_S), rel=1e-6)
+
+
+def test_delayed_double_integrator_in_closed_form():
+    # lc(t) = K t gives L = K T (T z / (z - 1)^2 - tau / (z - 1))
+    gain, delay = 1e15, 2e-9
+    s = 2j * math.pi * 3e6
+    z = np.exp(s * PERIOD_S)
+    expected = gain * PERIOD_S * (PERIOD_S * z / (z - 1) ** 2 - delay / (z - 1))
+    found = loop.sampled_gain_delayed([gain], [1.0, 0.0, 0.0], s, PERIOD_S, delay)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("delay", [0.0, 10e-9, -1e-9])
+def test_delay_outside_the_period_fails(delay):
+    numerator, denominator = loop.open_loop_polynomials(255e-6, 320e6, 32, 12.2e3, 15e-12, 0.48e-12)
+    with pytest.raises(loop.ModelError):
+        loop.sampled_gain_delayed(numerator, denominator, 2j * math.pi * 1e6, PERIOD_S, delay)
+
+
+# Gain calibration: counts at the presets
+
+def test_calibration_picks_the_nominal_code_at_nominal_gain():
+    from model import calibration
+    vdda = 2.5
+    kvco = 330e6
+    f_low = 3.2e9 - 0.1 * vdda * kvco
+    code, counted = calibration.gain_calibration_code(f_low, f_low + 0.2 * vdda * kvco, vdda)
+    assert counted == pytest.approx(kvco, rel=0.02)
+    assert code == round((250e-6 - 150e-6) / 7.5e-6)
+
+
+def test_calibration_raises_the_current_for_a_low_gain():
+    from model import calibration
+    low, _ = calibration.gain_calibration_code(3.2e9, 3.2e9 + 0.5 * 240e6, 2.5)
+    assert low == round((250e-6 * 330 / 240 - 150e-6) / 7.5e-6)
+
+
+def test_calibration_without_gain_fails():
+    from model import calibration
+    with pytest.raises(loop.ModelError):
+        calibration.gain_calibration_code(3.2e9, 3.2e9, 2.5)

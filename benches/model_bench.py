@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Loop model from the block benches at the corner"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPOSITORY))
+sys.path.insert(0, str(REPOSITORY / "benches"))
+
+from model import calibration, loop, phase_noise  # noqa: E402
+import filter_values  # noqa: E402
+import loop_blocks  # noqa: E402
+import oscnoise  # noqa: E402
+import tuning  # noqa: E402
+
+DIVIDE = 32
+REFERENCE_HZ = 100e6
+PUMP_CODES = (0, 14, 31)
+CARRIER_HZ = 3.2e9
+# The plan assumes a reference with a -150 dBc/Hz floor at 100 MHz.
+REFERENCE_FLOOR_DBC_PER_HZ = -150.0
+NOISE_OFFSETS_HZ = np.geomspace(1e4, REFERENCE_HZ / 2, 301)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def corner_from(environment):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {' '.join(missing)}")
+    corner = dict(header=Path(environment["SIGNOFF_HEADER"]).resolve(),
+                  netlist=Path(environment["SIGNOFF_NETLIST"]).resolve(),
+                  directory=Path(environment["SIGNOFF_DIR"]).resolve(), name=environment["SIGNOFF_CORNER"],
+                  vdda=float(environment["SIGNOFF_VDD"]), vddd=float(environment["SIGNOFF_VDDD"]),
+                  temp=float(environment["SIGNOFF_TEMP"]))
+    for label in ("header", "netlist"):
+        if not corner[label].is_file():
+            raise BenchError(f"{label} file {corner[label]} is missing")
+    corner["directory"].mkdir(parents=True, exist_ok=True)
+    return corner
+
+
+# Pump current at a code and vctrl, from the codes measured
+
+def pump_at_code(pump, code):
+    """UP and DN currents (A) at each measured vctrl for a code, interpolated between measured codes."""
+    codes = np.asarray(pump["codes"], dtype=float)
+    if not codes[0] <= code <= codes[-1]:
+        raise BenchError(f"icp code {code} lies outside the measured codes {pump['codes']}")
+    up = np.array([np.interp(code, codes, column) for column in np.asarray(pump["up_a"]).T])
+    dn = np.array([np.interp(code, codes, column) for column in np.asarray(pump["dn_a"]).T])
+    return up, dn
+
+
+def loop_over_window(tuning_figures, pump, filter_figures, icp_code, delay_s, vdda):
+    """Unity-gain frequency and phase margin at each warm-curve slope point of the calibration window."""
+    low_v, high_v = (share * vdda for share in tuning.CALIBRATION_WINDOW)
+    slope_v = np.asarray(tuning_figures["slope_v"])
+    slopes = np.asarray(tuning_figures["slope_hz_per_v"])
+    up, dn = pump_at_code(pump, icp_code)
+    c2_f = filter_figures["c2_f"] + filter_figures["load_f"]
+    rows = []
+    for vctrl_v, kvco in zip(slope_v, slopes):
+        if not low_v - 1e-9 <= vctrl_v <= high_v + 1e-9:
+            continue
+        icp_a = 0.5 * (np.interp(vctrl_v, pump["vctrl_v"], up) + np.interp(vctrl_v, pump["vctrl_v"], dn))
+        crossing_hz, margin_deg = loop.loop_figures_delayed(icp_a, kvco, DIVIDE, filter_figures["r_ohm"],
+                                                            filter_figures["c1_f"], c2_f, REFERENCE_HZ, delay_s)
+        rows.append((vctrl_v, kvco, icp_a, crossing_hz, margin_deg))
+    if len(rows) < 2:
+        raise BenchError("fewer than two slope points inside the calibration window")
+    return rows
+
+
+def noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, icp_a, delay_s):
+    """Output phase noise (rad^2/Hz) of each source with the loop closed, at NOISE_OFFSETS_HZ."""
+    offsets = NOISE_OFFSETS_HZ
+    kvco = tuned["kvco_hz_per_v"]
+    c2_f = filters["c2_f"] + filters["load_f"]
+    numerator, denominator = loop.open_loop_polynomials(icp_a, kvco, DIVIDE, filters["r_ohm"], filters["c1_f"], c2_f)
+    gain = loop.sampled_gain_delayed(numerator, denominator, 2j * math.pi * offsets, 1 / REFERENCE_HZ, delay_s)
+
+    devices = sum(phase_noise.free_running_by_group(offsets, oscillator).values())
+    modulation = phase_noise.free_running_fm(offsets, oscillator)
+    pump_density = np.exp(np.interp(np.log(offsets), np.log(pump_noise["frequency_hz"]),
+                                    np.log(pump_noise["both_on_a2_per_hz"])))
+    edge_rad2_per_hz = 8 * math.pi ** 2 * REFERENCE_HZ * (edges["pfd_edge_jitter_s"] ** 2
+                                                          + edges["divider_edge_jitter_s"] ** 2)
+    return {
+        "oscillator": phase_noise.oscillator_output(devices, gain),
+        "gyrator_bias": phase_noise.oscillator_output(modulation["gyrator_bias"], gain),
+        "varactor_gates": phase_noise.oscillator_output(modulation["varactor_gates"], gain),
+        "pump": phase_noise.pump_output(pump_density, pfd["reset_overlap_s"], REFERENCE_HZ, icp_a, DIVIDE, gain),
+        "filter_resistor": phase_noise.resistor_output(offsets, filters["r_ohm"], filters["c1_f"], c2_f, kvco,
+                                                       corner["temp"] + 273.15, gain),
+        "reference": phase_noise.reference_output(np.full(offsets.size, REFERENCE_FLOOR_DBC_PER_HZ), DIVIDE, gain),
+        "pfd_dividers": phase_noise.edge_floor_output(np.full(offsets.size, edge_rad2_per_hz), DIVIDE, gain),
+    }
+
+
+def main():
+    corner = corner_from(os.environ)
+    vdda = corner["vdda"]
+    say(f"corner {corner['name']}, VDDA {vdda} V, VDDD {corner['vddd']} V, {corner['temp']:g} C")
+
+    # Measure the oscillator warm near its lock point
+    say("block run: oscillator core, DAC, bias cell and loads (schematic), warm")
+    environment = tuning.oscillator_environment(corner["header"], corner["netlist"], corner["directory"] / "core",
+                                                vdda, corner["temp"])
+    try:
+        tuned = tuning.measure(environment)
+    except tuning.TuningError as error:
+        raise BenchError(str(error)) from None
+    tuning.report(tuned)
+
+    # Measure the pump, PFD, dividers and filter
+    say("block runs: pump, PFD, dividers and loop filter (schematic)")
+    pump = loop_blocks.pump_currents(corner, codes=PUMP_CODES)
+    pfd = loop_blocks.pfd_timing(corner)
+    divider = loop_blocks.divider_timing(corner, swing_v=tuned["swing_v"])
+    filters = filter_values.filter_values(corner, tuned["band"], tuned["vctrl_v"])
+    print(f"pump_icp0_ua = {pump['icp0_a'] * 1e6:.2f}")
+    print(f"pump_icp_step_ua = {pump['icp_step_a'] * 1e6:.3f}")
+    print(f"pump_mismatch_pct = {pump['mismatch_pct']:.3f}")
+    for code, row in zip(pump["codes"], np.asarray(pump["mismatch_points_pct"])):
+        print(f"pump_mismatch_icp{code}_pct = {np.max(np.abs(row)):.3f}")
+    print(f"pfd_clock_to_up_ps = {pfd['clock_to_up_s'] * 1e12:.1f}")
+    print(f"pfd_reset_overlap_ps = {pfd['reset_overlap_s'] * 1e12:.1f}")
+    print(f"divider_latency_ps = {divider['latency_s'] * 1e12:.1f}")
+    print(f"filter_r_kohm = {filters['r_ohm'] / 1e3:.4f}")
+    print(f"filter_c1_pf = {filters['c1_f'] * 1e12:.4f}")
+    print(f"filter_c2_pf = {filters['c2_f'] * 1e12:.4f}")
+    print(f"vctrl_load_pf = {filters['load_f'] * 1e12:.4f}")
+
+    # Pick the pump code as the gain calibration does
+    shares = np.asarray(tuned["curve_v"]) / vdda
+    f_low = float(np.interp(calibration.PRESET_LOW, shares, tuned["curve_hz"]))
+    f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuned["curve_hz"]))
+    icp_code, kvco_counted = calibration.gain_calibration_code(f_low, f_high, vdda)
+    print(f"icp_code = {icp_code}")
+    print(f"kvco_counted_mhz_per_v = {kvco_counted / 1e6:.2f}")
+
+    # Linear loop across the calibration window
+    delay_s = pfd["clock_to_up_s"] + divider["latency_s"]
+    say(f"sampled loop gain across the calibration window, loop delay {delay_s * 1e12:.0f} ps")
+    rows = loop_over_window(tuned, pump, filters, icp_code, delay_s, vdda)
+    for vctrl_v, kvco, icp_a, crossing_hz, margin_deg in rows:
+        say(f"  {vctrl_v:.3f} V: Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp_a * 1e6:.1f} uA, "
+            f"unity gain {crossing_hz / 1e6:.3f} MHz, margin {margin_deg:.2f} deg")
+    print(f"bandwidth_min_mhz = {min(row[3] for row in rows) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(row[3] for row in rows) / 1e6:.4f}")
+    print(f"phase_margin_deg = {min(row[4] for row in rows):.3f}")
+
+    # Noise by source at the lock point
+    say("noise runs: oscillator impulse sensitivity and .noise at its bias points, pump, PFD and dividers "
+        "(schematic); every phase-noise and jitter figure below is an estimate")
+    oscillator = oscnoise.measure(environment, tuned["band"], tuned["share"])
+    pump_noise = loop_blocks.pump_noise(corner, code=icp_code)
+    edges = loop_blocks.edge_noise(corner, pfd=pfd, divider=divider)
+    up, dn = pump_at_code(pump, icp_code)
+    icp_lock = 0.5 * (np.interp(tuned["vctrl_v"], pump["vctrl_v"], up) + np.interp(tuned["vctrl_v"], pump["vctrl_v"], dn))
+    sources = noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, icp_lock, delay_s)
+    jitter = phase_noise.jitter_by_source(NOISE_OFFSETS_HZ, sources, CARRIER_HZ)
+    for source, value in jitter.items():
+        if source != "total":
+            print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+    total = phase_noise.total_rad2_per_hz(sources)
+    for offset in (1e5, 1e6, 1e7):
+        level = phase_noise.l_dbc_per_hz(np.interp(offset, NOISE_OFFSETS_HZ, total))
+        print(f"phase_noise_{offset / 1e6:g}mhz_dbc_per_hz = {float(level):.2f}")
+    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
+    phase_noise.write_phase_noise_csv(corner["directory"] / "phase_noise.csv", NOISE_OFFSETS_HZ, sources)
+
+    usage = os.times()
+    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, loop.ModelError, ValueError, OSError, RuntimeError) as error:
+        say(f"FAILED: {error}")
+        print(f"model: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,7 +16,7 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The loop model and the layout are not built yet, so no figure comes from the model or from an extracted layout. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit c82023a with an empty HOME. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit c82023a with an empty HOME. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +64,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 | Command | What it does |
 |---|---|
 | `make test` | Netlists every leaf, runs the unit tests, runs `signoff run signoff/dulgyro.toml` over every corner, and prints `signoff/pending` |
-| `make lock` | Runs the closed transistor loop at the typical corner and writes `doc/lock_transient.png` |
+| `make lock` | Runs the whole transistor loop from a 0.7 ns phase step at the typical corner for 500 ns (about 30 CPU-minutes, outside CI) and writes `doc/lock_transient.png` |
+| `make noiseplot` | Draws `doc/phase_noise.png` from the `model` bench's noise-by-source table of the last `signoff run` (typical corner) |
 | `make netlists` | Netlists the xschem leaves into `build/xschem` |
 | `make warmcheck` | Compares the `osc` bench's warm-started figures with 100 ns runs of the same settings at typical 25 C and slow 125 C (outside CI) |
 | `make loopslices` | Times a 20 ns slice of the whole transistor lock deck at slow and fast (outside CI) |
@@ -78,7 +79,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 |---|---|
 | `cells/` | One xschem schematic a leaf, and the hand-written top level `dulgyro.spice` |
 | `benches/` | ngspice decks and the Python bench scripts that the sign-off configuration runs |
-| `model/` | Measurement code (edges, frequency, duty, power, device stress), the sampled loop gain with its unity-gain frequency and phase margin, the jitter integral and the bench-figure reader |
+| `model/` | The loop model: the sampled loop gain with its unity-gain frequency and phase margin, the gain calibration, the cycle-level event simulator, the phase noise by source and its jitter integral; and the measurement code of the benches (edges, frequency, duty, power, device stress) |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |
 | `tests/` | Unit tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, run times, design failures and plots |

@@ -4,18 +4,36 @@ Every time below is CPU time of one ngspice thread a run, on the schematic. Wher
 
 ## The loop bench
 
-The closed transistor loop with the drawn core has 826 rated devices, and its lock deck runs with trap integration, KLU, a 6.25 ps largest step (50 points a 3.2 GHz cycle) and one ngspice thread. Larger steps stop with "timestep too small" in the HBT model with self-heating on, so the step is kept.
+In CI the `loop` bench judges every corner by the two-run method. At its corner it finds the lock point and a tuning curve from 3 ns runs (13 vctrl values), measures the divider, PFD, pump and filter, and picks the pump code as the gain calibration does. Then it makes the settling run (behavioural oscillator and dividers fitted to those figures, every other block on transistors, at least 1.2 us with a 30 ps largest step), a pre-run of the whole transistor deck of at most 50 ns with the pump off, and ten reference cycles of the whole deck from the settling run's state with a 0.7 ns step. The cycle-level model then runs the same step. The whole deck runs with trap, KLU, a 6.25 ps largest step and one ngspice thread; larger steps stop with "timestep too small" in the HBT model with self-heating on.
 
-| Run | Corner | Simulated time | Time points | CPU time | Source |
-|---|---|---|---|---|---|
-| Warm search, settled core runs, settled pre-run and edge run | typical | 60 ns pre-run, 28 ns edge run | | 405 s (pre-run 220 s, edge run 108 s) | run `loop_t2`, `signoff sim` of the `loop` bench |
-| Whole lock run | typical | 500 ns | 80,611 | 1,545 s (26 minutes) | run `loop_t2` |
-| 20 ns slice of the lock deck | slow (125 C) | 20 ns | 3,243 | 74 s, so 31 minutes for 500 ns | run `loopslices` (`make loopslices`) |
-| 20 ns slice of the lock deck | fast (-40 C) | 20 ns | 3,247 | 84 s, so 35 minutes for 500 ns | run `loopslices` |
+| Run | Typical | Slow | Fast | Source |
+|---|---|---|---|---|
+| Tuning and block runs | 313 s | 543 s | 339 s | runs `loop_t3` (typical), `loop_t4` (slow), `loop_t5` (fast), `signoff sim` of the `loop` bench |
+| Settling run, 1.2 us | 527 s (61,690 points, 20 ps largest step) | 445 s (61,982 points, 20 ps) | 407 s (43,446 points, 30 ps) | same runs |
+| Pre-run of the whole deck (pump off) | 173 s, 45.8 ns to the first step edge | 147 s, 44.0 ns | 167 s, 42.8 ns | same runs |
+| Ten reference cycles of the whole deck | 461 s (17,231 points) | 406 s (16,945 points) | 464 s (16,763 points) | same runs |
+| Whole bench | 1,587 s (26.5 minutes) | 1,643 s (27.4 minutes) | 1,415 s (23.6 minutes) | same runs |
 
-The lock run is 500 ns, which the 0.7 ns phase step allows because the warm loop's error over its last 20 reference cycles is 42.76 ps, within 50 ps (run `loop_t2`), and 42.86 ps in the clean-clone run of commit c82023a. The error falls under 50 ps at the 29th reference cycle and under 10 ps at the 39th.
+The typical and slow runs above used a 20 ps largest step in the settling run. With it the bench took 1,844 CPU-s (30.7 minutes) at fast (run `loop_t3`), over the 30 CPU-minutes that a CI bench may take at its corner, so the settling run's largest step became 30 ps (the edge errors move by 1.5 ps at 20 ps and by 4 ps at 40 ps against a 10 ps step) and the fb drive's fit makes five short runs instead of eight. Earlier, with the warm ramp's tuning curve and the core held as the settling run's vctrl load, fast took 2,208 CPU-s (run `loop2_fast/run1`); the bench now takes the 3 ns curve and the core's measured capacitance on vctrl instead (failure note "model: tuning curve from short runs is not warm").
 
-At slow and fast a whole lock run would pass the 30 CPU-minutes that a CI bench may take at its corner, so those corners are judged by the two-run method, which needs the loop model (not built yet). The slices are a timing run only, outside CI: `make loopslices` sets `DULGYRO_SLICE_NS=20`, and the bench then finds the lock point warm, makes the settled pre-run and times 20 ns of the lock deck from its snapshot. At slow and fast in CI the bench stops after saying that the two-run method judges that corner.
+### The whole transistor run (`make lock`)
+
+`make lock` keeps the whole transistor loop from the 0.7 ns step at typical, outside CI: the warm search, a settled pre-run of 60 ns, an edge run of 28 ns and the lock run of 500 ns, at icp code 14. It was run once on the working tree on top of commit 6bb60e5 that became the next commit (run `lock`, schematic; the files that the whole run reads were not changed after that run):
+
+| Figure | Value |
+|---|---|
+| `lock_error_ps` (last 20 reference cycles) | 42.861 ps |
+| `initial_error_ps` | 700.106 ps |
+| `power_mw` (last 200 ns) | 33.464 mW |
+| `stress_pct` | 118.06% (xpfd.x11, a kit dfrbp_1) |
+| Lock run | 1,798 CPU-s, 80,611 points |
+| Whole bench | 2,352 CPU-s (39 minutes) |
+
+These figures equal those of the whole run in the clean-clone run of commit c82023a. signoff sim exits 1 there because `stress_loop` is missed, and `make lock` draws the plot from the record either way.
+
+## The model bench
+
+The `model` bench measures at its corner the lock point and a warm tuning curve from one slow vctrl ramp (350 ns a share of VDDA, up and down), the DAC step, the pump at codes 0, 14 and 31, the PFD, the divider, the filter, the oscillator's impulse sensitivity (24 differential kicks in one transient) and `.noise` at 12 bias points of its cycle, the pump's noise and the edge noise. In run `model_t5` (`signoff sim`, schematic, three corners at once on a machine shared with other runs) it took 928, 1,054 and 1,146 CPU-s at typical, slow and fast; the ramp is about 370 to 430 CPU-s of it and the oscillator noise runs about 300.
 
 ## Every bench at every point
 
