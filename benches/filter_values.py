@@ -160,3 +160,40 @@ def filter_values(corner, band, vctrl_v):
             raise FilterError(f"{key} = {value} is not positive")
     values["elements"] = {key: f"{device[0]} {device[2]} {device[3]}" for key, device in elements.items()}
     return values
+
+
+def dac_filter_elements(netlist_text):
+    """The gyro_dac's filter: the resistor into gyr and the capacitor from gyr to ground."""
+    ports, devices = subckt_devices(netlist_text, "gyro_dac")
+    names = [port.lower() for port in ports]
+    if "gyr" not in names or "vss" not in names:
+        raise FilterError(f"the gyro_dac has ports {ports}, without gyr and vss")
+    resistors = [d for d in devices if d[2] in RESISTORS and "gyr" in [node.lower() for node in d[1][:2]]]
+    capacitors = [d for d in devices if d[2] in CAPACITORS and {node.lower() for node in d[1][:2]} == {"gyr", "vss"}]
+    if len(resistors) != 1 or len(capacitors) != 1:
+        raise FilterError(f"the gyro_dac holds {len(resistors)} resistors into gyr and {len(capacitors)} "
+                          "capacitors from gyr to vss, not one of each")
+    return resistors[0], capacitors[0]
+
+
+def dac_filter_values(corner):
+    """R and C of the DAC's filter, each alone at the corner. The DAC's own output resistance ahead
+    of the filter is left out of the time constant."""
+    resistor, capacitor = dac_filter_elements(Path(corner["netlist"]).read_text(errors="replace"))
+    lines = ["* DAC filter elements alone", f".include {corner['header']}", f".include {corner['netlist']}",
+             "vsub sub! 0 0",
+             "vr ra 0 dc 1", f"{resistor[0]} ra 0 0 {resistor[2]} {resistor[3]}",
+             "vc ca 0 dc 0 ac 1", f"{capacitor[0]} ca 0 {capacitor[2]} {capacitor[3]}",
+             ".control", "set num_threads=1", "op", "let r_ohm = -1/i(vr)", "echo \"r_ohm = $&r_ohm\"",
+             f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+             f"let c_f = -imag(i(vc))/(2*pi*{AC_HZ:g})", "echo \"c_f = $&c_f\"",
+             ".endc", ".end", ""]
+    log = run(Path(corner["directory"]) / "dac_filter", "dac_filter", "\n".join(lines))
+    values = {key: printed(log, key) for key in ("r_ohm", "c_f")}
+    for key, value in values.items():
+        if not value > 0:
+            raise FilterError(f"DAC filter {key} = {value} is not positive")
+    values["tau_s"] = values["r_ohm"] * values["c_f"]
+    values["elements"] = {"r": f"{resistor[0]} {resistor[2]} {resistor[3]}",
+                          "c": f"{capacitor[0]} {capacitor[2]} {capacitor[3]}"}
+    return values

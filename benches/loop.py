@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -613,28 +614,38 @@ def measure_blocks(bench):
     """Tuning curve and lock point, divider and PFD timing, pump currents, filter values and the
     calibrated pump code, every one simulated at this corner."""
     started = cpu_seconds(children_only=True)
-    # The 3 ns runs' curve serves the settling run and the step comparison near the lock point; the
-    # slow ramp of the warm curve would take the bench past 30 CPU-minutes at fast.
-    say("tuning runs: core, DAC and bias cell on transistors, started warm, 3 ns at each vctrl")
-    try:
-        curve = tuning.measure(bench.oscillator_environment(), warm=False)
-    except tuning.TuningError as error:
-        raise BenchError(str(error)) from None
+    corner = bench.corner_blocks()
+
+    # Run the PFD and pump decks beside the tuning runs, because neither needs the lock point
+    say("block runs: PFD and pump on transistors, beside the tuning runs")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(lambda: (loop_blocks.pfd_timing(corner), loop_blocks.pump_currents(corner, codes=PUMP_CODES)))
+
+        # The 3 ns runs' curve serves the settling run and the step comparison near the lock point; the
+        # slow ramp of the warm curve would take the bench past 30 CPU-minutes at fast.
+        say("tuning runs: core, DAC and bias cell on transistors, started warm, 3 ns at each vctrl")
+        try:
+            curve = tuning.measure(bench.oscillator_environment(), warm=False)
+        except tuning.TuningError as error:
+            raise BenchError(str(error)) from None
+        pfd, pump = blocks.result()
     bench.check_middle(curve["band"], curve["vctrl_v"])
     tuning.report(curve)
+
+    # Pick the pump code by the logic's own rule, from the counts at the presets
     shares = list(tuning.CURVE_SHARES)
     f_low, f_high = (float(curve["curve_hz"][shares.index(share)]) for share in tuning.CALIBRATION_WINDOW)
-    icp, kvco_counted = calibration.gain_calibration_code(f_low, f_high, bench.vdda)
+    difference = calibration.count_difference(f_low, f_high)
+    icp = calibration.pump_code(difference)
+    kvco_counted = calibration.counted_gain(f_low, f_high, bench.vdda)
     print(f"icp_code = {icp}")
     print(f"kvco_counted_mhz_per_v = {kvco_counted / 1e6:.2f}")
     say(f"gain calibration: counts at {tuning.CALIBRATION_WINDOW[0]} and {tuning.CALIBRATION_WINDOW[1]} VDDA "
-        f"give {kvco_counted / 1e6:.1f} MHz/V and pump code {icp}")
+        f"differ by {difference} over {calibration.COUNT_CYCLES} cycles ({kvco_counted / 1e6:.1f} MHz/V), "
+        f"pump code {icp}")
 
-    say("block runs: divider, PFD, pump and filter on transistors")
-    corner = bench.corner_blocks()
+    say("block runs: divider and filter on transistors")
     divider = loop_blocks.divider_timing(corner, frequency_hz=TARGET_HZ, swing_v=curve["swing_v"])
-    pfd = loop_blocks.pfd_timing(corner)
-    pump = loop_blocks.pump_currents(corner, codes=PUMP_CODES)
     values = filter_values.filter_values(corner, curve["band"], curve["vctrl_v"])
     values["core_load_f"] = filter_values.vctrl_load(corner, curve["band"], curve["vctrl_v"], parts=("core",))
     print(f"divider_latency_ps = {divider['latency_s'] * 1e12:.2f}")

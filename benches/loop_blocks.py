@@ -71,6 +71,19 @@ DAC_CODE = 32
 GYR_BAND = 8
 MISSING = -1e99
 
+# preset drive: pre from 0.4 to 0.6 VDDA with the pump disabled, as the gain calibration steps it
+PRESET_STEP_AT = 100e-9
+PRESET_STOP = 4.1e-6
+PRESET_MAX_STEP = 5e-9
+PRESET_SHARES = (0.4, 0.6)
+
+# perr threshold: one comparison a period, the lag growing in steps, reference leading and then feedback leading
+PERR_PERIOD = 4e-9
+PERR_LAGS = tuple(150e-12 + 25e-12 * k for k in range(15))
+PERR_READ_BEFORE = 0.2e-9
+PERR_STEP = 5e-12
+PERR_MAX_STEP = 20e-12
+
 
 class BlockError(RuntimeError):
     pass
@@ -909,4 +922,136 @@ def edge_noise(corner, pfd=None, divider=None):
     say(f"{setup.name}: edge jitter estimate {figures['pfd_edge_jitter_s'] * 1e15:.1f} fs (PFD), "
         f"{figures['divider_edge_jitter_s'] * 1e15:.1f} fs (divider)")
     figures["cpu_s"] = setup.cpu_s + spent
+    return figures
+
+
+# 7. Preset drive
+
+def preset_deck(setup, code=14):
+    """The pump with its preset switched from 0.4 to 0.6 VDDA into the loop filter, the pump disabled."""
+    name = "preset"
+    lines = setup.opening("preset drive: pre from 0.4 to 0.6 VDDA into the lpf, pump disabled")
+    lines += setup.levels()
+
+    # pre0 stays high; pre1 rises at the step through a kit inverter and a level shifter
+    level = setup.vddd
+    source = [(0.0, level), (PRESET_STEP_AT - SOURCE_EDGE, level), (PRESET_STEP_AT, 0.0)]
+    lines += ["", "* pre1 low (0.4 VDDA), then high (0.6 VDDA)", f"vpre presrc 0 {pwl(source)}",
+              "xpreinv prein presrc vddd 0 sg13g2_inv_1",
+              setup.instance("xprelevel", "lvl_up", dict(vdda="vdda", vddd="vddd", vss="0", **{"in": "prein"},
+                                                         out="pre1", outb="pre1b"))]
+
+    lines += ["", "* pump, its bias cell and the loop filter"]
+    lines += setup.bias("bias", {"ib_cp": "ibcp"})
+    try:
+        bits = spur.icp_width(setup.ports("cp"))
+    except spur.BenchError as error:
+        raise BlockError(str(error)) from None
+    nets = dict(vdda="vdda", vddd="vddd", vss="0", up="low", dn="low", vctrl="vctrl", pre0="hi", pre1="pre1",
+                en="lo", ib="ibcp")
+    nets.update({f"icp{k}": ("hi" if (code >> k) & 1 else "lo") for k in range(bits)})
+    lines.append(setup.instance("xcp", "cp", nets))
+    lines.append(setup.instance("xlpf", "lpf", dict(vctrl="vctrl", vss="0")))
+
+    lines += ["", ".options klu rshunt=1e10"]
+    lines += control(["optran 0 0 0 1n 3u 0",
+                      f"tran 1n {PRESET_STOP:g} 0 {PRESET_MAX_STEP:g}",
+                      f"wrdata {name}.txt v(vctrl)"])
+    return name, "\n".join(lines)
+
+
+def preset_drive(corner):
+    """vctrl from the preset step on (times from the step), and its levels before the step and at the end."""
+    setup = Setup(corner)
+    name, text = preset_deck(setup)
+    folder, _ = setup.simulate([(name, text)])[name]
+    try:
+        data = measure.read_wrdata(str(folder / f"{name}.txt"), ["v(vctrl)"])
+    except ValueError as error:
+        raise BlockError(f"{name}: {error}") from None
+    t, vctrl = data["time"], data["v(vctrl)"]
+    if t[-1] < 0.999 * PRESET_STOP:
+        raise BlockError(f"{name} stopped at {t[-1]:.4g} s")
+    before = (t > 0.5 * PRESET_STEP_AT) & (t < PRESET_STEP_AT)
+    if not np.any(before):
+        raise BlockError(f"{name}: no points before the step")
+    start_v = float(np.mean(vctrl[before]))
+    expected = PRESET_SHARES[0] * setup.vdda
+    if abs(start_v - expected) > 0.01 * setup.vdda:
+        raise BlockError(f"{name}: vctrl sits at {start_v:.4f} V before the step, not at {expected:.4f} V")
+    after = t >= PRESET_STEP_AT
+    say(f"{setup.name}: preset vctrl {start_v:.4f} V before the step, {vctrl[-1]:.4f} V "
+        f"{(t[-1] - PRESET_STEP_AT) * 1e6:.2f} us after it")
+    return dict(time_s=t[after] - PRESET_STEP_AT, vctrl_v=vctrl[after], start_v=start_v,
+                target_v=PRESET_SHARES[1] * setup.vdda, end_v=float(vctrl[-1]), cpu_s=setup.cpu_s)
+
+
+# 8. perr threshold
+
+def perr_deck(setup):
+    """The pfd alone, one comparison a period, lag growing by 25 ps with ref leading, then with fb leading."""
+    name = "perr"
+    lines = setup.opening("perr threshold: the pfd alone, its lag growing each period")
+    rises = {"ref": [], "fb": []}
+    for sign, (leading, lagging) in enumerate((("ref", "fb"), ("fb", "ref"))):
+        for k, lag in enumerate(PERR_LAGS):
+            start = 1e-9 + (sign * len(PERR_LAGS) + k) * PERR_PERIOD
+            rises[leading].append(start)
+            rises[lagging].append(start + lag)
+    lines += ["", "* reference and feedback through kit inverters, each edge 30 ps ahead of the pfd pin"]
+    lines += clock_source(setup, "ref", [t - 30e-12 for t in rises["ref"]])
+    lines += clock_source(setup, "fb", [t - 30e-12 for t in rises["fb"]])
+
+    # The pump's input gates are the load of up and dn
+    lines += ["", "* phase detector; up and dn load a kit nand each, as in the pump",
+              setup.instance("xpfd", "pfd", dict(vddd="vddd", vss="0", ref="ref", fb="fb", up="up", dn="dn",
+                                                   perr="perr")),
+              "xlup lup up vddd vddd 0 sg13g2_nand2_2", "xldn ldn dn vddd vddd 0 sg13g2_nand2_2"]
+    lines += [f"xw{net} {net} 0 cparasitic C={WIRE}" for net in ("up", "dn", "perr")]
+    stop = 1e-9 + 2 * len(PERR_LAGS) * PERR_PERIOD
+    lines += ["", ".options method=trap"]
+    lines += control([f"tran {PERR_STEP:g} {stop:g} 0 {PERR_MAX_STEP:g}", f"wrdata {name}.txt v(perr)"])
+    return name, "\n".join(lines), stop
+
+
+def perr_flags(t, perr, vddd, lags=PERR_LAGS, period=PERR_PERIOD, first=1e-9):
+    """perr after each comparison, for ref leading and then fb leading, read just before the next period."""
+    flags = []
+    for k in range(2 * len(lags)):
+        moment = first + (k + 1) * period - PERR_READ_BEFORE
+        if not t[0] <= moment <= t[-1]:
+            raise BlockError(f"the perr record ends before comparison {k + 1}")
+        flags.append(bool(np.interp(moment, t, perr) > 0.5 * vddd))
+    return flags[:len(lags)], flags[len(lags):]
+
+
+def threshold_from_flags(lags, flags, label):
+    """Middle of the step between the largest lag without perr and the smallest with it."""
+    flags = list(flags)
+    if not any(flags) or all(flags):
+        raise BlockError(f"perr with {label} leading is {'always' if all(flags) else 'never'} set from "
+                         f"{lags[0] * 1e12:.0f} to {lags[-1] * 1e12:.0f} ps")
+    first = flags.index(True)
+    if not all(flags[first:]) or any(flags[:first]):
+        raise BlockError(f"perr with {label} leading does not switch once as the lag grows: {flags}")
+    return 0.5 * (lags[first - 1] + lags[first])
+
+
+def perr_threshold(corner):
+    """Lag at which the pfd's perr sets, with ref leading and with fb leading (s)."""
+    setup = Setup(corner)
+    name, text, stop = perr_deck(setup)
+    folder, _ = setup.simulate([(name, text)])[name]
+    try:
+        data = measure.read_wrdata(str(folder / f"{name}.txt"), ["v(perr)"])
+    except ValueError as error:
+        raise BlockError(f"{name}: {error}") from None
+    if data["time"][-1] < 0.999 * stop:
+        raise BlockError(f"{name} stopped at {data['time'][-1]:.4g} s")
+    reference_leading, feedback_leading = perr_flags(data["time"], data["v(perr)"], setup.vddd)
+    figures = dict(reference_leading_s=threshold_from_flags(PERR_LAGS, reference_leading, "ref"),
+                   feedback_leading_s=threshold_from_flags(PERR_LAGS, feedback_leading, "fb"))
+    say(f"{setup.name}: perr sets above {figures['reference_leading_s'] * 1e12:.1f} ps with ref leading, "
+        f"{figures['feedback_leading_s'] * 1e12:.1f} ps with fb leading")
+    figures["cpu_s"] = setup.cpu_s
     return figures

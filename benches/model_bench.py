@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 sys.path.insert(0, str(REPOSITORY / "benches"))
 
-from model import calibration, loop, phase_noise  # noqa: E402
+from model import calibration, loop, phase_noise, plant_parameters, ramp  # noqa: E402
 import filter_values  # noqa: E402
 import loop_blocks  # noqa: E402
 import oscnoise  # noqa: E402
@@ -25,6 +26,9 @@ CARRIER_HZ = 3.2e9
 # The plan assumes a reference with a -150 dBc/Hz floor at 100 MHz.
 REFERENCE_FLOOR_DBC_PER_HZ = -150.0
 NOISE_OFFSETS_HZ = np.geomspace(1e4, REFERENCE_HZ / 2, 301)
+DRIFT_TEMPERATURES_C = (-40.0, 25.0, 125.0)
+# Used where the PFD deck gives no threshold; it is the design value, not a measured one
+PERR_THRESHOLD_DESIGN_S = 300e-12
 
 
 class BenchError(RuntimeError):
@@ -111,6 +115,82 @@ def noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, 
     }
 
 
+def drift_at_fixed_codes(corner, tuned, environment):
+    """Middle frequency, middle-half chord and DAC step in the lock band at DAC code 32 at -40, 25 and
+    125 C: the corner's own from the lock-point runs, the other two from settled runs of their own."""
+    middle = environment.get("lock_middle_hz")
+    if not middle or set(middle) != set(tuning.osc.MIDDLE):
+        raise BenchError("the lock-point search left no runs of the lock band across the middle half")
+    own = dict(middle_hz=middle[0.5], chord_hz=middle[tuning.osc.MIDDLE[-1]] - middle[tuning.osc.MIDDLE[0]],
+               dac_step_hz=tuned["dac_step_hz"])
+    others = [t for t in DRIFT_TEMPERATURES_C if abs(t - corner["temp"]) > 1e-6]
+    if len(others) != len(DRIFT_TEMPERATURES_C) - 1:
+        raise BenchError(f"the corner's {corner['temp']:g} C is not one of the drift temperatures")
+
+    # The two other temperatures run side by side, one ngspice thread each
+    def point(temperature_c):
+        folder = corner["directory"] / f"drift_{temperature_c:g}c"
+        return tuning.drift_point(corner["header"], corner["netlist"], folder, corner["vdda"], temperature_c,
+                                  tuned["band"], tuned["share"])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(point, others))
+    drift = {corner["temp"]: own}
+    drift.update({row["temperature_c"]: row for row in found})
+    return drift
+
+
+def preset_resistance(corner, filters):
+    """Fitted source resistance of the preset and the time vctrl takes to settle to 1% of its step."""
+    step = loop_blocks.preset_drive(corner)
+    c2_f = filters["c2_f"] + filters["load_f"]
+    ohms, rms_v = plant_parameters.fit_preset_resistance(step["time_s"], step["vctrl_v"], step["start_v"],
+                                                         step["target_v"], filters["r_ohm"], filters["c1_f"], c2_f)
+    settle_s = plant_parameters.settle_time_s(step["time_s"], step["vctrl_v"], step["start_v"], step["target_v"])
+    say(f"preset: 0.4 to 0.6 VDDA settles to 1% in {settle_s * 1e9:.0f} ns, fitted by {ohms / 1e3:.2f} kOhm "
+        f"through the filter ({rms_v * 1e3:.2f} mV rms)")
+    return ohms, settle_s
+
+
+def perr_figures(corner):
+    """The PFD's perr threshold, the mean of its two signs, or the design value when the deck gives none."""
+    try:
+        found = loop_blocks.perr_threshold(corner)
+    except loop_blocks.BlockError as error:
+        say(f"perr threshold not measured ({error}); the plant uses the design value "
+            f"{PERR_THRESHOLD_DESIGN_S * 1e12:.0f} ps")
+        return dict(threshold_s=PERR_THRESHOLD_DESIGN_S, measured=False)
+    return dict(threshold_s=0.5 * (found["reference_leading_s"] + found["feedback_leading_s"]), measured=True,
+                **found)
+
+
+def report_cold_start(start):
+    if not start.locked:
+        say(f"cold start: no lock in {start.cycles} reference cycles; cold_start_us is the length of the run")
+        print(f"cold_start_us = {start.cycles / REFERENCE_HZ * 1e6:.3f}")
+        return
+    say(f"cold start: locked after {start.time_us:.3f} us in band {start.band}, icp code {start.icp}, "
+        f"vctrl {start.vctrl_v:.4f} V, Icp {start.icp_a * 1e6:.1f} uA, KVCO {start.kvco_hz_per_v / 1e6:.1f} MHz/V")
+    print(f"cold_start_us = {start.time_us:.3f}")
+    print(f"cold_start_band = {start.band}")
+    print(f"cold_start_icp_code = {start.icp}")
+    print(f"cold_start_gain_error_pct = {start.gain_error_pct:.2f}")
+
+
+def report_ramp(result):
+    say(f"temperature ramp: {result.events} calibration events, {result.event_cycles} reference cycles run "
+        f"cycle by cycle, DAC codes {result.dac_min} to {result.dac_max}"
+        + ("" if result.finished else f", stopped: {result.note}"))
+    print(f"ramp_lock_losses = {result.lock_losses}")
+    print(f"ramp_cal_steps = {result.dac_steps}")
+    print(f"ramp_dac_min = {result.dac_min}")
+    print(f"ramp_dac_max = {result.dac_max}")
+    print(f"ramp_alarm = {int(result.alarm)}")
+    if math.isfinite(result.peak_error_s):
+        print(f"ramp_peak_error_ps = {result.peak_error_s * 1e12:.2f}")
+    print(f"ramp_cpu_s = {result.cpu_s:.1f}")
+
+
 def main():
     corner = corner_from(os.environ)
     vdda = corner["vdda"]
@@ -145,11 +225,33 @@ def main():
     print(f"filter_c2_pf = {filters['c2_f'] * 1e12:.4f}")
     print(f"vctrl_load_pf = {filters['load_f'] * 1e12:.4f}")
 
-    # Pick the pump code as the gain calibration does
+    # Measure the rest of what the plant needs
+    say("block runs: oscillator at the other temperatures, preset drive, PFD perr threshold and DAC filter "
+        "(schematic)")
+    drift = drift_at_fixed_codes(corner, tuned, environment)
+    for temperature_c in sorted(drift):
+        row = drift[temperature_c]
+        say(f"  {temperature_c:g} C: {row['middle_hz'] / 1e9:.5f} GHz at 0.5 VDDA, chord over the middle half "
+            f"{row['chord_hz'] / 1e6:.1f} MHz, DAC step {row['dac_step_hz'] / 1e6:.3f} MHz")
+    middles = [row["middle_hz"] for row in drift.values()]
+    print(f"drift_fixed_codes_pct = {100 * (max(middles) - min(middles)) / drift[corner['temp']]['middle_hz']:.3f}")
+    preset_ohms, preset_settle_s = preset_resistance(corner, filters)
+    print(f"preset_resistance_kohm = {preset_ohms / 1e3:.3f}")
+    print(f"preset_settle_ns = {preset_settle_s * 1e9:.1f}")
+    perr = perr_figures(corner)
+    if perr["measured"]:
+        print(f"perr_threshold_ps = {perr['threshold_s'] * 1e12:.1f}")
+    dac_filter = filter_values.dac_filter_values(corner)
+    print(f"dac_filter_us = {dac_filter['tau_s'] * 1e6:.4f}")
+
+    # Pick the pump code by the logic's own rule, from the counts at the presets
     shares = np.asarray(tuned["curve_v"]) / vdda
     f_low = float(np.interp(calibration.PRESET_LOW, shares, tuned["curve_hz"]))
     f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuned["curve_hz"]))
-    icp_code, kvco_counted = calibration.gain_calibration_code(f_low, f_high, vdda)
+    difference = calibration.count_difference(f_low, f_high)
+    icp_code = calibration.pump_code(difference)
+    kvco_counted = calibration.counted_gain(f_low, f_high, vdda)
+    say(f"gain calibration: count difference {difference} over {calibration.COUNT_CYCLES} cycles")
     print(f"icp_code = {icp_code}")
     print(f"kvco_counted_mhz_per_v = {kvco_counted / 1e6:.2f}")
 
@@ -183,6 +285,18 @@ def main():
         print(f"phase_noise_{offset / 1e6:g}mhz_dbc_per_hz = {float(level):.2f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
     phase_noise.write_phase_noise_csv(corner["directory"] / "phase_noise.csv", NOISE_OFFSETS_HZ, sources)
+
+    # Plant parameters, the cold start and the temperature ramp
+    parameters = plant_parameters.from_measurements(corner, tuned, environment.get("band_middle_hz") or {}, drift,
+                                                    pump, pfd, divider, filters, dac_filter, preset_ohms, perr)
+    parameters.write(corner["directory"] / "plant.json",
+                     dict(generator="benches/model_bench.py", corner=corner["name"], folder=str(corner["directory"]),
+                          figures="schematic"))
+    say("cycle-level plant with the logic reference: cold start at the corner's temperature (model)")
+    report_cold_start(ramp.cold_start(parameters))
+    say(f"temperature ramp {ramp.RAMP_LOW_C:g} to {ramp.RAMP_HIGH_C:g} C and back at "
+        f"{ramp.RAMP_RATE_C_PER_S:g} C/s, quasi-static between calibration events (model)")
+    report_ramp(ramp.temperature_ramp(parameters))
 
     usage = os.times()
     print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")

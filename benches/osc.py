@@ -643,6 +643,7 @@ def lock_point(env, band_step, direction, span=REFINE, code=32):
         print(f'  band {neighbour}: {middle[neighbour] / 1e9:.4f} GHz at 0.5 VDDA', flush=True)
         nearest = min(middle, key=lambda b: abs(np.log(middle[b] / TARGET_HZ)))
     band = nearest
+    env['band_middle_hz'] = dict(middle)
 
     # settle the chosen band, then place the target inside its middle half
     if not settled(env, band):
@@ -651,6 +652,7 @@ def lock_point(env, band_step, direction, span=REFINE, code=32):
     values = [run['frequency'] for run in fixed_runs(env, 'middle', band, code, list(shares))]
     print(f'  band {band}: ' + ', '.join(f'{f / 1e9:.4f}' for f in values) + ' GHz at 0.35, 0.5 and 0.65 VDDA',
           flush=True)
+    env['lock_middle_hz'] = dict(zip(shares, values))
     if not min(values) <= TARGET_HZ <= max(values):
         raise BenchError(f'band {band} does not reach {TARGET_HZ / 1e9:g} GHz inside the middle half')
     share = crossing_value(shares, values, TARGET_HZ)

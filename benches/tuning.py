@@ -1,6 +1,7 @@
 """Tuning curve of the oscillator near its lock point"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -50,6 +51,40 @@ def oscillator_environment(header, netlist, folder, vdda, temp):
     return dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                 vdd=float(vdda), temp=float(temp), netlist_text=Path(netlist).read_text(errors="replace"),
                 anchors={})
+
+
+def temperature_header(header, temperature_c, folder):
+    """A copy of the corner's header in folder with its .temp line set to temperature_c."""
+    text = Path(header).read_text(errors="replace")
+    changed, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature_c:g}", text, flags=re.M | re.I)
+    if count != 1:
+        raise TuningError(f"the header {header} holds {count} .temp lines, not one")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "header.spice"
+    copy.write_text(changed)
+    return copy
+
+
+def drift_point(header, netlist, folder, vdda, temperature_c, band, share, code=DAC_CODE):
+    """f at fixed codes in the lock band at another temperature, from its own settled run: at the
+    middle-half ends and 0.5 VDDA, and the DAC step at the lock point's share."""
+    copy = temperature_header(header, temperature_c, folder)
+    env = oscillator_environment(copy, netlist, folder, vdda, temperature_c)
+    try:
+        osc.settle(env, f"anchor{band}", band, code=code)
+        runs = osc.fixed_runs(env, "drift", band, code, list(osc.MIDDLE))
+        steps = osc.fixed_runs(env, "dacstep", band, code, [share], codes=[code - 1, code + 1])
+    except osc.BenchError as error:
+        raise TuningError(f"drift at {temperature_c:g} C: {error}") from None
+    frequency = dict(zip(osc.MIDDLE, (run["frequency"] for run in runs)))
+    dac_step = 0.5 * (steps[1]["frequency"] - steps[0]["frequency"])
+    chord = frequency[osc.MIDDLE[-1]] - frequency[osc.MIDDLE[0]]
+    if not (dac_step > 0 and chord > 0):
+        raise TuningError(f"drift at {temperature_c:g} C: the DAC step ({dac_step / 1e6:.3f} MHz) or the chord "
+                          f"({chord / 1e6:.1f} MHz) is not positive")
+    return dict(temperature_c=float(temperature_c), middle_hz=float(frequency[0.5]), chord_hz=float(chord),
+                dac_step_hz=float(dac_step), swing_v=float(max(run["swing"] for run in runs)))
 
 
 def local_slope(vctrl_v, frequency_hz):

@@ -9,6 +9,9 @@ cycles at each of the 0.4 and 0.6 VDDA presets and picks the pump code that sets
 
 The logic knows only the pump's design steps (I0 = 150 uA, I_step = 7.5 uA), so the current that the
 code gives at a corner is the measured one, not the intended one.
+
+The logic itself does not know VDDA. It takes the count difference D as the measure of the gain and
+picks the code c that brings (20 + c) D nearest 2640, as pump_code does.
 """
 
 import math
@@ -51,3 +54,18 @@ def gain_calibration_code(f_low_hz, f_high_hz, vdda, reference_hz=REFERENCE_HZ):
     icp_target = ICP_NOMINAL_A * KVCO_NOMINAL_HZ_PER_V / kvco
     code = round((icp_target - ICP_ZERO_A) / ICP_STEP_A)
     return min(max(code, 0), ICP_CODES - 1), kvco
+
+
+def count_difference(f_low_hz, f_high_hz, reference_hz=REFERENCE_HZ):
+    """D = count at the 0.6 VDDA preset less the count at 0.4 VDDA, each over COUNT_CYCLES."""
+    return count(f_high_hz, reference_hz) - count(f_low_hz, reference_hz)
+
+
+def pump_code(difference):
+    """Pump code that the logic picks from the count difference, by its own integer rule."""
+    from model.logic_ref import gain_code
+
+    try:
+        return gain_code(int(difference))
+    except ValueError as error:
+        raise ModelError(str(error)) from None
