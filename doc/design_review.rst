@@ -338,3 +338,28 @@ The model bench and the two-run loop bench measured every block at the three cor
    * - M4. Short tuning runs are not warm away from their anchor.
      - 3 ns runs at vctrl away from the settled 0.5 VDDA point read up to 0.4% off the settled frequency at the ends of the middle half (fast), and their local slopes scatter by 1 to 2 MHz rms.
      - The model bench reads a slow up-and-down ramp a band (failure note "model: tuning curve from short runs is not warm"). The loop bench keeps the 3 ns curve for its settling run and step comparison, so at fast its gain calibration picks code 16 where the model bench's picks 18.
+
+Review of the controller
+------------------------
+
+``dulgyro_ctrl`` (the controller description, ``doc/logic.md``) was built with its cycle-level Python reference and run in the logic bench around the model's plant (run by hand on the working tree of commit 5f17b91, ``build/logic``), and the model bench's cold start and temperature ramp now run the Python reference (runs ``logic_model_typical``, ``plant_t1`` at slow and ``plant_t3`` at fast, schematic). The plan's logic findings each have a bench case, and one new fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Case
+     - Run and what stands
+   * - L1. A count read while the feedback counter changes is off by a whole feedback period.
+     - A 128-cycle count that reads the rising-edge counter just as it steps gives 508 or 516 in lock and a false loss of lock.
+     - The counter keeps a copy on the falling ``fb`` edge and the divider state selects the copy that is not changing. Logic-bench case ``count_phase`` (every reference-to-feedback phase with skewed state and ``fb`` delays) passes, with COUNT reading 127 to 129.
+   * - L2. A relock from a drifted DAC code counts at the wrong gyrator bias.
+     - A relock that keeps the drifted code searches the band at a frequency that the drift calibration has moved.
+     - Every search enters at Start, which loads code 32 with ``dac_fast`` for 100 cycles. Logic-bench case ``relock`` passes.
+   * - L3. A stopped reference drains C1 (plan finding R10).
+     - DN still high at a second ``fb`` edge disables the pump from the feedback domain; ``ref_lost`` follows after 8 ``fb`` cycles.
+     - Logic-bench case ``reference_stop`` passes and prints the held frequency error.
+   * - L4. The gain calibration follows VDDA.
+     - The presets are shares of VDDA, so the count difference is KVCO x 0.2 VDDA, and the logic cannot know VDDA. At 2.375 V it counts 5% fewer and sets 5% more pump current, at 2.625 V the reverse.
+     - With the logic's own rule the model bench gives 6.147 MHz at slow (run ``plant_t1``) and 3.876 MHz at fast (run ``plant_t3``) against the 4 to 6 MHz window, both pending. A fix must tie the presets or the count target to a reference that does not follow VDDA.

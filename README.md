@@ -16,14 +16,19 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit c82023a with an empty HOME. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 70bd921 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became that commit). The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (`lock_typical`) | at most 50 ps | 42.9 ps | two-run method, not built | two-run method, not built | `loop`, whole transistor loop, 500 ns |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 700.1 ps | not run | not run | `loop` |
-| Power, both supplies (`power`) | at most 40 mW | 33.5 mW | | | `loop`, last 200 ns of the lock run |
-| Device stress in the loop (`stress_loop`) | at most 100% | 118.1% (not met) | not run | not run | `loop` |
+| Lock, whole transistor loop from a 0.7 ns step (`lock_typical`, `make lock`) | at most 50 ps | 42.9 ps | | | `loop` whole run, 500 ns, schematic |
+| Lock, settling run (`lock_typical`, `lock_corners`) | at most 50 ps | 23.8 ps | 14.3 ps | 13.9 ps | `loop`, settling run |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 714.6 ps | 657.1 ps | 694.7 ps | `loop`, ten transistor cycles |
+| Model against transistors (`model_agreement`) | at most 20% of the step | 13.6% | 19.0% | 13.8% | `loop`, ten transistor cycles and the model |
+| Power, both supplies (`power`) | at most 40 mW | 33.7 mW | | | `loop`, ten transistor cycles |
+| Device stress in the loop (`stress_loop`) | at most 100% | 118.2% (not met) | 105.2% (not met) | 125.0% (not met) | `loop`, ten transistor cycles |
+| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.41 to 5.40 MHz | 4.79 to 5.86 MHz | 4.08 to 4.97 MHz | `model`, model from block benches, over the calibration window |
+| Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.3 deg | 65.8 deg | `model` |
+| Jitter, 100 kHz to 50 MHz, estimate (`jitter`) | at most 5 ps rms | 3.67 ps | 5.72 ps (not met) | 3.79 ps | `model`, estimate |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 53.0, 59.2, 52.9% | 50.7, 57.1, 37.0% | 41.7, 48.3, 52.0% | `osc` |
 | Band overlap (`band_overlap`) | at least 33.34% | 103.3, 91.3, 82.0% | 66.9, 58.3, 51.8% | 132.1, 117.9, 108.3% | `osc` |
 | Oscillator stress (`stress_oscillator`) | at most 100% | 80.8, 81.4, 83.5% | 82.3, 82.6, 84.1% | 84.1, 80.1, 82.4% | `osc`, vctrl at 0 and VDDA |
@@ -47,7 +52,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
 | Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.076 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
 
-The same run took 42 minutes on 8 cores and ended SIGNOFF OPEN: every row that is not met stands, with its cause and best figure, in `signoff/pending`.
+The same run took 70 minutes on 8 cores, over the 60 minutes that CI may take (the run-time record, section "CI"), and ended SIGNOFF OPEN: every row that is not met stands, with its cause and best figure, in `signoff/pending`. Commit 5f17b91 adds the controller and picks the pump code in the model by the logic's own rule, which cannot know VDDA. Its model bench gives 5.03 to 6.15 MHz at slow and 3.88 to 4.72 MHz at fast (runs `plant_t1` and `plant_t3`, schematic, both pending), and the cold start locks in 14.63, 14.74 and 14.60 us with no lock lost over the temperature ramp at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`, model).
 
 The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run of 60 ns in the same script, and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 
@@ -55,11 +60,17 @@ The kit's logic cells exceed the thin-oxide rating between their own inner nodes
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot is drawn by `doc/plot_lock.py` from the lock record of the same `signoff run` (typical corner, whole transistor loop, schematic).
+The plot is drawn by `doc/plot_lock.py` from the lock record of `make lock` (typical corner, whole transistor loop, schematic).
+
+![Phase noise by source](doc/phase_noise.png)
+
+The phase-noise estimate by source at typical is drawn by `doc/plot_phase_noise.py` from the `model` bench's table (run `model_t5`, model from block benches, an estimate).
+
+The controller `dulgyro_ctrl` (SystemVerilog under `rtl/`) starts the loop, searches the band, calibrates the loop gain, declares lock and steps the gyrator-bias DAC while locked. Its ports, sequence and registers are in [the controller description](doc/logic.md).
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. The project's own checks are judged by `signoff`, whose last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys with read_slang, Python 3 with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command `signoff`. The project's own checks are judged by `signoff`, whose last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -78,6 +89,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with nu
 | Folder | Contents |
 |---|---|
 | `cells/` | One xschem schematic a leaf, and the hand-written top level `dulgyro.spice` |
+| `rtl/` | The controller `dulgyro_ctrl` in SystemVerilog, one module a file |
 | `benches/` | ngspice decks and the Python bench scripts that the sign-off configuration runs |
 | `model/` | The loop model: the sampled loop gain with its unity-gain frequency and phase margin, the gain calibration, the cycle-level event simulator, the phase noise by source and its jitter integral; and the measurement code of the benches (edges, frequency, duty, power, device stress) |
 | `signoff/` | The sign-off configuration, the specification's limits and the pending list |

@@ -18,7 +18,7 @@ The typical and slow runs above used a 20 ps largest step in the settling run. W
 
 ### The whole transistor run (`make lock`)
 
-`make lock` keeps the whole transistor loop from the 0.7 ns step at typical, outside CI: the warm search, a settled pre-run of 60 ns, an edge run of 28 ns and the lock run of 500 ns, at icp code 14. It was run once on the working tree on top of commit 6bb60e5 that became the next commit (run `lock`, schematic; the files that the whole run reads were not changed after that run):
+`make lock` keeps the whole transistor loop from the 0.7 ns step at typical, outside CI: the warm search, a settled pre-run of 60 ns, an edge run of 28 ns and the lock run of 500 ns, at icp code 14. It was run once on the working tree that became commit 70bd921 (run `lock`, schematic; the files that the whole run reads were not changed after that run):
 
 | Figure | Value |
 |---|---|
@@ -34,6 +34,10 @@ These figures equal those of the whole run in the clean-clone run of commit c820
 ## The model bench
 
 The `model` bench measures at its corner the lock point and a warm tuning curve from one slow vctrl ramp (350 ns a share of VDDA, up and down), the DAC step, the pump at codes 0, 14 and 31, the PFD, the divider, the filter, the oscillator's impulse sensitivity (24 differential kicks in one transient) and `.noise` at 12 bias points of its cycle, the pump's noise and the edge noise. In run `model_t5` (`signoff sim`, schematic, three corners at once on a machine shared with other runs) it took 928, 1,054 and 1,146 CPU-s at typical, slow and fast; the ramp is about 370 to 430 CPU-s of it and the oscillator noise runs about 300.
+
+## The logic bench
+
+The `logic` bench runs once, with no corner: the reset test, then eleven cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s. The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
 
 ## Every bench at every point
 
