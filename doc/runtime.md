@@ -64,6 +64,8 @@ The same benches run outside CI on the working tree of 8411de3, while other simu
 
 ## CI
 
+The clean-clone run of `.ci/run` on commit 5f17b91, which adds the controller and the `logic` bench, took about 105 minutes on 8 cores that other simulations shared. It ended with exit 0 and SIGNOFF OPEN. The rows took 3,815 s, and the three planted faults took 2,447 s, each one caught. That is over the 60 minutes that CI may take, and over 100.
+
 The clean-clone run of `.ci/run` on commit 70bd921 (8 cores, empty HOME, with other simulations sharing the machine for part of it) took 70 minutes (4,213 s) from start to verdict, over the 60 minutes that CI may take once the two-run method is in: exit 0, SIGNOFF OPEN, the rows 3,238 s and the two planted faults 973 s. The `loop` bench's three corners started only 27 to 29 minutes into the run, when the `osc` bench's nine points (872 to 1,699 CPU-s each, 10,810 CPU-s in all) had freed their workers, and ended at 54 minutes. The planted C1 fault reruns the whole `model` bench at every corner after the rows (16 minutes, bound by fast). The bench CPU times of that run were 951, 1,056 and 1,128 CPU-s for `model`, 1,202, 1,343 and 1,366 CPU-s for `loop`, and 435, 489 and 644 CPU-s for `spur` at typical, slow and fast.
 
 The clean-clone run of `.ci/run` on commit c82023a (8 cores, empty HOME, nothing else running) took 42 minutes (2,518 s) from start to verdict: exit 0, SIGNOFF OPEN, the rows 2,496 s, bound by the typical `loop` bench, and the planted divider fault passed in 10 seconds.
