@@ -22,7 +22,7 @@ CURVE_SHARES = (0.35, 0.38, 0.40, 0.42, 0.45, 0.48, 0.50, 0.52, 0.55, 0.58, 0.60
 CALIBRATION_WINDOW = (0.4, 0.6)
 
 
-# Slow vctrl ramp of the warm curve: a lead-in from the anchor's vctrl to the first corner, whose
+# Slow vctrl ramp of the warm curve: a run-in from the anchor's vctrl to the first corner, whose
 # cycles are left out, then one pass up and one down, whose mean cancels most of the HBTs' thermal lag.
 # Checked at fast (run ramp_dev/check_fast, schematic, band 15) against fixed-vctrl runs of 40 ns read
 # from 30 to 40 ns: at 350 ns a share the ramp's curve is -5.5, +1.4 and +3.5 MHz off them at 0.35, 0.5
@@ -132,7 +132,7 @@ def cycle_frequencies(time_s, differential_v):
 
 def ramp_passes(corner_s, corner_v, middle_s, frequency_hz):
     """(vctrl, f) of the cycles on rising and on falling vctrl, each sorted by vctrl; the cycles of
-    the first segment (the lead-in) are left out."""
+    the first segment (the run-in) are left out."""
     corner_s = np.asarray(corner_s, dtype=float)
     corner_v = np.asarray(corner_v, dtype=float)
     middle_s = np.asarray(middle_s, dtype=float)
@@ -255,7 +255,7 @@ def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
     curve_hz, _, _ = pass_average(passes, curve_v, half_width)
     _, slope_hz_per_v, lag_v = pass_average(passes, slope_v, half_width)
 
-    # peak swing across the middle half after the lead-in
+    # peak swing across the middle half after the run-in
     vctrl = np.interp(wave["time"], corner_s, corner_v)
     middle = ((wave["time"] >= corner_s[1]) & (vctrl >= SWING_SHARES[0] * vdda)
               & (vctrl <= SWING_SHARES[1] * vdda))

@@ -38,14 +38,14 @@ def test_flat_wave_has_no_cycles():
 
 
 def test_ramp_corners_follow_the_shares():
-    print("ramp corners: the lead-in from 0.5 VDDA, then the shares at the set rate")
+    print("ramp corners: the run-in from 0.5 VDDA, then the shares at the set rate")
     corner_s, corner_v = tuning.ramp_corners(0.5, VDDA, seconds_per_share=100e-9)
     assert np.allclose(corner_v, np.array((0.5,) + tuning.RAMP_SHARES) * VDDA)
     assert np.allclose(np.diff(corner_s), 100e-9 * np.abs(np.diff(corner_v)) / VDDA)
 
 
 def test_passes_leave_out_the_lead_in():
-    print("passes: lead-in cycles left out, the rest sorted into up and down")
+    print("passes: run-in cycles left out, the rest sorted into up and down")
     corner_s, corner_v = tuning.ramp_corners(0.5, VDDA, seconds_per_share=100e-9)
     middle_s = np.linspace(0.5e-9, corner_s[-1] - 0.5e-9, 400)
     passes = tuning.ramp_passes(corner_s, corner_v, middle_s, curve_hz(np.interp(middle_s, corner_s, corner_v)))
