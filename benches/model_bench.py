@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +30,10 @@ NOISE_OFFSETS_HZ = np.geomspace(1e4, REFERENCE_HZ / 2, 301)
 DRIFT_TEMPERATURES_C = (-40.0, 25.0, 125.0)
 # Used where the PFD deck gives no threshold; it is the design value, not a measured one
 PERR_THRESHOLD_DESIGN_S = 300e-12
+# Runs of the bench side by side, each one ngspice thread in a folder of its own, beside the lock-point
+# search: the block runs go first, then the warm curve, the oscillator noise and the two other
+# temperatures share them.
+STREAMS = 3
 
 
 class BenchError(RuntimeError):
@@ -115,34 +120,36 @@ def noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, 
     }
 
 
-def drift_at_fixed_codes(corner, tuned, environment):
+def drift_at_fixed_codes(corner, band, share, pool):
+    """Runs of the lock band at DAC code 32 at the two drift temperatures other than the corner's, each
+    from a settled run of its own in a folder of its own, as jobs of the pool."""
+    others = [t for t in DRIFT_TEMPERATURES_C if abs(t - corner["temp"]) > 1e-6]
+    if len(others) != len(DRIFT_TEMPERATURES_C) - 1:
+        raise BenchError(f"the corner's {corner['temp']:g} C is not one of the drift temperatures")
+    return [pool.submit(tuning.drift_point, corner["header"], corner["netlist"],
+                        corner["directory"] / f"drift_{temperature_c:g}c", corner["vdda"], temperature_c, band, share)
+            for temperature_c in others]
+
+
+def drift_rows(corner, tuned, environment, jobs):
     """Middle frequency, middle-half chord and DAC step in the lock band at DAC code 32 at -40, 25 and
-    125 C: the corner's own from the lock-point runs, the other two from settled runs of their own."""
+    125 C: the corner's own from the lock-point runs, the other two from the drift jobs."""
     middle = environment.get("lock_middle_hz")
     if not middle or set(middle) != set(tuning.osc.MIDDLE):
         raise BenchError("the lock-point search left no runs of the lock band across the middle half")
     own = dict(middle_hz=middle[0.5], chord_hz=middle[tuning.osc.MIDDLE[-1]] - middle[tuning.osc.MIDDLE[0]],
                dac_step_hz=tuned["dac_step_hz"])
-    others = [t for t in DRIFT_TEMPERATURES_C if abs(t - corner["temp"]) > 1e-6]
-    if len(others) != len(DRIFT_TEMPERATURES_C) - 1:
-        raise BenchError(f"the corner's {corner['temp']:g} C is not one of the drift temperatures")
-
-    # The two other temperatures run side by side, one ngspice thread each
-    def point(temperature_c):
-        folder = corner["directory"] / f"drift_{temperature_c:g}c"
-        return tuning.drift_point(corner["header"], corner["netlist"], folder, corner["vdda"], temperature_c,
-                                  tuned["band"], tuned["share"])
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(point, others))
     drift = {corner["temp"]: own}
-    drift.update({row["temperature_c"]: row for row in found})
+    try:
+        drift.update({row["temperature_c"]: row for row in (job.result() for job in jobs)})
+    except tuning.TuningError as error:
+        raise BenchError(str(error)) from None
     return drift
 
 
-def preset_resistance(corner, filters):
-    """Fitted source resistance of the preset and the time vctrl takes to settle to 1% of its step."""
-    step = loop_blocks.preset_drive(corner)
+def preset_resistance(step, filters):
+    """Fitted source resistance of the preset and the time vctrl takes to settle to 1% of its step, from
+    the preset drive's run."""
     c2_f = filters["c2_f"] + filters["load_f"]
     ohms, rms_v = plant_parameters.fit_preset_resistance(step["time_s"], step["vctrl_v"], step["start_v"],
                                                          step["target_v"], filters["r_ohm"], filters["c1_f"], c2_f)
@@ -175,6 +182,7 @@ def report_cold_start(start):
     print(f"cold_start_band = {start.band}")
     print(f"cold_start_icp_code = {start.icp}")
     print(f"cold_start_gain_error_pct = {start.gain_error_pct:.2f}")
+    print(f"cold_start_calibration_error_pct = {start.calibration_error_pct:.2f}")
 
 
 def report_ramp(result):
@@ -191,27 +199,90 @@ def report_ramp(result):
     print(f"ramp_cpu_s = {result.cpu_s:.1f}")
 
 
+class LineWriter:
+    """Standard output shared by the bench's threads: each thread's text goes out a whole line at a time,
+    so that no figure line is cut by another thread's progress line."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.pending = threading.local()
+
+    def write(self, text):
+        lines = (getattr(self.pending, "text", "") + text).split("\n")
+        self.pending.text = lines.pop()
+        if lines:
+            with self.lock:
+                self.stream.write("".join(line + "\n" for line in lines))
+                self.stream.flush()
+        return len(text)
+
+    def flush(self):
+        pass
+
+
 def main():
     corner = corner_from(os.environ)
+    sys.stdout = LineWriter(sys.stdout)
+    pool = ThreadPoolExecutor(max_workers=STREAMS)
+    try:
+        result = measure_and_report(corner, pool)
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
+    return result
+
+
+def measure_and_report(corner, pool):
     vdda = corner["vdda"]
-    say(f"corner {corner['name']}, VDDA {vdda} V, VDDD {corner['vddd']} V, {corner['temp']:g} C")
+    say(f"corner {corner['name']}, VDDA {vdda} V, VDDD {corner['vddd']} V, {corner['temp']:g} C, "
+        f"{STREAMS} block runs beside the oscillator's")
+
+    # Block runs that need nothing from the oscillator go first, beside the lock-point search
+    say("block runs: pump, PFD, preset drive, PFD perr threshold and DAC filter (schematic)")
+    pump_job = pool.submit(loop_blocks.pump_currents, corner, codes=PUMP_CODES)
+    pfd_job = pool.submit(loop_blocks.pfd_timing, corner)
+    preset_job = pool.submit(loop_blocks.preset_drive, corner)
+    perr_job = pool.submit(perr_figures, corner)
+    dac_filter_job = pool.submit(filter_values.dac_filter_values, corner)
 
     # Measure the oscillator warm near its lock point
     say("block run: oscillator core, DAC, bias cell and loads (schematic), warm")
     environment = tuning.oscillator_environment(corner["header"], corner["netlist"], corner["directory"] / "core",
                                                 vdda, corner["temp"])
     try:
-        tuned = tuning.measure(environment)
+        band, share, kvco_fixed = tuning.lock(environment)
+    except tuning.TuningError as error:
+        raise BenchError(str(error)) from None
+
+    # From the lock point: the warm curve, the oscillator's noise, the other temperatures and the filter,
+    # each in a folder of its own
+    curve_job = pool.submit(tuning.curve_at, environment, band, share, kvco_fixed)
+    noise_environment = dict(environment, SIGNOFF_DIR=str(corner["directory"] / "noise"))
+    Path(noise_environment["SIGNOFF_DIR"]).mkdir(parents=True, exist_ok=True)
+    noise_job = pool.submit(oscnoise.measure, noise_environment, band, share)
+    drift_jobs = drift_at_fixed_codes(corner, band, share, pool)
+    filter_job = pool.submit(filter_values.filter_values, corner, band, share * vdda)
+    try:
+        tuned = curve_job.result()
     except tuning.TuningError as error:
         raise BenchError(str(error)) from None
     tuning.report(tuned)
+    divider_job = pool.submit(loop_blocks.divider_timing, corner, swing_v=tuned["swing_v"])
 
-    # Measure the pump, PFD, dividers and filter
-    say("block runs: pump, PFD, dividers and loop filter (schematic)")
-    pump = loop_blocks.pump_currents(corner, codes=PUMP_CODES)
-    pfd = loop_blocks.pfd_timing(corner)
-    divider = loop_blocks.divider_timing(corner, swing_v=tuned["swing_v"])
-    filters = filter_values.filter_values(corner, tuned["band"], tuned["vctrl_v"])
+    # Pick the pump code by the logic's own rule, from the counts at the presets
+    shares = np.asarray(tuned["curve_v"]) / vdda
+    f_low = float(np.interp(calibration.PRESET_LOW, shares, tuned["curve_hz"]))
+    f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuned["curve_hz"]))
+    difference = calibration.count_difference(f_low, f_high)
+    icp_code = calibration.pump_code(difference)
+    kvco_counted = calibration.counted_gain(f_low, f_high, vdda)
+    pump_noise_job = pool.submit(loop_blocks.pump_noise, corner, code=icp_code)
+
+    # The pump, PFD, dividers and filter
+    pump, pfd, divider, filters = pump_job.result(), pfd_job.result(), divider_job.result(), filter_job.result()
+    edges_job = pool.submit(loop_blocks.edge_noise, corner, pfd=pfd, divider=divider)
     print(f"pump_icp0_ua = {pump['icp0_a'] * 1e6:.2f}")
     print(f"pump_icp_step_ua = {pump['icp_step_a'] * 1e6:.3f}")
     print(f"pump_mismatch_pct = {pump['mismatch_pct']:.3f}")
@@ -225,32 +296,25 @@ def main():
     print(f"filter_c2_pf = {filters['c2_f'] * 1e12:.4f}")
     print(f"vctrl_load_pf = {filters['load_f'] * 1e12:.4f}")
 
-    # Measure the rest of what the plant needs
-    say("block runs: oscillator at the other temperatures, preset drive, PFD perr threshold and DAC filter "
-        "(schematic)")
-    drift = drift_at_fixed_codes(corner, tuned, environment)
+    # The rest of what the plant needs
+    say("figures of the runs above: oscillator at the other temperatures, preset drive, PFD perr threshold and "
+        "DAC filter (schematic)")
+    drift = drift_rows(corner, tuned, environment, drift_jobs)
     for temperature_c in sorted(drift):
         row = drift[temperature_c]
         say(f"  {temperature_c:g} C: {row['middle_hz'] / 1e9:.5f} GHz at 0.5 VDDA, chord over the middle half "
             f"{row['chord_hz'] / 1e6:.1f} MHz, DAC step {row['dac_step_hz'] / 1e6:.3f} MHz")
     middles = [row["middle_hz"] for row in drift.values()]
     print(f"drift_fixed_codes_pct = {100 * (max(middles) - min(middles)) / drift[corner['temp']]['middle_hz']:.3f}")
-    preset_ohms, preset_settle_s = preset_resistance(corner, filters)
+    preset_ohms, preset_settle_s = preset_resistance(preset_job.result(), filters)
     print(f"preset_resistance_kohm = {preset_ohms / 1e3:.3f}")
     print(f"preset_settle_ns = {preset_settle_s * 1e9:.1f}")
-    perr = perr_figures(corner)
+    perr = perr_job.result()
     if perr["measured"]:
         print(f"perr_threshold_ps = {perr['threshold_s'] * 1e12:.1f}")
-    dac_filter = filter_values.dac_filter_values(corner)
+    dac_filter = dac_filter_job.result()
     print(f"dac_filter_us = {dac_filter['tau_s'] * 1e6:.4f}")
 
-    # Pick the pump code by the logic's own rule, from the counts at the presets
-    shares = np.asarray(tuned["curve_v"]) / vdda
-    f_low = float(np.interp(calibration.PRESET_LOW, shares, tuned["curve_hz"]))
-    f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuned["curve_hz"]))
-    difference = calibration.count_difference(f_low, f_high)
-    icp_code = calibration.pump_code(difference)
-    kvco_counted = calibration.counted_gain(f_low, f_high, vdda)
     say(f"gain calibration: count difference {difference} over {calibration.COUNT_CYCLES} cycles")
     print(f"icp_code = {icp_code}")
     print(f"kvco_counted_mhz_per_v = {kvco_counted / 1e6:.2f}")
@@ -269,9 +333,9 @@ def main():
     # Noise by source at the lock point
     say("noise runs: oscillator impulse sensitivity and .noise at its bias points, pump, PFD and dividers "
         "(schematic); every phase-noise and jitter figure below is an estimate")
-    oscillator = oscnoise.measure(environment, tuned["band"], tuned["share"])
-    pump_noise = loop_blocks.pump_noise(corner, code=icp_code)
-    edges = loop_blocks.edge_noise(corner, pfd=pfd, divider=divider)
+    oscillator = noise_job.result()
+    pump_noise = pump_noise_job.result()
+    edges = edges_job.result()
     up, dn = pump_at_code(pump, icp_code)
     icp_lock = 0.5 * (np.interp(tuned["vctrl_v"], pump["vctrl_v"], up) + np.interp(tuned["vctrl_v"], pump["vctrl_v"], dn))
     sources = noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, icp_lock, delay_s)

@@ -23,6 +23,13 @@ STRESS_RAMP = 2.0e-9
 SUPPLY_RAMP = 2.0e-9
 SETTLE_STOP = 60e-9
 SETTLE_WINDOW = 3e-9
+# Codes 0 and 63 and the two cross-pair tails settle for DERIVED_STOP from the target band's settled run,
+# with gyr and the DAC's inner nodes solved afresh. At typical 25 C (band 9, schematic) their figures came
+# within 0.045% of those of 60 ns runs from their own supply sweeps at 30 ns, and the tails 0.27% away at
+# 20 ns. The supplies still settle from their own sweeps: started warm, with every node held and the
+# supply ramped, they came 1.2% off after 30 ns, and with only the temperature nodes held they took as
+# long as a run from a sweep.
+DERIVED_STOP = 30e-9
 BAND_START = 4e-9
 BAND_STOP = 6e-9
 TIME_STEP = 6e-12
@@ -42,6 +49,9 @@ SWEEP_OPTIONS = ('rshunt=1e8', 'rshunt=1e9', 'rshunt=1e9 gmin=1e-10')
 SOURCE_NODES = re.compile(r'^(vdda|vfcd|en|fast|vctrl|band\d|code\d|0)$')
 FOLLOWS_VCTRL = re.compile(r'^xcore\.(vcs|xcvs\..*)$')
 FOLLOWS_CODE = re.compile(r'^(gyr|xdac\..*)$')
+
+# The devices' temperature nodes (HBTs) and the resistors' self-heating nodes of a snapshot.
+THERMAL = re.compile(r'^\.ic v\([^)]*\.d?t\)=')
 
 # A step of vctrl to a rail also needs the varactor gates solved afresh; held at their snapshot
 # values, the first time step stops in the gyrator.
@@ -304,9 +314,15 @@ def header(env, name, core_text=''):
 
 
 def run_ngspice(path, folder, name):
-    result = subprocess.run(['ngspice', '-b', path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f'{name}.log'), 'w') as handle:
-        handle.write(result.stdout + result.stderr)
+    """Run one deck; its output (stdout and stderr) goes to NAME.log and is returned as the result's
+    stdout, with the run's own CPU seconds as cpu_s, which stay right when other threads run decks too."""
+    log = os.path.join(folder, f'{name}.log')
+    with open(log, 'w') as handle:
+        process = subprocess.Popen(['ngspice', '-b', path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    result = subprocess.CompletedProcess(process.args, process.returncode, open(log, errors='replace').read(), '')
+    result.cpu_s = usage.ru_utime + usage.ru_stime
     return result
 
 
@@ -408,8 +424,9 @@ def transient_deck(env, name, setting, stop, initial, kick, saves, control):
     return lines
 
 
-def run_transient(env, name, lines, stop, vectors, runs):
-    """Write and run a deck whose control block makes one or more runs, with one retry at a finer step."""
+def run_transient(env, name, lines, stop, vectors, runs, cpu=None):
+    """Write and run a deck whose control block makes one or more runs, with one retry at a finer step;
+    the CPU seconds of each ngspice run go on the list cpu where one is given."""
     folder = env['SIGNOFF_DIR']
     path = os.path.join(folder, f'{name}.sp')
     files = [os.path.join(folder, f'{name}_{k}.dat') for k in range(runs)]
@@ -419,6 +436,8 @@ def run_transient(env, name, lines, stop, vectors, runs):
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
     result = run_ngspice(path, folder, name)
+    if cpu is not None:
+        cpu.append(result.cpu_s)
 
     # retry once with a finer step; some starts stop in the kit's HBT temperature limiter
     if aborted(result):
@@ -427,6 +446,8 @@ def run_transient(env, name, lines, stop, vectors, runs):
         with open(path, 'w') as handle:
             handle.write(text + '\n')
         result = run_ngspice(path, folder, name)
+        if cpu is not None:
+            cpu.append(result.cpu_s)
     if aborted(result):
         raise BenchError(f'{name}: transient aborted')
     if result.returncode != 0 or not all(os.path.exists(data) for data in files):
@@ -473,19 +494,7 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
         anchor, drop = near
         print(f'  {name}: {error}, so the run starts from the snapshot of {os.path.basename(anchor["path"])}',
               flush=True)
-        initial = snapshot_lines(open(anchor['path']).read(), drop)
-        lines = transient_deck(env, name, setting, SETTLE_STOP, initial, True, vectors, control)
-        lines = ramp_supply(lines, anchor['setting']['supply'], setting['supply'])
-        try:
-            wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
-        except BenchError as error:
-            # A supply step held on every node can stop the first step (fast 25 C at 105%); the
-            # snapshot then only guides the operating point at the new setting.
-            print(f'  {name}: {error}, so the snapshot only guides the operating point', flush=True)
-            guided = [line.replace('.ic ', '.nodeset ', 1) for line in initial]
-            lines = transient_deck(env, name, setting, SETTLE_STOP, guided, True, vectors, control)
-            wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
-        return record_anchor(env, name, setting, wave, snapshot)
+        return from_anchor(env, name, setting, anchor, drop, SETTLE_STOP)
 
     # The sweep's node shunts pull a little current from every node, and the DAC filter would carry
     # that error on gyr far beyond the settled run, so the sweep's end point only guides the operating
@@ -500,6 +509,54 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
         lines = transient_deck(env, name, setting, SETTLE_STOP, start, True, vectors, control)
         wave = run_transient(env, name, lines, SETTLE_STOP, vectors, 1)[0]
     return record_anchor(env, name, setting, wave, snapshot)
+
+
+def from_anchor(env, name, setting, anchor, drop, stop, mode='held'):
+    """Settled run of a setting started from a settled anchor's snapshot, less the nodes in drop.
+
+    mode 'held' holds every other node at the snapshot for the operating point and ramps the supply
+    from the anchor's; mode 'thermal' holds only the devices' temperature nodes and lets the
+    operating point of the new setting be solved with the rest of the snapshot as a guide."""
+    snapshot = f'{name}_settled.ic'
+    vectors = ['v(outp)', 'v(outn)']
+    control = ['run', f"wrdata {name}_0.dat {' '.join(vectors)}", f'wrnodev {snapshot}']
+    initial = snapshot_lines(open(anchor['path']).read(), drop)
+    if mode == 'thermal':
+        initial = [line if THERMAL.match(line) else line.replace('.ic ', '.nodeset ', 1) for line in initial]
+    lines = transient_deck(env, name, setting, stop, initial, True, vectors, control)
+    if mode == 'held':
+        lines = ramp_supply(lines, anchor['setting']['supply'], setting['supply'])
+    try:
+        wave = run_transient(env, name, lines, stop, vectors, 1)[0]
+    except BenchError as error:
+        # A supply step held on every node can stop the first step (fast 25 C at 105%); the
+        # snapshot then only guides the operating point at the new setting.
+        print(f'  {name}: {error}, so the snapshot only guides the operating point', flush=True)
+        guided = [line.replace('.ic ', '.nodeset ', 1) for line in initial]
+        lines = transient_deck(env, name, setting, stop, guided, True, vectors, control)
+        wave = run_transient(env, name, lines, stop, vectors, 1)[0]
+    return record_anchor(env, name, setting, wave, snapshot, stop)
+
+
+def settle_near(env, name, band, anchor, drop, stop, mode='held', code=32, share=0.5, supply_scale=1.0,
+                core=('aivco_core', '')):
+    """Settled run of a setting next to a settled anchor, started warm from its snapshot."""
+    setting = dict(band=band, code=code, share=share, supply=supply_scale * env['vdd'], core=core,
+                   scale=supply_scale)
+    return from_anchor(env, name, setting, anchor, drop, stop, mode)
+
+
+def settle_derived(env, name, band, code=32, core=('aivco_core', '')):
+    """Settled run of another DAC code or cross-pair tail in a band, started warm from the band's own
+    settled run; from its own supply sweep where that start fails."""
+    anchor = nearest_anchor(env, band)
+    if anchor['setting']['band'] != band:
+        raise BenchError(f'{name}: band {band} has no settled run of its own')
+    try:
+        return settle_near(env, name, band, anchor, [FOLLOWS_CODE], DERIVED_STOP, code=code, core=core)
+    except BenchError as error:
+        print(f'  {name}: {error}, so the setting settles from its own supply sweep', flush=True)
+        return settle(env, name, band, code=code, core=core, near=(anchor, [FOLLOWS_CODE]))
 
 
 def ramp_supply(lines, start, supply):
@@ -519,18 +576,18 @@ def ramp_supply(lines, start, supply):
     return ramped
 
 
-def record_anchor(env, name, setting, wave, snapshot):
+def record_anchor(env, name, setting, wave, snapshot, stop=SETTLE_STOP):
     folder = env['SIGNOFF_DIR']
     band, code, core = setting['band'], setting['code'], setting['core']
     supply_scale = setting['scale']
     path = os.path.join(folder, snapshot)
     if not os.path.exists(path):
         raise BenchError(f'{name}: settled run wrote no snapshot')
-    figures = tank_figures(wave, SETTLE_STOP - SETTLE_WINDOW)
+    figures = tank_figures(wave, stop - SETTLE_WINDOW)
     key = (supply_scale, core[0], code)
     env['anchors'].setdefault(key, {})[band] = dict(path=path, setting=setting, figures=figures)
     print(f'  anchor {name}: band {band}, {figures["frequency"] / 1e9:.4f} GHz, swing '
-          f'{figures["swing"] * 1e3:.0f} mV after {SETTLE_STOP * 1e9:.0f} ns', flush=True)
+          f'{figures["swing"] * 1e3:.0f} mV after {stop * 1e9:.0f} ns', flush=True)
     return figures
 
 
@@ -776,11 +833,11 @@ def main():
     known[0.5] = fixed_run(env, f'centre{target}', target, 32, 0.5)
     control_at_target, slope, swing_at_target = target_crossing(env, target, known)
 
-    # bias DAC at fixed codes, the end codes each settled on their own
+    # bias DAC at fixed codes, the end codes each settled on their own from the target band's run
     frequency = {32: known[0.5]['frequency']}
     frequency[33] = fixed_runs(env, 'code33', target, 32, [0.5], codes=(33,))[0]['frequency']
     for code in (0, 63):
-        settle(env, f'anchor_code{code}', target, code=code, near=(nearest_anchor(env, target), [FOLLOWS_CODE]))
+        settle_derived(env, f'anchor_code{code}', target, code=code)
         frequency[code] = fixed_run_at(env, f'code{code}', target, code=code)
     print('codes 0, 32, 33, 63: ' + ', '.join(f'{frequency[c] / 1e9:.4f}' for c in (0, 32, 33, 63)) + ' GHz',
           flush=True)
@@ -789,7 +846,7 @@ def main():
     tails = []
     for scale in (0.8, 1.2):
         core = tail_variant(env['netlist_text'], scale)
-        settle(env, f'anchor_tail{round(scale * 100)}', target, core=core, near=(nearest_anchor(env, target), []))
+        settle_derived(env, f'anchor_tail{round(scale * 100)}', target, core=core)
         tails.append(fixed_run_at(env, f'tail{round(scale * 100)}', target, core=core))
     print('tails 80, 120%: ' + ', '.join(f'{f / 1e9:.4f}' for f in tails) + ' GHz', flush=True)
 

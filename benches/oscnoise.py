@@ -83,21 +83,19 @@ def say(text):
 # ngspice runs
 
 def run_deck(env, name, lines, cpu):
-    """Run one deck, add its CPU seconds from rusage to cpu, and return its output."""
+    """Run one deck, add its own CPU seconds to cpu, and return its output."""
     folder = env['SIGNOFF_DIR']
     path = os.path.join(folder, f'{name}.sp')
     with open(path, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')
-    started = os.times()
     result = osc.run_ngspice(path, folder, name)
-    finished = os.times()
     output = result.stdout + result.stderr
     found = re.findall(r'Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)', output)
     if result.returncode != 0 or osc.aborted(result) or re.search(r'^\s*error', output, re.M | re.I):
         raise NoiseError(f'{name}: ngspice failed, see {name}.log')
     if not found:
         raise NoiseError(f'{name}: the log has no analysis time (rusage missing)')
-    cpu.append(finished.children_user + finished.children_system - started.children_user - started.children_system)
+    cpu.append(result.cpu_s)
     return output
 
 
@@ -418,10 +416,7 @@ def gyrator_gain(env, band, share, anchor, cpu):
         control += ['run', f"wrdata {name}_{k}.dat {' '.join(vectors)}"]
     lines = osc.transient_deck(env, name, setting_at(env, band, share), osc.FIXED_STOP, initial, False, vectors,
                                control)
-    started = os.times()
-    waves = osc.run_transient(env, name, lines, osc.FIXED_STOP, vectors, 2)
-    finished = os.times()
-    cpu.append(finished.children_user + finished.children_system - started.children_user - started.children_system)
+    waves = osc.run_transient(env, name, lines, osc.FIXED_STOP, vectors, 2, cpu=cpu)
     frequency, volts = [], []
     for wave in waves:
         late = wave['time'] > osc.START
@@ -452,10 +447,7 @@ def bias_gains(env, band, share, anchor, cpu):
                                control)
     at = next(i for i, line in enumerate(lines) if line.startswith('.ic '))
     lines = lines[:at] + sources + lines[at:]
-    started = os.times()
-    waves = osc.run_transient(env, name, lines, osc.FIXED_STOP, vectors, len(BIAS_NODES) + 1)
-    finished = os.times()
-    cpu.append(finished.children_user + finished.children_system - started.children_user - started.children_system)
+    waves = osc.run_transient(env, name, lines, osc.FIXED_STOP, vectors, len(BIAS_NODES) + 1, cpu=cpu)
 
     def figures(wave, node):
         late = wave['time'] > osc.START
@@ -513,10 +505,7 @@ def impulse_run(env, band, share, anchor, period_s, charges, cpu, count=None, re
     # tighten the step control so that the crossings' numerical floor stays small against the shifts
     at = lines.index('.options method=trap')
     lines.insert(at + 1, f'.options reltol={reltol:g}')
-    started = os.times()
-    wave = osc.run_transient(env, name, lines, stop, vectors, 1)[0]
-    finished = os.times()
-    cpu.append(finished.children_user + finished.children_system - started.children_user - started.children_system)
+    wave = osc.run_transient(env, name, lines, stop, vectors, 1, cpu=cpu)[0]
     return wave, times
 
 

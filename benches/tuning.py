@@ -211,7 +211,7 @@ def fit_residual(passes, half_width_v):
 def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
     """Tuning curve of a band from one transient with vctrl as a slow ramp, started from the band's
     settled snapshot: f at CURVE_SHARES, local KVCO at SLOPE_SHARES, the up/down lag and the cycle scatter."""
-    started = osc.cpu_children()
+    cpu = []
     vdda = env["vdd"]
     try:
         anchor = osc.nearest_anchor(env, band, code=code)
@@ -230,7 +230,7 @@ def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
         lines = [ramp if line.startswith("Vctrl vctrl 0 ") else line for line in lines]
         if ramp not in lines:
             raise TuningError(f"{name}: no Vctrl source to ramp")
-        return osc.run_transient(env, name, lines, corner_s[-1], vectors, 1)[0]
+        return osc.run_transient(env, name, lines, corner_s[-1], vectors, 1, cpu=cpu)[0]
 
     # run the ramp with the vctrl and varactor nodes solved afresh, as the fixed runs do
     drop = [osc.FOLLOWS_VCTRL, osc.VARACTORS]
@@ -261,18 +261,26 @@ def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
               & (vctrl <= SWING_SHARES[1] * vdda))
     return dict(curve_v=curve_v, curve_hz=curve_hz, slope_v=slope_v, slope_hz_per_v=slope_hz_per_v, lag_v=lag_v,
                 residual_hz=fit_residual(passes, half_width), swing_v=float(np.max(np.abs(differential[middle]))),
-                cycles=sum(v.size for v, _ in passes.values()), cpu_s=osc.cpu_children() - started)
+                cycles=sum(v.size for v, _ in passes.values()), cpu_s=sum(cpu))
 
 
-def measure(env, code=DAC_CODE, warm=True):
-    """Lock band, the vctrl of 3.2 GHz and KVCO there, the tuning curve across the middle half and the
-    frequency step of one DAC LSB at the lock point, every run started warm from the band's settled run.
+def lock(env, code=DAC_CODE):
+    """Lock band, the vctrl share of 3.2 GHz in it and KVCO there from 3 ns fixed runs, every run started
+    warm from a settled band."""
+    try:
+        return osc.lock_point(env, BAND_STEP, BAND_DIRECTION, KVCO_SPAN, code)
+    except osc.BenchError as error:
+        raise TuningError(f"tuning: {error}") from None
+
+
+def curve_at(env, band, share, kvco_fixed, code=DAC_CODE, warm=True):
+    """The tuning curve across the middle half of the lock band and the frequency step of one DAC LSB at
+    the lock point, every run started warm from the band's settled run.
 
     warm selects the slow ramp's thermally settled curve. Without it the curve comes from 3 ns runs at
     the CURVE_SHARES, which are within about 0.4% of settled at the ends of the middle half and take a
     fifth of the ramp's CPU time."""
     try:
-        band, share, kvco_fixed = osc.lock_point(env, BAND_STEP, BAND_DIRECTION, KVCO_SPAN, code)
         if warm:
             curve = warm_curve(env, band, code)
         else:
@@ -297,7 +305,13 @@ def measure(env, code=DAC_CODE, warm=True):
                 curve_v=curve["curve_v"], curve_hz=curve["curve_hz"], slope_v=curve["slope_v"],
                 slope_hz_per_v=curve["slope_hz_per_v"], lag_v=curve["lag_v"], residual_hz=curve["residual_hz"],
                 ramp_cpu_s=curve["cpu_s"], swing_v=curve["swing_v"], dac_step_hz=dac_step, warm=warm,
-                anchor=Path(anchor["path"]), cpu_s=osc.cpu_children())
+                anchor=Path(anchor["path"]))
+
+
+def measure(env, code=DAC_CODE, warm=True):
+    """Lock point, then the tuning curve and the DAC step there (lock and curve_at)."""
+    band, share, kvco_fixed = lock(env, code)
+    return curve_at(env, band, share, kvco_fixed, code, warm)
 
 
 def report(tuning, prefix=""):

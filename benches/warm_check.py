@@ -44,14 +44,12 @@ def main():
     # each setting read warm as the bench reads it, and after 100 ns from its own start
     cases = [('code 32', dict(), lambda: osc.fixed_run(env, 'w32', band, 32, 0.5)['frequency'])]
     for code in (0, 63):
-        osc.settle(env, f'anchor_code{code}', band, code=code,
-                   near=(osc.nearest_anchor(env, band), [osc.FOLLOWS_CODE]))
+        osc.settle_derived(env, f'anchor_code{code}', band, code=code)
         warm = osc.fixed_run_at(env, f'wcode{code}', band, code=code)
         cases.append((f'code {code}', dict(code=code), lambda warm=warm: warm))
     for scale in (0.8, 1.2):
         name, text = osc.tail_variant(env['netlist_text'], scale)
-        osc.settle(env, f'anchor_tail{round(scale * 100)}', band, core=(name, text),
-                   near=(osc.nearest_anchor(env, band), []))
+        osc.settle_derived(env, f'anchor_tail{round(scale * 100)}', band, core=(name, text))
         warm = osc.fixed_run_at(env, f'wtail{round(scale * 100)}', band, core=(name, text))
         cases.append((f'tail {round(scale * 100)}%', dict(core=(name, text)), lambda warm=warm: warm))
     for scale in (0.95, 1.05):

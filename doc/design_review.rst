@@ -363,3 +363,6 @@ Review of the controller
    * - L4. The gain calibration follows VDDA.
      - The presets are shares of VDDA, so the count difference is KVCO x 0.2 VDDA, and the logic cannot know VDDA. At 2.375 V it counts 5% fewer and sets 5% more pump current, at 2.625 V the reverse.
      - With the logic's own rule the model bench gives 6.147 MHz at slow (run ``plant_t1``) and 3.876 MHz at fast (run ``plant_t3``) against the 4 to 6 MHz window, both pending. A fix must tie the presets or the count target to a reference that does not follow VDDA.
+   * - L5. The gain calibration counted before the preset had settled.
+     - The cold start in the model picked icp 22 at typical and 29 at slow, 14.8% and 24.9% over nominal against the chord gain that it counts, while the model bench's counts on the settled curve pick icp 18 at typical. ``ctrl_gain_cal`` waited 32 cycles after each preset step, and the preset drives vctrl through about 30 kOhm and the loop filter (0.63 us at typical), so each count saw vctrl still moving and the count difference came out about 15% small.
+     - The wait after each preset step is 200 cycles (2 us) in the RTL and the reference, so the step takes 1,201 cycles and the cold start about 18 us. Logic-bench cases ``cold_start_typical``, ``cold_start_slow`` and ``cold_start_fast`` (working tree of the commit that made the change, ``build/logic``): icp 17, 21 and 16, calibration error +1.25%, +5.36% and -5.16%, the last two from L4. Failure note "Controller: the gain calibration counted before the preset had settled". This changes the plan's start-up sequence: the gain calibration takes 12 us, not 8.4.

@@ -36,7 +36,8 @@ SEARCH_CYCLES = 64
 BAND_TARGET = 256
 BAND_START = 8
 
-GAIN_WAIT = 32
+# Wait after each preset step, about three time constants of the preset drive (ctrl_gain_cal)
+GAIN_WAIT = 200
 GAIN_CYCLES = 384
 GAIN_CODES = 32
 GAIN_OFFSET = 20

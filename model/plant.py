@@ -369,6 +369,13 @@ class Plant:
         low, high = self.static_frequency_hz([vctrl_v - span, vctrl_v + span])
         return float((high - low) / (2 * span))
 
+    def calibration_kvco_hz_per_v(self):
+        """Chord slope of the settled f between the gain calibration's presets, 0.4 and 0.6 VDDA, at the
+        present band and DAC code: the gain that the calibration counts."""
+        low_v, high_v = (PRESET_SHARES[code] * self.vdda for code in (1, 3))
+        low, high = self.static_frequency_hz([low_v, high_v])
+        return float((high - low) / (high_v - low_v))
+
     def pump_current_a(self, vctrl_v=None):
         """Mean of the UP and DN currents at the present icp code."""
         loop = self.loop()

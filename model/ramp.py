@@ -42,6 +42,7 @@ class ColdStart:
     icp_a: float
     kvco_hz_per_v: float
     gain_error_pct: float
+    calibration_error_pct: float
     plant: Plant = field(repr=False)
     logic: object = field(repr=False)
     outputs: object = field(repr=False)
@@ -134,8 +135,8 @@ def cold_start(parameters, temperature_c=None, cycles=LOCK_CYCLE_LIMIT):
     run, outputs = run_with_logic(plant, logic, cycles, until_locked)
     band, icp, dac = plant.controls["band"], plant.controls["icp"], plant.controls["dac"]
     if not locked_at:
-        return ColdStart(False, run, math.nan, band, icp, dac, plant.vctrl_v, math.nan, math.nan, math.nan, plant,
-                         logic, outputs)
+        return ColdStart(False, run, math.nan, band, icp, dac, plant.vctrl_v, math.nan, math.nan, math.nan, math.nan,
+                         plant, logic, outputs)
 
     # Gain at the lock point from the plant's own pump and oscillator
     vctrl = lock_vctrl(plant)
@@ -143,8 +144,15 @@ def cold_start(parameters, temperature_c=None, cycles=LOCK_CYCLE_LIMIT):
         raise ModelError(f"band {band} and DAC code {dac} hold no lock point, yet the logic locked")
     icp_a = plant.pump_current_a(vctrl)
     kvco = plant.kvco_hz_per_v(vctrl)
-    error = 100.0 * (icp_a * kvco / (ICP_NOMINAL_A * KVCO_NOMINAL_HZ_PER_V) - 1)
-    return ColdStart(True, run, locked_at[0] * 1e6, band, icp, dac, vctrl, icp_a, kvco, error, plant, logic, outputs)
+    error = gain_error_pct(icp_a, kvco)
+    calibration = gain_error_pct(icp_a, plant.calibration_kvco_hz_per_v())
+    return ColdStart(True, run, locked_at[0] * 1e6, band, icp, dac, vctrl, icp_a, kvco, error, calibration, plant,
+                     logic, outputs)
+
+
+def gain_error_pct(icp_a, kvco_hz_per_v):
+    """Icp x KVCO against the nominal 250 uA x 330 MHz/V (%)."""
+    return 100.0 * (icp_a * kvco_hz_per_v / (ICP_NOMINAL_A * KVCO_NOMINAL_HZ_PER_V) - 1)
 
 
 # Temperature ramp

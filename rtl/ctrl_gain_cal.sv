@@ -23,6 +23,10 @@ module ctrl_gain_cal
   localparam logic [2:0] PICK       = 3'd5;
 
   localparam logic signed [19:0] TARGET = 20'sd2640;
+  // Wait after each preset step before its count: 2 us, about three time constants of the preset's
+  // drive through the loop filter (0.63 us at typical, 0.86 us at slow), so that each count sees a
+  // settled vctrl. A 32-cycle wait cut the count difference by 15% and set Icp 15% high.
+  localparam logic [8:0] PRESET_WAIT = 9'd200;
 
   logic [2:0]         state;
   logic [8:0]         phase;
@@ -77,7 +81,7 @@ module ctrl_gain_cal
     end else begin
       case (state)
         LOW_WAIT, HIGH_WAIT: begin
-          if (phase == 9'd31) begin
+          if (phase == PRESET_WAIT - 9'd1) begin
             start_read <= count;
             phase      <= '0;
             state      <= state + 3'd1;

@@ -107,7 +107,7 @@ def gain_rate(low, high):
 def test_gain_calibration_picks_code(low, high, code):
     bench = Bench(gain_rate(low, high))
     bench.write(logic_ref.ADDRESS_BAND, 0x88)
-    bench.until(lambda out: out.seq == logic_ref.STEP_RELEASE, 1200)
+    bench.until(lambda out: out.seq == logic_ref.STEP_RELEASE, 1600)
     bench.run(2)
     assert bench.out.icp == code
 
@@ -116,19 +116,19 @@ def test_gain_calibration_without_gain_keeps_register():
     bench = Bench(gain_rate(1500, 1497))
     bench.write(logic_ref.ADDRESS_BAND, 0x88)
     bench.write(logic_ref.ADDRESS_ICP, 0x45)
-    bench.until(lambda out: out.seq == logic_ref.STEP_RELEASE, 1200)
+    bench.until(lambda out: out.seq == logic_ref.STEP_RELEASE, 1600)
     bench.run(2)
     assert bench.out.icp == 5
 
 
-def test_gain_calibration_takes_864_cycles():
+def test_gain_calibration_takes_1200_cycles():
     bench = Bench(gain_rate(1500, 1579))
     bench.write(logic_ref.ADDRESS_BAND, 0x88)
     bench.until(lambda out: out.seq == logic_ref.STEP_GAIN, 300)
-    presets = [bench.edge().pre for _ in range(900) if bench.out.seq == logic_ref.STEP_GAIN]
-    assert len(presets) == 865
-    assert presets.count(logic_ref.PRE_LOW) == 416
-    assert presets.count(logic_ref.PRE_HIGH) == 416
+    presets = [bench.edge().pre for _ in range(1300) if bench.out.seq == logic_ref.STEP_GAIN]
+    assert len(presets) == 1201
+    assert presets.count(logic_ref.PRE_LOW) == 584
+    assert presets.count(logic_ref.PRE_HIGH) == 584
 
 
 # Band search
@@ -185,7 +185,7 @@ def test_band_override_skips_search():
 def test_every_start_loads_dac_32_with_filter_bypassed():
     bench = Bench()
     bench.write(logic_ref.ADDRESS_CTRL, 0x07)
-    outputs = bench.run(1600)
+    outputs = bench.run(1936)
     fast = [index for index, out in enumerate(outputs) if out.dac_fast]
     assert len(fast) == 100
     assert all(outputs[index].dac == 32 for index in fast)

@@ -139,8 +139,7 @@ def lock_point(plant):
         return None, None, None, None
     icp_a = plant.pump_current_a(vctrl)
     kvco = plant.kvco_hz_per_v(vctrl)
-    error = 100.0 * (icp_a * kvco / (ramp.ICP_NOMINAL_A * ramp.KVCO_NOMINAL_HZ_PER_V) - 1)
-    return vctrl, icp_a, kvco, error
+    return vctrl, icp_a, kvco, ramp.gain_error_pct(icp_a, kvco)
 
 
 def share(plant, vctrl_v):
@@ -381,6 +380,16 @@ async def cold_start(dut, record, corner):
     record.check("the band holds a lock point for 3.2 GHz", vctrl is not None)
     record.check(f"Icp x KVCO within {GAIN_ERROR_LIMIT_PCT:g}% of 250 uA x 330 MHz/V",
                  error is not None and abs(error) <= GAIN_ERROR_LIMIT_PCT)
+    # The calibration's own error, as the plan budgets it: Icp times the gain it counts, the chord from
+    # 0.4 to 0.6 VDDA. The check above takes KVCO at the lock point, which also holds the curve's
+    # slope change across the calibration window.
+    from model import ramp
+    calibration = ramp.gain_error_pct(icp_a, plant.calibration_kvco_hz_per_v())
+    record.figure("calibration_error_pct", round(calibration, 2))
+    report(dut, record, f"Icp x the counted chord KVCO {plant.calibration_kvco_hz_per_v() / 1e6:.1f} MHz/V: "
+                        f"calibration error {calibration:+.2f}%")
+    record.check(f"Icp x the chord KVCO over 0.4 to 0.6 VDDA within {GAIN_ERROR_LIMIT_PCT:g}% of nominal",
+                 abs(calibration) <= GAIN_ERROR_LIMIT_PCT)
 
     # Stay locked with the counts in range
     await harness.run(cycles=SETTLE_CYCLES)

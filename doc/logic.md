@@ -35,7 +35,7 @@ After reset (or when `enable` is written to 1) the sequencer runs these steps. T
 |---|---|---|
 | Start | bias_en, win_en and div_rst_n high, dac 32, dac_fast high, pre 10 (0.5 VDDA), cp_en low, band 8 | 100 |
 | Band search | dac_fast low; four trials of a binary search, each a wait of 32 and a count over 64; the neighbour compare | 386, or 482 when band 0 must be counted |
-| Gain calibration | pre 01: wait 32, count over 384; pre 11: wait 32, count over 384; pre 10 for the 32 cycles that pick icp | 865 |
+| Gain calibration | pre 01: wait 200, count over 384; pre 11: wait 200, count over 384; pre 10 for the 32 cycles that pick icp | 1,201 |
 | Release | pre 10 for 32, then pre 00 and cp_en high | 32 |
 | Acquire | `locked` after LOCKCFG (64) consecutive cycles without perr | 64 or more |
 
