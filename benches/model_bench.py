@@ -30,10 +30,10 @@ NOISE_OFFSETS_HZ = np.geomspace(1e4, REFERENCE_HZ / 2, 301)
 DRIFT_TEMPERATURES_C = (-40.0, 25.0, 125.0)
 # Used where the PFD deck gives no threshold; it is the design value, not a measured one
 PERR_THRESHOLD_DESIGN_S = 300e-12
-# Runs of the bench side by side, each one ngspice thread in a folder of its own, beside the lock-point
-# search: the block runs go first, then the warm curve, the oscillator noise and the two other
-# temperatures share them.
-STREAMS = 3
+# Runs of the bench side by side, each one ngspice thread, beside the lock-point search: the block runs
+# go first, then the warm curve (its two passes side by side), the oscillator noise (its frequency-
+# modulation runs beside the kicks), the two other temperatures and the filter share them.
+STREAMS = 4
 
 
 class BenchError(RuntimeError):

@@ -482,7 +482,6 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
     supply sweep reaches the supply, the run starts from that anchor's snapshot instead."""
     setting = dict(band=band, code=code, share=share, supply=supply_scale * env['vdd'], core=core,
                    scale=supply_scale)
-    folder = env['SIGNOFF_DIR']
     snapshot = f'{name}_settled.ic'
     vectors = ['v(outp)', 'v(outn)']
     control = ['run', f"wrdata {name}_0.dat {' '.join(vectors)}", f'wrnodev {snapshot}']

@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,6 +29,8 @@ KICK_WIDTH = 12e-12
 KICK_SHARE = 0.03
 KICK_RELTOL = 1e-4
 KICKS_PER_PAIR = 12
+# Decks run side by side: the frequency-modulation runs beside the kicks, then the bias points
+POINT_RUNS = 3
 KICK_CYCLES = 30.618
 FIRST_KICK = 6e-9
 RECOVERY_CYCLES = 15
@@ -600,32 +603,29 @@ def measure(env, band, share):
     say('q_max ' + ', '.join(f'{label} {q_max[label] * 1e15:.2f} fC ({capacitance[label] * 1e15:.1f} fF)'
                              for label in labels))
 
-    # impulse sensitivity
-    wave, times = impulse_run(env, band, share, anchor, period, charges, cpu)
-    phases, advances = kick_shifts(wave, times, period)
-    result = dict(frequency_hz=None, period_s=period, bias_phase_rad=bias_phases, not_included=NOT_INCLUDED)
-    weights = {}
-    for k, pair in enumerate(PAIRS):
-        label = pair_label(pair)
-        phase, gamma = isf_samples(phases[k::len(PAIRS)], advances[k::len(PAIRS)], period, charges[label],
-                                   q_max[label])
-        rms, mean = gamma_figures(phase, gamma)
-        weights[label] = np.interp(bias_phases, phase, gamma, period=2 * np.pi) / q_max[label]
-        result.update({f'isf_phase_rad_{label}': phase, f'isf_{label}': gamma, f'gamma_rms_{label}': rms,
-                       f'gamma_dc_{label}': mean, f'q_max_c_{label}': q_max[label],
-                       f'capacitance_f_{label}': capacitance[label], f'swing_v_{label}': swing[label],
-                       f'kick_c_{label}': charges[label]})
-        say(f'{label}: differential Gamma rms {rms:.3f}, dc {mean:+.3f} over {gamma.size} kicks')
+    # The frequency-modulation runs need no impulse sensitivity, so they run beside the kicks
+    side = ThreadPoolExecutor(max_workers=POINT_RUNS)
+    try:
+        modulation = side.submit(frequency_modulation, env, cycle, core, instants[0], band, share, anchor, cpu)
 
-    # bias-point noise over one cycle
-    points, common_error = [], 0.0
-    for k, instant in enumerate(instants):
-        point_weights = {label: float(weights[label][k]) for label in labels}
-        frequency, densities, error = bias_point_noise(env, cycle, core, instant, point_weights, k, band, share,
-                                                       cpu)
-        points.append(densities)
-        common_error = max(common_error, error)
-        say(f'bias point {k + 1} of {BIAS_POINTS} done')
+        # impulse sensitivity
+        wave, times = impulse_run(env, band, share, anchor, period, charges, cpu)
+        result, weights = impulse_figures(wave, times, period, charges, q_max, capacitance, swing, bias_phases)
+
+        # bias-point noise over one cycle, POINT_RUNS decks at a time
+        def point(k):
+            point_weights = {label: float(weights[label][k]) for label in labels}
+            found = bias_point_noise(env, cycle, core, instants[k], point_weights, k, band, share, cpu)
+            say(f'bias point {k + 1} of {BIAS_POINTS} done')
+            return found
+
+        found = list(side.map(point, range(len(instants))))
+        voltages, k_gyr, step_v, gains, shifts = modulation.result()
+    finally:
+        side.shutdown(cancel_futures=True)
+    points = [densities for _, densities, _ in found]
+    frequency = found[-1][0]
+    common_error = max(error for _, _, error in found)
     say(f'DC common mode within {common_error * 1e3:.3f} mV of the cycle\'s at every bias point')
     result['frequency_hz'] = frequency
     result['common_mode_error_v'] = common_error
@@ -643,14 +643,10 @@ def measure(env, band, share):
     result['device_group'] = {d: group_of(d) for d in devices}
 
     # frequency modulation through gyr and the varactor gates
-    voltages = bias_voltage_noise(env, cycle, core, instants[0], band, share, cpu)
-    say('noise on gyr and the bias nodes done')
     for node, by_group in voltages.items():
         for group in groups:
             result[f'psd_v2_per_hz_{node}_{group}'] = by_group[group]
-    k_gyr, step_v = gyrator_gain(env, band, share, anchor, cpu)
     say(f'gyr gain {k_gyr / 1e6:.1f} MHz/V over one DAC step of {step_v * 1e3:.2f} mV')
-    gains, shifts = bias_gains(env, band, share, anchor, cpu)
     for label in BIAS_NODES:
         result[f'k_hz_per_v_{label}'] = gains[label]
         say(f'{label} gain {gains[label] / 1e6:.1f} MHz/V over {shifts[label] * 1e3:.1f} mV')
@@ -658,3 +654,31 @@ def measure(env, band, share):
     result.update(k_gyr_hz_per_v=k_gyr, gyr_step_v=step_v, groups=groups, cpu_s=float(sum(cpu)))
     say(f'{result["cpu_s"]:.1f} CPU-s in ngspice')
     return result
+
+
+def frequency_modulation(env, cycle, core, instant, band, share, anchor, cpu):
+    """Noise on gyr and the bias nodes, and the frequency gain of gyr and of each bias node."""
+    voltages = bias_voltage_noise(env, cycle, core, instant, band, share, cpu)
+    say('noise on gyr and the bias nodes done')
+    k_gyr, step_v = gyrator_gain(env, band, share, anchor, cpu)
+    gains, shifts = bias_gains(env, band, share, anchor, cpu)
+    return voltages, k_gyr, step_v, gains, shifts
+
+
+def impulse_figures(wave, times, period, charges, q_max, capacitance, swing, bias_phases):
+    """Impulse sensitivity of each pair from the kicks, and Gamma_dm / q_max (1/C) at the bias points."""
+    phases, advances = kick_shifts(wave, times, period)
+    result = dict(frequency_hz=None, period_s=period, bias_phase_rad=bias_phases, not_included=NOT_INCLUDED)
+    weights = {}
+    for k, pair in enumerate(PAIRS):
+        label = pair_label(pair)
+        phase, gamma = isf_samples(phases[k::len(PAIRS)], advances[k::len(PAIRS)], period, charges[label],
+                                   q_max[label])
+        rms, mean = gamma_figures(phase, gamma)
+        weights[label] = np.interp(bias_phases, phase, gamma, period=2 * np.pi) / q_max[label]
+        result.update({f'isf_phase_rad_{label}': phase, f'isf_{label}': gamma, f'gamma_rms_{label}': rms,
+                       f'gamma_dc_{label}': mean, f'q_max_c_{label}': q_max[label],
+                       f'capacitance_f_{label}': capacitance[label], f'swing_v_{label}': swing[label],
+                       f'kick_c_{label}': charges[label]})
+        say(f'{label}: differential Gamma rms {rms:.3f}, dc {mean:+.3f} over {gamma.size} kicks')
+    return result, weights

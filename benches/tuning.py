@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ CALIBRATION_WINDOW = (0.4, 0.6)
 
 # Slow vctrl ramp of the warm curve: a run-in from the anchor's vctrl to the first corner, whose
 # cycles are left out, then one pass up and one down, whose mean cancels most of the HBTs' thermal lag.
+# The two passes run as two transients side by side (PASSES), each with its own run-in from the anchor.
 # Checked at fast (run ramp_dev/check_fast, schematic, band 15) against fixed-vctrl runs of 40 ns read
 # from 30 to 40 ns: at 350 ns a share the ramp's curve is -5.5, +1.4 and +3.5 MHz off them at 0.35, 0.5
 # and 0.65 VDDA, and its chord slopes are 287.8 and 285.3 MHz/V against their 270.2 and 280.2. At
@@ -32,6 +34,7 @@ CALIBRATION_WINDOW = (0.4, 0.6)
 # and slow (runs ramp_dev/run_typical and ramp_dev/run_slow).
 RAMP_SHARES = (0.30, 0.70, 0.30)
 RAMP_S_PER_SHARE = 350e-9
+PASSES = {"up": (0.30, 0.70), "down": (0.70, 0.30)}
 
 # local KVCO points, and the local quadratic fit's half width and fewest cycles (shares of VDDA)
 SLOPE_SHARES = tuple(round(0.35 + 0.01 * k, 2) for k in range(31))
@@ -110,9 +113,9 @@ def window_slopes(vctrl_v, frequency_hz, low_v, high_v):
     return slopes[inside]
 
 
-def ramp_corners(start_share, vdda, seconds_per_share=RAMP_S_PER_SHARE):
-    """Times (s) and levels (V) of the vctrl ramp's corners, from the anchor's share through RAMP_SHARES."""
-    shares = np.array((start_share,) + RAMP_SHARES, dtype=float)
+def ramp_corners(start_share, vdda, seconds_per_share=RAMP_S_PER_SHARE, shares=RAMP_SHARES):
+    """Times (s) and levels (V) of the vctrl ramp's corners, from the anchor's share through shares."""
+    shares = np.array((start_share,) + tuple(shares), dtype=float)
     if not seconds_per_share > 0:
         raise TuningError(f"ramp time of {seconds_per_share!r} s a share is not positive")
     if np.any(np.diff(shares) == 0):
@@ -130,9 +133,9 @@ def cycle_frequencies(time_s, differential_v):
         raise TuningError(f"cycle frequencies: {error}") from None
 
 
-def ramp_passes(corner_s, corner_v, middle_s, frequency_hz):
-    """(vctrl, f) of the cycles on rising and on falling vctrl, each sorted by vctrl; the cycles of
-    the first segment (the run-in) are left out."""
+def ramp_passes(corner_s, corner_v, middle_s, frequency_hz, directions=("up", "down")):
+    """(vctrl, f) of the cycles on rising and on falling vctrl (those of directions), each sorted by
+    vctrl; the cycles of the first segment (the run-in) are left out."""
     corner_s = np.asarray(corner_s, dtype=float)
     corner_v = np.asarray(corner_v, dtype=float)
     middle_s = np.asarray(middle_s, dtype=float)
@@ -147,6 +150,8 @@ def ramp_passes(corner_s, corner_v, middle_s, frequency_hz):
     vctrl_v = np.interp(middle_s, corner_s, corner_v)
     passes = {}
     for name, sign in (("up", 1), ("down", -1)):
+        if name not in directions:
+            continue
         heading = np.sign(np.diff(corner_v)) == sign
         chosen = np.isin(segment, [k for k in range(1, corner_s.size - 1) if heading[k]])
         if np.count_nonzero(chosen) < FIT_LEAST_CYCLES:
@@ -209,58 +214,66 @@ def fit_residual(passes, half_width_v):
 
 
 def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
-    """Tuning curve of a band from one transient with vctrl as a slow ramp, started from the band's
-    settled snapshot: f at CURVE_SHARES, local KVCO at SLOPE_SHARES, the up/down lag and the cycle scatter."""
+    """Tuning curve of a band from two transients with vctrl as a slow ramp, one pass up and one down,
+    each started from the band's settled snapshot: f at CURVE_SHARES, local KVCO at SLOPE_SHARES, the
+    up/down lag and the cycle scatter."""
     cpu = []
     vdda = env["vdd"]
     try:
         anchor = osc.nearest_anchor(env, band, code=code)
     except osc.BenchError as error:
         raise TuningError(f"warm curve: {error}") from None
-    corner_s, corner_v = ramp_corners(anchor["setting"]["share"], vdda, seconds_per_share)
-    name = f"ramp{band}"
     vectors = ["v(outp)", "v(outn)"]
     setting = dict(band=band, code=code, share=anchor["setting"]["share"], supply=vdda, core=("aivco_core", ""))
-    ramp = "Vctrl vctrl 0 pwl(" + " ".join(f"{t:.6g} {v:.6f}" for t, v in zip(corner_s, corner_v)) + ")"
-    control = ["run", f"wrdata {name}_0.dat {' '.join(vectors)}"]
 
-    def ramp_run(drop):
-        initial = osc.snapshot_lines(Path(anchor["path"]).read_text(), drop)
-        lines = osc.transient_deck(env, name, setting, corner_s[-1], initial, False, vectors, control)
-        lines = [ramp if line.startswith("Vctrl vctrl 0 ") else line for line in lines]
-        if ramp not in lines:
-            raise TuningError(f"{name}: no Vctrl source to ramp")
-        return osc.run_transient(env, name, lines, corner_s[-1], vectors, 1, cpu=cpu)[0]
-
-    # run the ramp with the vctrl and varactor nodes solved afresh, as the fixed runs do
+    # the vctrl and varactor nodes solved afresh, as the fixed runs do
     drop = [osc.FOLLOWS_VCTRL, osc.VARACTORS]
     if anchor["setting"]["band"] != band:
         drop.append(osc.BANK)
-    try:
-        try:
-            wave = ramp_run(drop)
-        except osc.BenchError as error:
-            print(f"  {name}: {error}, so the varactor nodes start from the anchor", flush=True)
-            wave = ramp_run([pattern for pattern in drop if pattern is not osc.VARACTORS])
-    except osc.BenchError as error:
-        raise TuningError(f"warm curve: {error}") from None
 
-    # cycle frequencies, split into passes and fitted
-    differential = wave["v(outp)"] - wave["v(outn)"]
-    middle_s, frequency_hz = cycle_frequencies(wave["time"], differential)
-    passes = ramp_passes(corner_s, corner_v, middle_s, frequency_hz)
+    def pass_run(direction):
+        """One pass after its run-in: its cycles (vctrl, f) and its peak swing across the middle half."""
+        corner_s, corner_v = ramp_corners(anchor["setting"]["share"], vdda, seconds_per_share, PASSES[direction])
+        name = f"ramp{band}_{direction}"
+        ramp = "Vctrl vctrl 0 pwl(" + " ".join(f"{t:.6g} {v:.6f}" for t, v in zip(corner_s, corner_v)) + ")"
+        control = ["run", f"wrdata {name}_0.dat {' '.join(vectors)}"]
+
+        def run(dropped):
+            initial = osc.snapshot_lines(Path(anchor["path"]).read_text(), dropped)
+            lines = osc.transient_deck(env, name, setting, corner_s[-1], initial, False, vectors, control)
+            lines = [ramp if line.startswith("Vctrl vctrl 0 ") else line for line in lines]
+            if ramp not in lines:
+                raise TuningError(f"{name}: no Vctrl source to ramp")
+            return osc.run_transient(env, name, lines, corner_s[-1], vectors, 1, cpu=cpu)[0]
+
+        try:
+            try:
+                wave = run(drop)
+            except osc.BenchError as error:
+                print(f"  {name}: {error}, so the varactor nodes start from the anchor", flush=True)
+                wave = run([pattern for pattern in drop if pattern is not osc.VARACTORS])
+        except osc.BenchError as error:
+            raise TuningError(f"warm curve: {error}") from None
+        differential = wave["v(outp)"] - wave["v(outn)"]
+        middle_s, frequency_hz = cycle_frequencies(wave["time"], differential)
+        cycles = ramp_passes(corner_s, corner_v, middle_s, frequency_hz, (direction,))[direction]
+        vctrl = np.interp(wave["time"], corner_s, corner_v)
+        middle = ((wave["time"] >= corner_s[1]) & (vctrl >= SWING_SHARES[0] * vdda)
+                  & (vctrl <= SWING_SHARES[1] * vdda))
+        return cycles, float(np.max(np.abs(differential[middle])))
+
+    with ThreadPoolExecutor(max_workers=len(PASSES)) as pool:
+        runs = dict(zip(PASSES, pool.map(pass_run, PASSES)))
+    passes = {direction: run[0] for direction, run in runs.items()}
+
+    # fit each pass and average them
     half_width = FIT_HALF_WIDTH * vdda
     curve_v = np.array(CURVE_SHARES) * vdda
     slope_v = np.array(SLOPE_SHARES) * vdda
     curve_hz, _, _ = pass_average(passes, curve_v, half_width)
     _, slope_hz_per_v, lag_v = pass_average(passes, slope_v, half_width)
-
-    # peak swing across the middle half after the run-in
-    vctrl = np.interp(wave["time"], corner_s, corner_v)
-    middle = ((wave["time"] >= corner_s[1]) & (vctrl >= SWING_SHARES[0] * vdda)
-              & (vctrl <= SWING_SHARES[1] * vdda))
     return dict(curve_v=curve_v, curve_hz=curve_hz, slope_v=slope_v, slope_hz_per_v=slope_hz_per_v, lag_v=lag_v,
-                residual_hz=fit_residual(passes, half_width), swing_v=float(np.max(np.abs(differential[middle]))),
+                residual_hz=fit_residual(passes, half_width), swing_v=max(run[1] for run in runs.values()),
                 cycles=sum(v.size for v, _ in passes.values()), cpu_s=sum(cpu))
 
 

@@ -54,7 +54,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 
 The same run took 70 minutes on 8 cores, over the 60 minutes that CI may take (the run-time record, section "CI"), and ended SIGNOFF OPEN: every row that is not met stands, with its cause and best figure, in `signoff/pending`. Commit 5f17b91 adds the controller and picks the pump code in the model by the logic's own rule, which cannot know VDDA. Its model bench gives 5.03 to 6.15 MHz at slow and 3.88 to 4.72 MHz at fast (runs `plant_t1` and `plant_t3`, schematic, both pending), and the cold start locks in 14.63, 14.74 and 14.60 us with no lock lost over the temperature ramp at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`, model).
 
-The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run of 60 ns in the same script, and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
+The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 

@@ -35,9 +35,27 @@ These figures equal those of the whole run in the clean-clone run of commit c820
 
 The `model` bench measures at its corner the lock point and a warm tuning curve from one slow vctrl ramp (350 ns a share of VDDA, up and down), the DAC step, the pump at codes 0, 14 and 31, the PFD, the divider, the filter, the oscillator's impulse sensitivity (24 differential kicks in one transient) and `.noise` at 12 bias points of its cycle, the pump's noise and the edge noise. In run `model_t5` (`signoff sim`, schematic, three corners at once on a machine shared with other runs) it took 928, 1,054 and 1,146 CPU-s at typical, slow and fast; the ramp is about 370 to 430 CPU-s of it and the oscillator noise runs about 300.
 
+Since commit 6cdbdd2 the bench runs its independent parts side by side, at most three runs beside the lock-point search, each one ngspice thread in a folder of its own: the pump, PFD, preset-drive, perr and DAC-filter runs start at once, and once the lock point is found the warm ramp, the oscillator's noise runs, the two other temperatures and the filter share the three. At typical it took 7.7 minutes from start to end against 13.9 before, with every printed figure the same to the last digit (`signoff sim ... model --corner typical`, runs `model_base` on commit 646fdec and `model_new` on the working tree that became 6cdbdd2, schematic; 949 and 1,104 CPU-s, the second with an oscillator bench and `make warmcheck` running beside it). At fast it took 9.8 minutes and 1,309 CPU-s (run `model_fast`, the same working tree).
+
+## The oscillator bench's derived settings
+
+Codes 0 and 63 and the cross-pair tails at 80 and 120% settle for 30 ns from the target band's settled run, with `gyr` and the DAC's inner nodes solved afresh, instead of 60 ns from their own supply sweeps; the supplies at 95 and 105% still settle from their own sweeps, because a warm start there took as long (scratch runs at typical 25 C, schematic). At typical 25 C the point took 581.7 CPU-s against 648.7, and its figures moved by under 0.02 percentage points: `dac_range_pct` 29.6118 against 29.5947, `tail_sensitivity_pct` 0.7704 against 0.7718 (runs `osc_new` and `osc_base`, schematic). `make warmcheck` compares each warm figure with the last 3 ns of a 100 ns run of the same setting (run `warmcheck`, working tree that became 6cdbdd2, schematic; 965 and 1,128 CPU-s):
+
+| Setting | typical 25 C (band 9): warm against 100 ns | slow 125 C (band 2): warm against 100 ns |
+|---|---|---|
+| code 32 | +0.043% | +0.009% |
+| code 0 | +0.052% | +0.028% |
+| code 63 | +0.060% | +0.058% |
+| tail 80% | +0.073% | +0.111% |
+| tail 120% | +0.087% | -0.033% |
+| VDDA 95% | +0.053% | +0.038% |
+| VDDA 105% | +0.036% | +0.017% |
+
+Every figure lies within 0.111% of its 100 ns run, against the check's 0.3%; with 60 ns runs for the codes and tails the largest was 0.042% (failure note "aivco_core: the drawn core's frequency settles for tens of nanoseconds after start", run `warm_t3`).
+
 ## The logic bench
 
-The `logic` bench runs once, with no corner: the reset test, then eleven cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s. The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
+The `logic` bench runs once, with no corner: the reset test, then eleven cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s; with the gain calibration's 2 us preset waits it took 84.1 CPU-s (`signoff sim signoff/dulgyro.toml logic`, working tree that became 6cdbdd2). The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
 
 ## Every bench at every point
 
