@@ -1,17 +1,16 @@
 """Gain calibration of the loop
 
 After the band search the logic counts the oscillator's 400 MHz clock (f / 8) over 384 reference
-cycles at each of the 0.4 and 0.6 VDDA presets and picks the pump code that sets Icp Kvco to nominal:
+cycles at each of the 0.4 and 0.6 VDDA presets:
 
     n = floor(f T_count / 8),   T_count = 384 T_ref
-    Kvco_counted = 8 (n_high - n_low) / (T_count 0.2 VDDA)
-    code = round((Icp_nominal Kvco_nominal / Kvco_counted - I0) / I_step),  0 <= code <= 31
-
-The logic knows only the pump's design steps (I0 = 150 uA, I_step = 7.5 uA), so the current that the
-code gives at a corner is the measured one, not the intended one.
+    D = n_high - n_low
+    Kvco_counted = 8 D / (T_count 0.2 VDDA)
 
 The logic itself does not know VDDA. It takes the count difference D as the measure of the gain and
-picks the code c that brings (20 + c) D nearest 2640, as pump_code does.
+picks the pump code c that brings (20 + c) D nearest 2640, as pump_code does: at the pump's design
+steps (150 uA at code 0, 7.5 uA a code) that sets Icp Kvco to 250 uA x 330 MHz/V at 2.5 V. The current
+that the code gives at a corner is the measured one, not the design one.
 """
 
 import math
@@ -23,11 +22,6 @@ COUNT_CYCLES = 384
 COUNT_PRESCALE = 8
 PRESET_LOW = 0.4
 PRESET_HIGH = 0.6
-ICP_NOMINAL_A = 250e-6
-KVCO_NOMINAL_HZ_PER_V = 330e6
-ICP_ZERO_A = 150e-6
-ICP_STEP_A = 7.5e-6
-ICP_CODES = 32
 
 
 def count(frequency_hz, reference_hz=REFERENCE_HZ, cycles=COUNT_CYCLES, prescale=COUNT_PRESCALE):
@@ -46,14 +40,6 @@ def counted_gain(f_low_hz, f_high_hz, vdda, reference_hz=REFERENCE_HZ):
     if not kvco > 0:
         raise ModelError(f"the counts at the presets give no positive gain ({counts} counts)")
     return kvco
-
-
-def gain_calibration_code(f_low_hz, f_high_hz, vdda, reference_hz=REFERENCE_HZ):
-    """Pump code that the gain calibration picks, and the counted Kvco it picked it from."""
-    kvco = counted_gain(f_low_hz, f_high_hz, vdda, reference_hz)
-    icp_target = ICP_NOMINAL_A * KVCO_NOMINAL_HZ_PER_V / kvco
-    code = round((icp_target - ICP_ZERO_A) / ICP_STEP_A)
-    return min(max(code, 0), ICP_CODES - 1), kvco
 
 
 def count_difference(f_low_hz, f_high_hz, reference_hz=REFERENCE_HZ):

@@ -156,23 +156,24 @@ def test_delay_outside_the_period_fails(delay):
 
 # Gain calibration: counts at the presets
 
-def test_calibration_picks_the_nominal_code_at_nominal_gain():
+def logic_code(f_low_hz, f_high_hz):
     from model import calibration
-    vdda = 2.5
-    kvco = 330e6
+    return calibration.pump_code(calibration.count_difference(f_low_hz, f_high_hz))
+
+
+def test_calibration_picks_the_nominal_code_at_nominal_gain():
+    print("330 MHz/V at 2.5 V counts D = 79 or 80 over 0.2 VDDA, and (20 + 13) D is nearest 2640")
+    vdda, kvco = 2.5, 330e6
     f_low = 3.2e9 - 0.1 * vdda * kvco
-    code, counted = calibration.gain_calibration_code(f_low, f_low + 0.2 * vdda * kvco, vdda)
-    assert counted == pytest.approx(kvco, rel=0.02)
-    assert code == round((250e-6 - 150e-6) / 7.5e-6)
+    assert logic_code(f_low, f_low + 0.2 * vdda * kvco) == 13
 
 
 def test_calibration_raises_the_current_for_a_low_gain():
-    from model import calibration
-    low, _ = calibration.gain_calibration_code(3.2e9, 3.2e9 + 0.5 * 240e6, 2.5)
-    assert low == round((250e-6 * 330 / 240 - 150e-6) / 7.5e-6)
+    print("240 MHz/V counts D = 57 or 58, and code 26 (345 uA) sets 250 uA x 330/240")
+    assert logic_code(3.2e9, 3.2e9 + 0.5 * 240e6) == round((250e-6 * 330 / 240 - 150e-6) / 7.5e-6)
 
 
 def test_calibration_without_gain_fails():
-    from model import calibration
+    print("no count difference is no measure of the gain")
     with pytest.raises(loop.ModelError):
-        calibration.gain_calibration_code(3.2e9, 3.2e9, 2.5)
+        logic_code(3.2e9, 3.2e9)

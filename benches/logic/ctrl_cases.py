@@ -500,18 +500,33 @@ async def band_midway_high(dut, record):
     await band_midway_at(dut, record, +1)
 
 
-@case(timeout_us=400)
-async def relock(dut, record):
+async def settled_lock(dut, record, before=None):
+    """The typical plant from reset to lock, then SETTLE_CYCLES more: (plant, harness), or None when it
+    does not lock, with that miss recorded. before(plant, harness) runs ahead of the acquisition."""
     plant = scaled_plant("typical")
     harness = await plant_harness(dut, record, plant)
-    plant_dac = {}
-    harness.edge_hooks.append(lambda h: plant_dac.__setitem__(h.edges, plant.dac_effective))
+    if before is not None:
+        before(plant, harness)
     lock_us = await acquire(harness)
     record.check("locks", lock_us is not None)
     if lock_us is None:
         reference_checks(record, harness)
-        return
+        return None
     await harness.run(cycles=SETTLE_CYCLES)
+    return plant, harness
+
+
+@case(timeout_us=400)
+async def relock(dut, record):
+    plant_dac = {}
+
+    def watch_dac(plant, harness):
+        harness.edge_hooks.append(lambda h: plant_dac.__setitem__(h.edges, plant.dac_effective))
+
+    locked = await settled_lock(dut, record, watch_dac)
+    if locked is None:
+        return
+    plant, harness = locked
 
     # Drift the oscillator down until the lock point at code 32 sits at 0.66 VDDA, and let the DAC follow
     band = plant.controls["band"]
@@ -561,14 +576,10 @@ async def relock(dut, record):
 
 @case(timeout_us=400)
 async def reference_stop(dut, record):
-    plant = scaled_plant("typical")
-    harness = await plant_harness(dut, record, plant)
-    lock_us = await acquire(harness)
-    record.check("locks", lock_us is not None)
-    if lock_us is None:
-        reference_checks(record, harness)
+    locked = await settled_lock(dut, record)
+    if locked is None:
         return
-    await harness.run(cycles=SETTLE_CYCLES)
+    plant, harness = locked
 
     # Stop the reference just after a rising edge, so the next edge is the first one missing
     harness.fb_history = []
@@ -621,14 +632,10 @@ async def reference_stop(dut, record):
 
 @case(timeout_us=400)
 async def cal_fail(dut, record):
-    plant = scaled_plant("typical")
-    harness = await plant_harness(dut, record, plant)
-    lock_us = await acquire(harness)
-    record.check("locks", lock_us is not None)
-    if lock_us is None:
-        reference_checks(record, harness)
+    locked = await settled_lock(dut, record)
+    if locked is None:
         return
-    await harness.run(cycles=SETTLE_CYCLES)
+    plant, harness = locked
 
     # Drift the oscillator down past the DAC's range. The drift keeps pace with the calibration's step
     # rate, so the lock point stays near 0.66 VDDA, above the window, while the DAC climbs, and ends

@@ -16,24 +16,27 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 70bd921 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became that commit). The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 96d6b17 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and the bench code that it shares with the oscillator and model benches has changed since). The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Lock, whole transistor loop from a 0.7 ns step (`lock_typical`, `make lock`) | at most 50 ps | 42.9 ps | | | `loop` whole run, 500 ns, schematic |
-| Lock, settling run (`lock_typical`, `lock_corners`) | at most 50 ps | 23.8 ps | 14.3 ps | 13.9 ps | `loop`, settling run |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 714.6 ps | 657.1 ps | 694.7 ps | `loop`, ten transistor cycles |
-| Model against transistors (`model_agreement`) | at most 20% of the step | 13.6% | 19.0% | 13.8% | `loop`, ten transistor cycles and the model |
+| Lock, settling run (`lock_typical`, `lock_corners`) | at most 50 ps | 23.8 ps | 14.9 ps | 15.0 ps | `loop`, settling run |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 714.6 ps | 657.1 ps | 694.4 ps | `loop`, ten transistor cycles |
+| Model against transistors (`model_agreement`) | at most 20% of the step | 13.6% | 19.5% | 13.6% | `loop`, ten transistor cycles and the model |
 | Power, both supplies (`power`) | at most 40 mW | 33.7 mW | | | `loop`, ten transistor cycles |
 | Device stress in the loop (`stress_loop`) | at most 100% | 118.2% (not met) | 105.2% (not met) | 125.0% (not met) | `loop`, ten transistor cycles |
-| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.41 to 5.40 MHz | 4.79 to 5.86 MHz | 4.08 to 4.97 MHz | `model`, model from block benches, over the calibration window |
-| Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.3 deg | 65.8 deg | `model` |
-| Jitter, 100 kHz to 50 MHz, estimate (`jitter`) | at most 5 ps rms | 3.67 ps | 5.72 ps (not met) | 3.79 ps | `model`, estimate |
+| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.42 to 5.39 MHz | 5.02 to 6.14 MHz (not met) | 3.88 (not met) to 4.72 MHz | `model`, model from block benches, over the calibration window, pump code by the logic's own rule |
+| Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 64.8 deg | 65.6 deg | `model` |
+| Jitter, 100 kHz to 50 MHz, estimate (`jitter`) | at most 5 ps rms | 3.67 ps | 5.60 ps (not met) | 3.92 ps | `model`, estimate |
+| Cold start to lock (`cold_start`) | at most 20 us | 17.98 us | 17.92 us | 18.30 us | `model`, the controller's Python reference around the cycle-level plant |
+| Lock lost over the -40 to 125 C ramp (`temp_ramp`) | none | 0 | 0 | 0 | `model`, ramp at 100 C/s and back |
+| Drift calibration steps over the ramp (`temp_ramp_calibrates`) | at least 1 | 8 | 15 | 1 | `model` |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 53.0, 59.2, 52.9% | 50.7, 57.1, 37.0% | 41.7, 48.3, 52.0% | `osc` |
 | Band overlap (`band_overlap`) | at least 33.34% | 103.3, 91.3, 82.0% | 66.9, 58.3, 51.8% | 132.1, 117.9, 108.3% | `osc` |
 | Oscillator stress (`stress_oscillator`) | at most 100% | 80.8, 81.4, 83.5% | 82.3, 82.6, 84.1% | 84.1, 80.1, 82.4% | `osc`, vctrl at 0 and VDDA |
-| DAC range (`dac_range`) | at least 19.2% | 29.8, 29.6, 27.7% | 30.8, 30.7, 29.2% | 28.9, 28.5, 26.1% | `osc`, codes 0 and 63 |
-| Tail sensitivity (`tail_sensitivity`) | at most 3% | 1.08, 0.77, 0.16% | 1.01, 0.70, 0.11% | 1.10, 0.81, 0.45% | `osc`, cross-pair tail at 80 and 120% |
+| DAC range (`dac_range`) | at least 19.2% | 29.8, 29.6, 27.7% | 30.8, 30.7, 29.3% | 28.9, 28.5, 26.1% | `osc`, codes 0 and 63 |
+| Tail sensitivity (`tail_sensitivity`) | at most 3% | 1.07, 0.77, 0.17% | 1.10, 0.79, 0.10% | 1.04, 0.73, 0.45% | `osc`, cross-pair tail at 80 and 120% |
 | Supply pushing (`supply_pushing`) | at most 100 MHz/V | 62.9, 50.6, 64.5 MHz/V | 67.7, 48.0, 44.8 MHz/V | 61.5, 64.4, 84.0 MHz/V | `osc`, VDDA at 95 and 105% |
 | KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 335, 321, 271 MHz/V | 329, 330, 320 MHz/V | 276, 285, 266 MHz/V | `osc` |
 | DAC step error (`dac_monotonic`) | at most 0.5 LSB | 0.0031, 0.0026, 0.0032 LSB | 0.0037, 0.0032, 0.0047 LSB | 0.0026, 0.0022, 0.0024 LSB | `dac`, 64-code DC sweep |
@@ -51,8 +54,11 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | 0.33 ns | `pump` |
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
 | Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.076 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
+| Controller bench (`logic_bench`) | no failed case | 2 of 11 fail (not met) | | | `logic`, cocotb in Icarus around the model's plant at every corner's parameters |
+| Calibration that cannot succeed (`logic_cal_fail`) | alarm raised | 1 | | | `logic` |
+| Unknown outputs after reset (`logic_reset`) | none | 0 | | | `logic`, Icarus |
 
-The same run took 70 minutes on 8 cores, over the 60 minutes that CI may take (the run-time record, section "CI"), and ended SIGNOFF OPEN: every row that is not met stands, with its cause and best figure, in `signoff/pending`. Commit 5f17b91 adds the controller and picks the pump code in the model by the logic's own rule, which cannot know VDDA. Its model bench gives 5.03 to 6.15 MHz at slow and 3.88 to 4.72 MHz at fast (runs `plant_t1` and `plant_t3`, schematic, both pending), and the cold start locks in 14.63, 14.74 and 14.60 us with no lock lost over the temperature ramp at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`, model).
+The same run took 61.4 minutes on 8 cores, over the 60 minutes that CI may take (the run-time record, section "CI"), and ended SIGNOFF OPEN, with its three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 6.14 MHz at slow and 3.88 MHz at fast (design review, finding L4). The oscillator figures that changed since commit 70bd921 moved with the warm 30 ns runs of the `osc` bench's end codes and tails (the run-time record, section "The oscillator bench's derived settings"), and the cold start grew from about 14.7 to 18 us when the gain calibration began to wait 2 us after each preset step (finding L5).
 
 The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 

@@ -35,7 +35,7 @@ These figures equal those of the whole run in the clean-clone run of commit c820
 
 The `model` bench measures at its corner the lock point and a warm tuning curve from one slow vctrl ramp (350 ns a share of VDDA, up and down), the DAC step, the pump at codes 0, 14 and 31, the PFD, the divider, the filter, the oscillator's impulse sensitivity (24 differential kicks in one transient) and `.noise` at 12 bias points of its cycle, the pump's noise and the edge noise. In run `model_t5` (`signoff sim`, schematic, three corners at once on a machine shared with other runs) it took 928, 1,054 and 1,146 CPU-s at typical, slow and fast; the ramp is about 370 to 430 CPU-s of it and the oscillator noise runs about 300.
 
-Since commit 6cdbdd2 the bench runs its independent parts side by side, at most three runs beside the lock-point search, each one ngspice thread in a folder of its own: the pump, PFD, preset-drive, perr and DAC-filter runs start at once, and once the lock point is found the warm ramp, the oscillator's noise runs, the two other temperatures and the filter share the three. At typical it took 7.7 minutes from start to end against 13.9 before, with every printed figure the same to the last digit (`signoff sim ... model --corner typical`, runs `model_base` on commit 646fdec and `model_new` on the working tree that became 6cdbdd2, schematic; 949 and 1,104 CPU-s, the second with an oscillator bench and `make warmcheck` running beside it). At fast it took 9.8 minutes and 1,309 CPU-s (run `model_fast`, the same working tree).
+Since commit 6cdbdd2 the bench runs its independent parts side by side, at most three runs beside the lock-point search, each one ngspice thread in a folder of its own: the pump, PFD, preset-drive, perr and DAC-filter runs start at once, and once the lock point is found the warm ramp, the oscillator's noise runs, the two other temperatures and the filter share the three. At typical it took 7.7 minutes from start to end against 13.9 before, with every printed figure the same to the last digit (`signoff sim ... model --corner typical`, runs `model_base` on commit 646fdec and `model_new` on the working tree that became 6cdbdd2, schematic; 949 and 1,104 CPU-s, the second with an oscillator bench and `make warmcheck` running beside it). At fast it took 9.8 minutes and 1,309 CPU-s (run `model_fast`, the same working tree). Since commit 96d6b17 the warm ramp's two passes run as two transients side by side, each with its own run-in of 0.2 VDDA from the anchor (420 ns of simulated time in all against 350, but 210 ns from end to end), and the oscillator noise's frequency-modulation decks run beside the kick run and its twelve bias points three at a time. At typical the bench then took 6.2 minutes and 1,157 CPU-s (run `model_new2`, working tree that became 96d6b17, schematic): the oscillator noise runs printed the same figures as before, and the ramp's curve moved by at most 0.14 MHz (3.24975 against 3.24983 GHz at 1.55 V), KVCO at the lock point from 305.76 to 305.32 MHz/V, the bandwidth to 4.4151 to 5.3907 MHz and the jitter estimate to 3.6727 ps.
 
 ## The oscillator bench's derived settings
 
@@ -59,28 +59,31 @@ The `logic` bench runs once, with no corner: the reset test, then eleven cocotb 
 
 ## Every bench at every point
 
-CPU time of each bench at each corner or point in the clean-clone `signoff run` of commit c82023a (through `.ci/run`, 8 cores, empty HOME), with the bench's own search and settled runs. The `osc`, `dac`, `spur` and `loop` benches print it themselves (`cpu_seconds`, `cpu_s`, `bench_cpu_s`); the `pump` and `hold` figures are ngspice's analysis time; the other deck benches print none, and their figures are the time from the deck's writing to the end of its log, one ngspice thread on a machine with at most eight runs.
+CPU time of each command bench at each corner or point in the clean-clone `signoff run` of commit 96d6b17 (through `.ci/run`, 8 cores, empty HOME), as the bench prints it (`cpu_seconds`, `bench_cpu_s`, `cpu_s`), with the time from its start to its end in that run. The deck benches print none; their figures below are still those of the clean-clone run of commit c82023a (ngspice's analysis time for `pump` and `hold`, otherwise the time from the deck's writing to the end of its log).
 
 | Bench | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|
-| `loop` | 1,583 s (lock run 1,223 s for 500 ns, 80,611 points) | stops at once (two-run method) | stops at once (two-run method) | 1,583 s |
-| `osc` at -40, 25 and 125 C | 835, 612, 875 s | 755, 584, 850 s | 877, 1,251, 1,024 s | 7,662 s |
-| `dac` at -40, 25 and 125 C | 130, 142, 119 s | 165, 87, 20 s | 132, 76, 109 s | 980 s |
-| `spur` | 331 s | 362 s | 480 s | 1,173 s |
-| `pump` | 97 s | 83 s | 99 s | 279 s |
-| `hold` | 76 s | 76 s | 83 s | 235 s |
-| `divider` | 168 s | 184 s | 192 s | 544 s |
-| `divider_fast` | 50 s | 57 s | 57 s | 164 s |
-| `div2` | 9 s | 11 s | 9 s | 29 s |
-| `buffer` (and 30 mismatch samples at typical) | about 1 s a run | about 1 s | about 1 s | about 35 s |
-| `bias` | under 1 s | 1 s | 1 s | 2 s |
-| Planted fault (`div2` on the patched copy) | | | | 10 s |
+| `osc` at -40, 25 and 125 C | 772, 584, 973 s | 706, 549, 938 s | 806, 1,264, 1,122 s | 7,714 s |
+| `model` | 1,140 s (9.1 minutes) | 1,375 s (14.4 minutes) | 1,655 s (14.6 minutes) | 4,170 s |
+| `loop` (two-run method) | 1,066 s (19.2 minutes) | 1,241 s (21.0 minutes) | 1,225 s (20.1 minutes) | 3,532 s |
+| `spur` | 428 s | 455 s | 558 s | 1,441 s |
+| `dac` at -40, 25 and 125 C | 182, 197, 158 s | 221, 106, 24 s | 162, 88, 137 s | 1,275 s |
+| `pump` (run of c82023a) | 97 s | 83 s | 99 s | 279 s |
+| `hold` (run of c82023a) | 76 s | 76 s | 83 s | 235 s |
+| `divider` (run of c82023a) | 168 s | 184 s | 192 s | 544 s |
+| `divider_fast` (run of c82023a) | 50 s | 57 s | 57 s | 164 s |
+| `div2` (run of c82023a) | 9 s | 11 s | 9 s | 29 s |
+| `buffer` (run of c82023a, and 30 mismatch samples at typical) | about 1 s a run | about 1 s | about 1 s | about 35 s |
+| `bias` (run of c82023a) | under 1 s | 1 s | 1 s | 2 s |
+| `logic` (no corner) | 84 s (run by hand, working tree that became 6cdbdd2) | | | 84 s |
 
-The sum is about 12,700 CPU-s, 212 CPU-minutes. The `osc` bench is most of it: at each point it makes about ten settled runs of 60 ns (the anchors of bands, codes 0 and 63, both tails and both supplies) before its short decks. No CI bench passes 30 CPU-minutes at its corner or point; the longest are the typical `loop` bench (26 CPU-minutes with its lock run) and the `osc` bench at fast 25 C (21 CPU-minutes).
-
-The same benches run outside CI on the working tree of 8411de3, while other simulations shared the machine, took longer: the lock run 1,545 s (run `loop_t2`), the `osc` bench 903 to 1,404 s a point (runs `osc_t4` and `osc_t9` to `osc_t11`, the first before fixed-vctrl decks solved the varactor nodes afresh), `spur` 362 to 530 s (run `spur_t1`), `pump` 130 to 187 s (runs `a2_pump_*`).
+The rows' benches add up to about 19,500 CPU-s; the planted faults rerun the `model` bench at every corner (3,640 CPU-s in the run of 96d6b17 with the C1 cut), the `logic` bench and the `div2` deck. No CI bench passes 30 CPU-minutes at its corner or point; the longest are the fast `model` bench (27.6 CPU-minutes) and the `osc` bench at fast 25 C (21.1 CPU-minutes).
 
 ## CI
+
+The clean-clone run of `.ci/run` on commit 96d6b17 (8 cores, empty HOME; a logic bench run by hand beside it for about 3 CPU-minutes) took 61.4 minutes (21:58:55 to 23:00:20): exit 0, SIGNOFF OPEN, the rows 47.1 minutes and the three planted faults 857 s, each one caught. Over the 60 minutes that CI may take, it is the second recorded attempt at that limit after the run of 6cdbdd2 below. The model bench's extra runs shortened the faults (the C1 fault's model bench took 6.5, 7.8 and 7.7 minutes at typical, slow and fast, against 6.8, 9 and 10), but in the rows they put up to 14 runs on the 8 cores, the oscillator points took 549 to 1,264 CPU-s (fast 25 C 28 minutes), and the `loop` bench started 22.6 to 27.1 minutes into the run, no earlier than before. The machine's counters gave about 23,600 CPU-s (393 CPU-minutes) for the whole run.
+
+The clean-clone run of `.ci/run` on commit 6cdbdd2 (8 cores, empty HOME, nothing else running) took 62.3 minutes (20:49:26 to 21:51:43): exit 0, SIGNOFF OPEN, the rows 45 minutes and the three planted faults 1,015 s, each one caught. The `osc` points took 535 to 955 CPU-s, against 872 to 1,699 in the run of 70bd921; the `model` bench took 1,140, 1,225 and 1,420 CPU-s at typical, slow and fast and held one worker each for about 10 minutes; the `loop` bench started 21 to 26 minutes into the run (21:12 to 21:15) and its fast corner ended the rows at 21:34:49. In the faults, signoff ran the C1 fault's `model` bench at typical and slow together and at fast once typical had ended, 17 minutes in all: at fast its lock-point search took 3.3 minutes, the ramp 6 minutes and the kick run 4.5 minutes. The machine's counters gave about 20,800 CPU-s from 4.5 minutes into the run to its end.
 
 The clean-clone run of `.ci/run` on commit 5f17b91, which adds the controller and the `logic` bench, took about 105 minutes on 8 cores that other simulations shared. It ended with exit 0 and SIGNOFF OPEN. The rows took 3,815 s, and the three planted faults took 2,447 s, each one caught. That is over the 60 minutes that CI may take, and over 100.
 
@@ -90,4 +93,4 @@ The clean-clone run of `.ci/run` on commit c82023a (8 cores, empty HOME, nothing
 
 ## A smaller machine
 
-On 2 cores the 212 CPU-minutes take at least 106 minutes of wall time, inside the 120-minute hard limit but over the 100 that CI may take, and over the 200 CPU-minutes that CI's runs together may take once the two-run method replaces the whole typical lock run. That method takes most of the lock run's 20 CPU-minutes out of the sum, and the `osc` bench's settled runs are the next part to shorten. It stands in the pending list.
+The rows' benches of the run of 96d6b17 add up to about 19,500 CPU-s (325 CPU-minutes) and the planted faults to about 3,800 more, so on 2 cores CI would take at least 194 minutes of wall time, over the 120-minute hard limit, and its runs together are over the 200 CPU-minutes that they may take once the two-run method is in. The `osc` bench (7,714 CPU-s), the `model` bench (4,170 CPU-s, and again under the C1 fault) and the `loop` bench (3,532 CPU-s) are most of it. It stands in the pending list.
