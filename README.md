@@ -58,7 +58,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Calibration that cannot succeed (`logic_cal_fail`) | alarm raised | 1 | | | `logic` |
 | Unknown outputs after reset (`logic_reset`) | none | 0 | | | `logic`, Icarus |
 
-The same run took 61.4 minutes on 8 cores, over the 60 minutes that CI may take (the run-time record, section "CI"), and ended SIGNOFF OPEN, with its three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 6.14 MHz at slow and 3.88 MHz at fast (design review, finding L4). The oscillator figures that changed since commit 70bd921 moved with the warm 30 ns runs of the `osc` bench's end codes and tails (the run-time record, section "The oscillator bench's derived settings"), and the cold start grew from about 14.7 to 18 us when the gain calibration began to wait 2 us after each preset step (finding L5).
+The same run took 61.4 minutes on 8 cores, and the clean-clone run of commit 5eb63d9, with the same benches and the same figures, 56.6 minutes, against the 60 minutes that CI may take (the run-time record, section "CI"). Both ended SIGNOFF OPEN, with their three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 6.14 MHz at slow and 3.88 MHz at fast (design review, finding L4). The oscillator figures that changed since commit 70bd921 moved with the warm 30 ns runs of the `osc` bench's end codes and tails (the run-time record, section "The oscillator bench's derived settings"), and the cold start grew from about 14.7 to 18 us when the gain calibration began to wait 2 us after each preset step (finding L5).
 
 The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 

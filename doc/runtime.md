@@ -81,6 +81,8 @@ The rows' benches add up to about 19,500 CPU-s; the planted faults rerun the `mo
 
 ## CI
 
+The clean-clone run of `.ci/run` on commit 5eb63d9, whose benches are those of 96d6b17 (it adds documents, a shared lock preamble of three logic cases and the removal of an unused calibration function), took 56.6 minutes (23:04:53 to 00:01:30) on 8 cores with nothing else running: exit 0, SIGNOFF OPEN, the rows 42.5 minutes and the three planted faults 848 s, each one caught, and every row's figure the same as in the run of 96d6b17. The `loop` bench started 20.0 to 24.1 minutes into the run, and the `osc` points took 491 to 1,141 CPU-s. It is within the 60 minutes that CI may take, but the two runs before it, with the same benches or nearly, took 61.4 and 62.3 minutes, so the margin is a few minutes at most and moves by about 5 minutes from run to run.
+
 The clean-clone run of `.ci/run` on commit 96d6b17 (8 cores, empty HOME; a logic bench run by hand beside it for about 3 CPU-minutes) took 61.4 minutes (21:58:55 to 23:00:20): exit 0, SIGNOFF OPEN, the rows 47.1 minutes and the three planted faults 857 s, each one caught. Over the 60 minutes that CI may take, it is the second recorded attempt at that limit after the run of 6cdbdd2 below. The model bench's extra runs shortened the faults (the C1 fault's model bench took 6.5, 7.8 and 7.7 minutes at typical, slow and fast, against 6.8, 9 and 10), but in the rows they put up to 14 runs on the 8 cores, the oscillator points took 549 to 1,264 CPU-s (fast 25 C 28 minutes), and the `loop` bench started 22.6 to 27.1 minutes into the run, no earlier than before. The machine's counters gave about 23,600 CPU-s (393 CPU-minutes) for the whole run.
 
 The clean-clone run of `.ci/run` on commit 6cdbdd2 (8 cores, empty HOME, nothing else running) took 62.3 minutes (20:49:26 to 21:51:43): exit 0, SIGNOFF OPEN, the rows 45 minutes and the three planted faults 1,015 s, each one caught. The `osc` points took 535 to 955 CPU-s, against 872 to 1,699 in the run of 70bd921; the `model` bench took 1,140, 1,225 and 1,420 CPU-s at typical, slow and fast and held one worker each for about 10 minutes; the `loop` bench started 21 to 26 minutes into the run (21:12 to 21:15) and its fast corner ended the rows at 21:34:49. In the faults, signoff ran the C1 fault's `model` bench at typical and slow together and at fast once typical had ended, 17 minutes in all: at fast its lock-point search took 3.3 minutes, the ramp 6 minutes and the kick run 4.5 minutes. The machine's counters gave about 20,800 CPU-s from 4.5 minutes into the run to its end.
