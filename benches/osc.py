@@ -27,8 +27,8 @@ SETTLE_WINDOW = 3e-9
 # with gyr and the DAC's inner nodes solved afresh. At typical 25 C (band 9, schematic) their figures came
 # within 0.045% of those of 60 ns runs from their own supply sweeps at 30 ns, and the tails 0.27% away at
 # 20 ns. The supplies still settle from their own sweeps: started warm, with every node held and the
-# supply ramped, they came 1.2% off after 30 ns, and with only the temperature nodes held they took as
-# long as a run from a sweep.
+# supply ramped, they came 0.9% off after 30 ns (2% after 20 ns), and with only the temperature nodes
+# held they took as long as a run from a sweep.
 DERIVED_STOP = 30e-9
 BAND_START = 4e-9
 BAND_STOP = 6e-9
@@ -49,9 +49,6 @@ SWEEP_OPTIONS = ('rshunt=1e8', 'rshunt=1e9', 'rshunt=1e9 gmin=1e-10')
 SOURCE_NODES = re.compile(r'^(vdda|vfcd|en|fast|vctrl|band\d|code\d|0)$')
 FOLLOWS_VCTRL = re.compile(r'^xcore\.(vcs|xcvs\..*)$')
 FOLLOWS_CODE = re.compile(r'^(gyr|xdac\..*)$')
-
-# The devices' temperature nodes (HBTs) and the resistors' self-heating nodes of a snapshot.
-THERMAL = re.compile(r'^\.ic v\([^)]*\.d?t\)=')
 
 # A step of vctrl to a rail also needs the varactor gates solved afresh; held at their snapshot
 # values, the first time step stops in the gyrator.
@@ -510,21 +507,15 @@ def settle(env, name, band, code=32, share=0.5, supply_scale=1.0, core=('aivco_c
     return record_anchor(env, name, setting, wave, snapshot)
 
 
-def from_anchor(env, name, setting, anchor, drop, stop, mode='held'):
-    """Settled run of a setting started from a settled anchor's snapshot, less the nodes in drop.
-
-    mode 'held' holds every other node at the snapshot for the operating point and ramps the supply
-    from the anchor's; mode 'thermal' holds only the devices' temperature nodes and lets the
-    operating point of the new setting be solved with the rest of the snapshot as a guide."""
+def from_anchor(env, name, setting, anchor, drop, stop):
+    """Settled run of a setting started from a settled anchor's snapshot: every node but those in drop
+    held for the operating point, and the supply ramped from the anchor's."""
     snapshot = f'{name}_settled.ic'
     vectors = ['v(outp)', 'v(outn)']
     control = ['run', f"wrdata {name}_0.dat {' '.join(vectors)}", f'wrnodev {snapshot}']
     initial = snapshot_lines(open(anchor['path']).read(), drop)
-    if mode == 'thermal':
-        initial = [line if THERMAL.match(line) else line.replace('.ic ', '.nodeset ', 1) for line in initial]
     lines = transient_deck(env, name, setting, stop, initial, True, vectors, control)
-    if mode == 'held':
-        lines = ramp_supply(lines, anchor['setting']['supply'], setting['supply'])
+    lines = ramp_supply(lines, anchor['setting']['supply'], setting['supply'])
     try:
         wave = run_transient(env, name, lines, stop, vectors, 1)[0]
     except BenchError as error:
@@ -537,14 +528,6 @@ def from_anchor(env, name, setting, anchor, drop, stop, mode='held'):
     return record_anchor(env, name, setting, wave, snapshot, stop)
 
 
-def settle_near(env, name, band, anchor, drop, stop, mode='held', code=32, share=0.5, supply_scale=1.0,
-                core=('aivco_core', '')):
-    """Settled run of a setting next to a settled anchor, started warm from its snapshot."""
-    setting = dict(band=band, code=code, share=share, supply=supply_scale * env['vdd'], core=core,
-                   scale=supply_scale)
-    return from_anchor(env, name, setting, anchor, drop, stop, mode)
-
-
 def settle_derived(env, name, band, code=32, core=('aivco_core', '')):
     """Settled run of another DAC code or cross-pair tail in a band, started warm from the band's own
     settled run; from its own supply sweep where that start fails."""
@@ -552,7 +535,8 @@ def settle_derived(env, name, band, code=32, core=('aivco_core', '')):
     if anchor['setting']['band'] != band:
         raise BenchError(f'{name}: band {band} has no settled run of its own')
     try:
-        return settle_near(env, name, band, anchor, [FOLLOWS_CODE], DERIVED_STOP, code=code, core=core)
+        setting = dict(band=band, code=code, share=0.5, supply=env['vdd'], core=core, scale=1.0)
+        return from_anchor(env, name, setting, anchor, [FOLLOWS_CODE], DERIVED_STOP)
     except BenchError as error:
         print(f'  {name}: {error}, so the setting settles from its own supply sweep', flush=True)
         return settle(env, name, band, code=code, core=core, near=(anchor, [FOLLOWS_CODE]))

@@ -39,7 +39,7 @@ Since commit 6cdbdd2 the bench runs its independent parts side by side, at most 
 
 ## The oscillator bench's derived settings
 
-Codes 0 and 63 and the cross-pair tails at 80 and 120% settle for 30 ns from the target band's settled run, with `gyr` and the DAC's inner nodes solved afresh, instead of 60 ns from their own supply sweeps; the supplies at 95 and 105% still settle from their own sweeps, because a warm start there took as long (scratch runs at typical 25 C, schematic). At typical 25 C the point took 581.7 CPU-s against 648.7, and its figures moved by under 0.02 percentage points: `dac_range_pct` 29.6118 against 29.5947, `tail_sensitivity_pct` 0.7704 against 0.7718 (runs `osc_new` and `osc_base`, schematic). `make warmcheck` compares each warm figure with the last 3 ns of a 100 ns run of the same setting (run `warmcheck`, working tree that became 6cdbdd2, schematic; 965 and 1,128 CPU-s):
+Codes 0 and 63 and the cross-pair tails at 80 and 120% settle for 30 ns from the target band's settled run, with `gyr` and the DAC's inner nodes solved afresh, instead of 60 ns from their own supply sweeps; the supplies at 95 and 105% still settle from their own sweeps, because a warm start there came 0.9% off after 30 ns with every node held, or took as long as a sweep with only the temperature nodes held (scratch runs at typical 25 C, schematic). At typical 25 C the point took 581.7 CPU-s against 648.7, and its figures moved by under 0.02 percentage points: `dac_range_pct` 29.6118 against 29.5947, `tail_sensitivity_pct` 0.7704 against 0.7718 (runs `osc_new` and `osc_base`, schematic). `make warmcheck` compares each warm figure with the last 3 ns of a 100 ns run of the same setting (run `warmcheck`, working tree that became 6cdbdd2, schematic; 965 and 1,128 CPU-s):
 
 | Setting | typical 25 C (band 9): warm against 100 ns | slow 125 C (band 2): warm against 100 ns |
 |---|---|---|
