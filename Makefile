@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices clean
+.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices biasoff clean
 
 all: netlists
 
@@ -61,6 +61,15 @@ loopslices: netlists
 	@for corner in slow fast; do \
 	  grep -H "slice_cpu_s\|whole_run_minutes" build/loopslices/spec/loop/$$corner/command.log \
 	    || { echo "loopslices: no slice time at $$corner"; exit 1; }; done
+
+# top level with its bias off, outside CI (doc/bias_off.md): the supplies ramped with bias_en low at
+# slow 125 C, 2.625 V, and at fast -40 C the same ramp with bias_en rising after it, beside VDDA rising
+# with VDDD at 0
+biasoff: netlists
+	rm -rf build/biasoff
+	DULGYRO_BIASOFF_RUNS=dc signoff sim benches/biasoff.toml bias_off --corner slow_hot_high --out build/biasoff/slow_hot_high & \
+	DULGYRO_BIASOFF_RUNS=enable,supply signoff sim benches/biasoff.toml bias_off --corner fast --out build/biasoff/fast; \
+	fast=$$?; wait $$!; slow=$$?; test $$fast -eq 0 -a $$slow -eq 0
 
 clean:
 	rm -rf build

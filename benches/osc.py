@@ -11,6 +11,7 @@ import time
 import numpy as np
 
 TARGET_HZ = 3.2e9
+EXTRACTION_LOSS = 0.05
 RATING = {'npn': 1.6, 'lv': 1.32, 'hv': 3.63}
 WINDOW = (0.2, 0.8)
 MIDDLE = (0.35, 0.5, 0.65)
@@ -22,6 +23,8 @@ STRESS_STOP = 3.0e-9
 STRESS_RAMP = 2.0e-9
 SUPPLY_RAMP = 2.0e-9
 SETTLE_STOP = 60e-9
+# VDDA +5%, the highest supply, for the stress of the core with its bias off
+BIAS_OFF_SUPPLY = 2.625
 SETTLE_WINDOW = 3e-9
 # Codes 0 and 63 and the two cross-pair tails settle for DERIVED_STOP from the target band's settled run,
 # with gyr and the DAC's inner nodes solved afresh. At typical 25 C (band 9, schematic) their figures came
@@ -134,6 +137,37 @@ def least_overlap_pct(curves):
         share = 100.0 * (lower[2] - upper[0]) / step
         worst = share if worst is None else min(worst, share)
     return worst
+
+
+def top_margin_pct(top_hz, target=TARGET_HZ, loss=EXTRACTION_LOSS):
+    """How far the highest band's top lies above the target once extraction has cost `loss` of f,
+    in percent of the target."""
+    try:
+        top_hz = float(top_hz)
+    except (TypeError, ValueError):
+        raise BenchError('top band frequency missing or malformed')
+    if not np.isfinite(top_hz) or top_hz <= 0:
+        raise BenchError('top band frequency missing or malformed')
+    return 100.0 * (top_hz * (1.0 - loss) / target - 1.0)
+
+
+def bottom_margin_mhz(curves, target=TARGET_HZ):
+    """How far the lowest band's bottom lies under the target less half its step to the next band.
+
+    curves holds (f_low_vctrl, f_mid, f_high_vctrl) for every band in any order."""
+    try:
+        values = np.array([[float(f) for f in curve] for curve in curves], dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError('band curves missing or malformed')
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != 3:
+        raise BenchError('need two bands or more, each at three control voltages')
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError('band curves hold no frequency')
+    ordered = values[np.argsort(values[:, 1])]
+    step = ordered[1, 1] - ordered[0, 1]
+    if step <= 0:
+        raise BenchError('two bands at the same frequency')
+    return (target - 0.5 * step - ordered[0, 0]) / 1e6
 
 
 def pushing_mhz_per_v(low, high):
@@ -727,12 +761,49 @@ def device_terminals(netlist):
     return devices
 
 
+def device_stress(volts, devices):
+    """Largest device voltage over its rating, in percent, and that device.
+
+    volts maps every node of the devices, ground ('0') included, to a number or to an array of
+    samples on one time base."""
+    worst, worst_device = 0.0, None
+    for device, kind, (a, b, c, d) in devices:
+        pins = (a, c) if kind == 'npn' else (a, b, c, d)
+        missing = [n for n in pins if n not in volts]
+        if missing:
+            raise BenchError(f'no voltage of {", ".join(missing)} for {device}')
+        values = [np.atleast_1d(np.asarray(volts[n], dtype=float)) for n in pins]
+        if any(v.size == 0 or not np.all(np.isfinite(v)) for v in values):
+            raise BenchError(f'a voltage of {device} is empty or not finite')
+        peak = max(float(np.max(np.abs(x - y))) for i, x in enumerate(values) for y in values[i + 1:])
+        if worst_device is None or 100.0 * peak / RATING[kind] > worst:
+            worst, worst_device = 100.0 * peak / RATING[kind], device
+    if worst_device is None:
+        raise BenchError('no devices for the stress check')
+    return worst, worst_device
+
+
+def bias_off_volts(env, nodes, band=0b0101, share=0.5):
+    """Node voltages of the bench's circuit with the bias cell disabled, at the end of a supply sweep
+    from 0 V to BIAS_OFF_SUPPLY with every other level in proportion."""
+    supply = BIAS_OFF_SUPPLY
+    scale = f'v(vdda)/{supply:.6f}'
+    lines = header(env, 'bias off supply sweep') + ['Vdda vdda 0 0']
+    for source, node, volts in levels(env, band, 32, share, supply)[1:]:
+        level = 0.0 if node == 'en' else volts
+        lines.append(f'B{source[1:]} {node} 0 V={scale}*{level:.6f}')
+    lines += circuit(env)
+    _, values = dc_sweep(env, 'bias_off', lines, supply, [f'v({n})' for n in nodes])
+    return {n: values[f'v({n})'] for n in nodes}
+
+
 def stress_pct(env, devices):
-    """Largest device voltage over its rating, vctrl at 0 and at VDDA, every node of the core and DAC."""
+    """Largest device voltage over its rating on every node of the core and DAC: vctrl at 0 and at VDDA
+    with the bias on, and the bias cell disabled at VDDA +5%."""
     nodes = sorted({n for _, _, ns in devices for n in ns if n != '0'})
     vdd = env['vdd']
     cases = (('vctrl 0', 0.0, 0b0101), ('vctrl VDDA', 1.0, 0b1010))
-    worst, worst_device = 0.0, None
+    results = []
     for case, fraction, band in cases:
         anchor = nearest_anchor(env, band)
         setting = dict(band=band, code=32, share=fraction, supply=vdd)
@@ -760,15 +831,16 @@ def stress_pct(env, devices):
         settled = wave['time'] > after
         volts = {n: wave[f'v({n})'][settled] for n in nodes}
         volts['0'] = np.zeros(np.count_nonzero(settled))
-        for device, kind, (a, b, c, d) in devices:
-            if kind == 'npn':
-                peak = np.max(np.abs(volts[a] - volts[c]))
-            else:
-                pins = (a, b, c, d)
-                peak = max(np.max(np.abs(volts[x] - volts[y])) for i, x in enumerate(pins) for y in pins[i + 1:])
-            if 100.0 * peak / RATING[kind] > worst:
-                worst, worst_device = 100.0 * peak / RATING[kind], f'{device} at {case}'
-    print(f'  largest stress {worst:.1f}% on {worst_device}', flush=True)
+        results.append((case, *device_stress(volts, devices)))
+
+    # bias cell disabled, so the core's clamps must hold it
+    volts = bias_off_volts(env, nodes)
+    volts['0'] = 0.0
+    results.append((f'bias off, VDDA {BIAS_OFF_SUPPLY:g} V', *device_stress(volts, devices)))
+    for case, pct, device in results:
+        print(f'  {case}: largest stress {pct:.1f}% on {device}', flush=True)
+    case, worst, device = max(results, key=lambda result: result[1])
+    print(f'  largest stress {worst:.1f}% on {device} at {case}', flush=True)
     return worst
 
 
@@ -851,6 +923,8 @@ def main():
         'stress_pct': stress,
         'top_band_ghz': points[highest][2] / 1e9,
         'bottom_band_ghz': points[lowest][0] / 1e9,
+        'top_margin_pct': top_margin_pct(points[highest][2]),
+        'bottom_margin_mhz': bottom_margin_mhz(list(points.values())),
         'kvco_mhz_per_v': slope / env['vdd'] / 1e6,
         'dac_range_pct': 100.0 * (frequency[63] - frequency[0]) / frequency[32],
         'dac_step_pct': 100.0 * (frequency[33] - frequency[32]) / frequency[32],

@@ -170,3 +170,42 @@ def test_supply_ramp_scales_supply_levels_only():
 def test_supply_ramp_leaves_equal_supply_alone():
     lines = ['Vdda vdda 0 2.625000']
     assert osc.ramp_supply(lines, 2.625, 2.625) == lines
+
+
+def test_top_margin_known_answer():
+    # 3.6407 GHz less 5% is 3.4587 GHz, 8.08% over 3.2 GHz
+    assert osc.top_margin_pct(3.6407e9) == pytest.approx(100.0 * (3.6407 * 0.95 / 3.2 - 1.0))
+    assert osc.top_margin_pct(3.2e9 / 0.95) == pytest.approx(0.0, abs=1e-9)
+    assert osc.top_margin_pct(3.3e9) < 0
+
+
+@pytest.mark.parametrize('value', [None, 'x', float('nan'), 0.0, -3.4e9])
+def test_top_margin_garbled_fails(value):
+    with pytest.raises(osc.BenchError):
+        osc.top_margin_pct(value)
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_bottom_margin_either_order(order):
+    # lowest band mid 3.150 GHz, next 3.222 GHz: half step 36 MHz, bottom 3.1287 GHz
+    bands = [(3.1287e9, 3.150e9, 3.1713e9), (3.190e9, 3.222e9, 3.254e9), (3.260e9, 3.300e9, 3.340e9)][::order]
+    assert osc.bottom_margin_mhz(bands) == pytest.approx(3200.0 - 36.0 - 3128.7)
+
+
+def test_bottom_margin_sign():
+    # a bottom band over the target less its half step is a negative margin
+    bands = [(3.19e9, 3.21e9, 3.23e9), (3.25e9, 3.27e9, 3.29e9)]
+    assert osc.bottom_margin_mhz(bands) == pytest.approx(3200.0 - 30.0 - 3190.0)
+
+
+@pytest.mark.parametrize('bands', [
+    [],
+    [(3.1e9, 3.15e9, 3.2e9)],
+    [(3.1e9, 3.15e9), (3.2e9, 3.25e9)],
+    [(3.1e9, float('nan'), 3.2e9), (3.2e9, 3.25e9, 3.3e9)],
+    [(3.1e9, 3.15e9, 3.2e9), (3.1e9, 3.15e9, 3.2e9)],
+    None,
+])
+def test_bottom_margin_garbled_fails(bands):
+    with pytest.raises(osc.BenchError):
+        osc.bottom_margin_mhz(bands)
