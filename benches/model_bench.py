@@ -3,9 +3,10 @@
 
 import math
 import os
+import re
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ sys.path.insert(0, str(REPOSITORY / "benches"))
 from model import calibration, loop, phase_noise, plant_parameters, ramp  # noqa: E402
 import filter_values  # noqa: E402
 import loop_blocks  # noqa: E402
+import osc  # noqa: E402
 import oscnoise  # noqa: E402
 import tuning  # noqa: E402
 
@@ -34,6 +36,19 @@ PERR_THRESHOLD_DESIGN_S = 300e-12
 # go first, then the warm curve (its two passes side by side), the oscillator noise (its frequency-
 # modulation runs beside the kicks), the two other temperatures and the filter share them.
 STREAMS = 4
+
+# Nodes where each CML stage's edge is timed: the slave latch of each divide-by-2, ahead of its
+# followers, and the cml2cmos input pair. The cml2cmos inverters, the last divider's flop and the fb
+# buffer are kit gates, so they are counted as kit inverters at their switching point.
+DIVIDER_NODES = {"div1": ("xdiv1.sp", "xdiv1.sn"), "div2": ("xdiv2.sp", "xdiv2.sn"),
+                 "div3": ("xdiv3.sp", "xdiv3.sn"), "c2c": ("xc2c.ap", "xc2c.an")}
+CML2CMOS_GATES = 4
+# nodes that the divider deck's own sources drive
+SOURCE_NODES = {"0", "gnd", "vdda", "vddd", "sub!", "low", "vfcd", "srcp", "srcn"}
+DIVIDER_NOISE_SWEEP = "dec 5 1e3 2e10"
+EDGE_WHITE_BAND_HZ = (1e8, 1e10)
+HOLD_HENRY = 1e9
+COMMON_MODE_TOLERANCE_V = 5e-3
 
 
 class BenchError(RuntimeError):
@@ -94,20 +109,159 @@ def loop_over_window(tuning_figures, pump, filter_figures, icp_code, delay_s, vd
     return rows
 
 
-def noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, icp_a, delay_s):
-    """Output phase noise (rad^2/Hz) of each source with the loop closed, at NOISE_OFFSETS_HZ."""
+# Divider stages' own noise
+
+def tank_common_mode(cycle, noise_job):
+    """Tank common mode (V) over the settled cycle of the oscillator noise runs, once they have it."""
+    wait([cycle, noise_job], return_when=FIRST_COMPLETED)
+    if not cycle.done():
+        noise_job.result()
+        raise BenchError("the oscillator noise runs ended without a tank common mode")
+    return cycle.result()
+
+
+def divider_timing_at(corner, swing_v, cycle, noise_job):
+    return loop_blocks.divider_timing(corner, swing_v=swing_v, tank_common_v=tank_common_mode(cycle, noise_job))
+
+
+def crossing_figures(time_s, plus, minus, stop_s):
+    """Last crossing of plus - minus before the run's end: its time, slew (V/s) and full-swing window (s)."""
+    difference = plus - minus
+    crossings = np.concatenate([osc.crossing_times(time_s, difference), osc.crossing_times(time_s, -difference)])
+    crossings = crossings[crossings < stop_s - 0.1e-9]
+    if crossings.size < 4:
+        raise BenchError(f"{crossings.size} crossings in the divider run, too few")
+    instant = float(np.max(crossings))
+    slew = float(np.interp(instant, time_s, np.gradient(difference, time_s)))
+    late = time_s > stop_s - 10e-9
+    peak = float(np.max(np.abs(difference[late])))
+    return instant, slew, 2 * peak / abs(slew)
+
+
+def held_divider_deck(circuit, waves, instant, label, plus, minus):
+    """The divider circuit at one instant of its run: the timing pair's difference held by a floating
+    source, every other node held through an inductor that opens at every noise frequency."""
+    def at(node):
+        return float(np.interp(instant, waves["time"], waves[f"v({node})"]))
+
+    lines = []
+    for line in circuit.splitlines():
+        found = re.match(r"^(vtk[pn])\s+(\S+)\s+0\s", line, re.I)
+        lines.append(f"{found.group(1)} {found.group(2)} 0 dc {at(found.group(2)):.6f}" if found else line)
+    nodes = [name[2:-1] for name in waves if name.startswith("v(") and name.endswith(")")]
+    held = [node for node in nodes if re.fullmatch(r"[\w.!]+", node) and node not in SOURCE_NODES | {minus}]
+    if plus not in held or minus not in nodes:
+        raise BenchError(f"the divider run has no node {plus} or {minus}")
+    lines += ["", "* every node held at its value at the instant"]
+    for node in held:
+        tag = re.sub(r"[^a-z0-9]", "_", node)
+        lines += [f"vl_{tag} l_{tag} 0 dc {at(node):.6f}", f"ll_{tag} l_{tag} {node} {HOLD_HENRY:g}"]
+    lines += ["", "* timing pair held, its current read as a voltage",
+              f"vd_{label} {plus} {minus} dc {at(plus) - at(minus):.6f} ac 0", f"hs_{label} s_{label} 0 vd_{label} 1",
+              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", ".options method=trap"]
+    frequency = 5 * CARRIER_HZ
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "set sqrnoise", "op",
+              *loop_blocks.printed("common_v", f"(v({plus}) + v({minus})) / 2"),
+              f"noise v(s_{label}) vnin {DIVIDER_NOISE_SWEEP} 1", "setplot noise1", "set filetype=binary",
+              f"write {label}.raw", f"alter @vd_{label}[acmag] = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+              *loop_blocks.printed("capacitance_f", f"imag(i(vd_{label})) / (2 * pi * {frequency:g})"),
+              ".endc", ".end", ""]
+    return "\n".join(lines), 0.5 * (at(plus) + at(minus))
+
+
+def divider_stage_noise(corner, swing_v, cycle, noise_job):
+    """Edge time noise of each CML stage of the divider from its own devices' .noise at the instant its
+    timing pair crosses, in a run at the loop's tank swing and common mode (an estimate)."""
+    common_v = tank_common_mode(cycle, noise_job)
+    setup = loop_blocks.Setup(dict(corner, directory=Path(corner["directory"]) / "divider_noise"))
+    name, text, stop = loop_blocks.divider_deck(setup, CARRIER_HZ, swing_v, common_v)
+
+    # Run the chain once with every node written
+    output = re.compile(r"^wrdata divider\.txt .*$", re.M)
+    if len(output.findall(text)) != 1 or text.count("\n.options method=trap\n") != 1:
+        raise BenchError("the divider deck's layout has changed")
+    folder, _ = setup.simulate([(name, output.sub(f"set filetype=binary\nwrite {name}.raw", text))])[name]
+    waves = oscnoise.read_raw(str(folder / f"{name}.raw"))
+    if waves["time"][-1] < 0.999 * stop:
+        raise BenchError(f"the divider run stopped at {waves['time'][-1]:.4g} s")
+    circuit = text.split("\n.options method=trap\n")[0]
+
+    # Hold the chain at each stage's crossing
+    jobs, figures = [], {}
+    for label, (plus, minus) in DIVIDER_NODES.items():
+        instant, slew, window = crossing_figures(waves["time"], waves[f"v({plus})"], waves[f"v({minus})"], stop)
+        deck, common = held_divider_deck(circuit, waves, instant, label, plus, minus)
+        figures[label] = dict(instant_s=instant, slew_v_per_s=slew, window_s=window, common_v=common)
+        jobs.append((f"divnoise_{label}", deck))
+    runs = setup.simulate(jobs)
+
+    # Take each stage's own devices at its timing pair
+    for label, (plus, _) in DIVIDER_NODES.items():
+        folder, log = runs[f"divnoise_{label}"]
+        values = loop_blocks.logged_values(log, ["common_v", "capacitance_f"])
+        row = figures[label]
+        if abs(values["common_v"] - row["common_v"]) > COMMON_MODE_TOLERANCE_V:
+            raise BenchError(f"divnoise_{label}: DC common mode {values['common_v']:.4f} V, the run's "
+                             f"{row['common_v']:.4f} V")
+        vectors = oscnoise.read_raw(str(folder / f"{label}.raw"))
+        totals = oscnoise.device_totals(vectors)
+        if not np.allclose(sum(totals.values()), vectors["onoise_spectrum"], rtol=1e-6, atol=1e-40):
+            raise BenchError(f"divnoise_{label}: device densities do not add up to the total")
+        stage = plus.split(".")[0] + "."
+        own = [d for d in totals if d.split(".", 1)[-1].startswith(stage)]
+        if len(own) < 10:
+            raise BenchError(f"divnoise_{label}: {len(own)} devices of {stage[:-1]} in the noise")
+        density = sum(totals[d] for d in own)
+        jitter, slow = phase_noise.charge_edge_noise(vectors["frequency"], density, abs(values["capacitance_f"]),
+                                                     row["slew_v_per_s"], row["window_s"], EDGE_WHITE_BAND_HZ)
+        row.update(capacitance_f=abs(values["capacitance_f"]), frequency_hz=vectors["frequency"],
+                   current_a2_per_hz=density, jitter_s=jitter, time_s2_per_hz=slow)
+        loop_blocks.say(f"{setup.name}: {label} edge at {plus}, slew {abs(row['slew_v_per_s']) * 1e-9:.2f} V/ns, "
+                        f"{row['capacitance_f'] * 1e15:.1f} fF, {math.sqrt(density[-1]) * 1e12:.2f} pA/rtHz "
+                        f"at {vectors['frequency'][-1]:.3g} Hz, jitter {jitter * 1e15:.1f} fs")
+    return figures
+
+
+def log_frequency_interpolate(offsets, frequency_hz, density):
+    return np.interp(np.log(offsets), np.log(frequency_hz), density)
+
+
+def edge_time_noise(edges, pfd, divider, stages, vddd):
+    """White jitter (s) of the PFD and fb edges together and their slow time-noise density (s^2/Hz) at
+    NOISE_OFFSETS_HZ: the kit gates from the kit inverter's noise, the CML stages from their own."""
+    frequency = edges["frequency_hz"]
+    white, excess = phase_noise.white_and_flicker(frequency, edges["inverter_v2_per_hz"], EDGE_WHITE_BAND_HZ)
+    white, excess = float(white[0]), excess[0]
+    pfd_edge_s = 0.5 * (pfd["up_rise_s"] + pfd["dn_rise_s"])
+    gates = {"pfd": (pfd_edge_s, loop_blocks.PFD_STAGES),
+             "divider_gates": (divider["fb_rise_s"], loop_blocks.DIVIDER_STAGES + CML2CMOS_GATES)}
+    jitter, slow = {}, np.zeros(NOISE_OFFSETS_HZ.size)
+    for label, (edge_s, count) in gates.items():
+        jitter[label] = loop_blocks.edge_jitter_s(white, edge_s, vddd, count)
+        density = loop_blocks.edge_time_density(excess, edge_s, vddd, count)
+        slow += log_frequency_interpolate(NOISE_OFFSETS_HZ, frequency, density)
+    for label, stage in stages.items():
+        jitter[label] = stage["jitter_s"]
+        slow += log_frequency_interpolate(NOISE_OFFSETS_HZ, stage["frequency_hz"], stage["time_s2_per_hz"])
+    return jitter, white, slow
+
+
+def noise_by_source(corner, tuned, oscillator, pump_noise, edge_jitter, edge_slow, pfd, filters, icp_a, delay_s,
+                    bound=False):
+    """Output phase noise (rad^2/Hz) of each source with the loop closed, at NOISE_OFFSETS_HZ; the
+    oscillator's flicker is the sum of its devices' terms, or of their coherent bounds if bound."""
     offsets = NOISE_OFFSETS_HZ
     kvco = tuned["kvco_hz_per_v"]
     c2_f = filters["c2_f"] + filters["load_f"]
     numerator, denominator = loop.open_loop_polynomials(icp_a, kvco, DIVIDE, filters["r_ohm"], filters["c1_f"], c2_f)
     gain = loop.sampled_gain_delayed(numerator, denominator, 2j * math.pi * offsets, 1 / REFERENCE_HZ, delay_s)
 
-    devices = sum(phase_noise.free_running_by_group(offsets, oscillator).values())
+    devices = sum(phase_noise.free_running_by_group(offsets, oscillator, bound=bound).values())
     modulation = phase_noise.free_running_fm(offsets, oscillator)
     pump_density = np.exp(np.interp(np.log(offsets), np.log(pump_noise["frequency_hz"]),
                                     np.log(pump_noise["both_on_a2_per_hz"])))
-    edge_rad2_per_hz = 8 * math.pi ** 2 * REFERENCE_HZ * (edges["pfd_edge_jitter_s"] ** 2
-                                                          + edges["divider_edge_jitter_s"] ** 2)
+    edge_white_s = math.sqrt(sum(value ** 2 for value in edge_jitter.values()))
+    edge_rad2_per_hz = phase_noise.edge_input_rad2_per_hz(edge_white_s, edge_slow, REFERENCE_HZ)
     return {
         "oscillator": phase_noise.oscillator_output(devices, gain),
         "gyrator_bias": phase_noise.oscillator_output(modulation["gyrator_bias"], gain),
@@ -116,8 +270,64 @@ def noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, 
         "filter_resistor": phase_noise.resistor_output(offsets, filters["r_ohm"], filters["c1_f"], c2_f, kvco,
                                                        corner["temp"] + 273.15, gain),
         "reference": phase_noise.reference_output(np.full(offsets.size, REFERENCE_FLOOR_DBC_PER_HZ), DIVIDE, gain),
-        "pfd_dividers": phase_noise.edge_floor_output(np.full(offsets.size, edge_rad2_per_hz), DIVIDE, gain),
+        "pfd_dividers": phase_noise.edge_floor_output(edge_rad2_per_hz, DIVIDE, gain),
     }
+
+
+def report_flicker(oscillator, offsets=(1e5, 1e6), shown=6):
+    """Free-running flicker of the oscillator: the sum of its devices' terms against the sum of their
+    coherent bounds, and the devices that give most of it (an estimate)."""
+    frequency = oscillator["frequency_hz"]
+    devices = phase_noise.flicker_by_device(oscillator)
+    flicker = sum(entry[1] for entry in devices.values())
+    bound = sum(entry[2] for entry in devices.values())
+    white = phase_noise.white_phase_rate(oscillator)
+
+    def level(rate, offset):
+        value = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.clip(rate, 1e-300, None))))
+        return float(phase_noise.l_dbc_per_hz(value / (2 * math.pi * offset) ** 2))
+
+    for offset in offsets:
+        name = f"{offset / 1e3:g}khz"
+        print(f"oscillator_flicker_{name}_dbc_per_hz = {level(flicker, offset):.2f}")
+        print(f"oscillator_flicker_bound_{name}_dbc_per_hz = {level(bound, offset):.2f}")
+        print(f"oscillator_white_{name}_dbc_per_hz = {level(np.full(frequency.size, white), offset):.2f}")
+
+    # Give the 1/f^3 corner where the devices' flicker falls under the white phase rate
+    below = np.nonzero(flicker <= white)[0]
+    if flicker[0] <= white:
+        say("oscillator: the devices' flicker stays under the white phase rate from the lowest noise frequency")
+    elif below.size:
+        k = below[0]
+        crossing = np.exp(np.interp(0.0, np.log([flicker[k] / white, flicker[k - 1] / white]),
+                                    np.log(frequency[[k, k - 1]])))
+        print(f"oscillator_flicker_corner_khz = {crossing / 1e3:.2f}")
+
+    at = int(np.argmin(np.abs(np.log(frequency / offsets[0]))))
+    largest = sorted(devices.items(), key=lambda item: -item[1][1][at])[:shown]
+    say(f"oscillator flicker at {frequency[at] / 1e3:.3g} kHz, devices' sum {flicker[at]:.3e} and coherent bound "
+        f"{bound[at]:.3e} 1/s^2/Hz; largest devices (share of the sum, own bound):")
+    for device, (group, device_flicker, device_bound) in largest:
+        say(f"  {device} ({group}): {100 * device_flicker[at] / flicker[at]:.1f}%, bound {device_bound[at]:.3e}")
+
+
+def write_free_running_csv(path, oscillator):
+    """Table of the free-running oscillator's L (dBc/Hz) at NOISE_OFFSETS_HZ: the devices' white and
+    flicker parts, the flicker as the devices' coherent bounds, the bias nodes' frequency modulation
+    and the sum of the first, second and fourth."""
+    offsets = NOISE_OFFSETS_HZ
+    white = phase_noise.white_phase_rate(oscillator) / (2 * math.pi * offsets) ** 2
+    devices = sum(phase_noise.free_running_by_group(offsets, oscillator).values())
+    bounded = sum(phase_noise.free_running_by_group(offsets, oscillator, bound=True).values())
+    modulation = sum(phase_noise.free_running_fm(offsets, oscillator).values())
+    columns = {"white": white, "flicker": np.clip(devices - white, 1e-300, None),
+               "flicker_bound": np.clip(bounded - white, 1e-300, None), "bias_fm": modulation,
+               "total": devices + modulation}
+    with open(path, "w") as handle:
+        handle.write(",".join(["frequency_hz"] + [f"l_{name}_dbc_per_hz" for name in columns]) + "\n")
+        levels = {name: phase_noise.l_dbc_per_hz(value) for name, value in columns.items()}
+        for k, offset in enumerate(offsets):
+            handle.write(",".join([f"{offset:.6e}"] + [f"{levels[name][k]:.3f}" for name in columns]) + "\n")
 
 
 def drift_at_fixed_codes(corner, band, share, pool):
@@ -261,7 +471,9 @@ def measure_and_report(corner, pool):
     curve_job = pool.submit(tuning.curve_at, environment, band, share, kvco_fixed)
     noise_environment = dict(environment, SIGNOFF_DIR=str(corner["directory"] / "noise"))
     Path(noise_environment["SIGNOFF_DIR"]).mkdir(parents=True, exist_ok=True)
-    noise_job = pool.submit(oscnoise.measure, noise_environment, band, share)
+    cycle = Future()
+    noise_job = pool.submit(oscnoise.measure, noise_environment, band, share,
+                            on_cycle=lambda common_v, swing_v: cycle.set_result(common_v))
     drift_jobs = drift_at_fixed_codes(corner, band, share, pool)
     filter_job = pool.submit(filter_values.filter_values, corner, band, share * vdda)
     try:
@@ -269,7 +481,8 @@ def measure_and_report(corner, pool):
     except tuning.TuningError as error:
         raise BenchError(str(error)) from None
     tuning.report(tuned)
-    divider_job = pool.submit(loop_blocks.divider_timing, corner, swing_v=tuned["swing_v"])
+    divider_job = pool.submit(divider_timing_at, corner, tuned["swing_v"], cycle, noise_job)
+    divider_noise_job = pool.submit(divider_stage_noise, corner, tuned["swing_v"], cycle, noise_job)
 
     # Pick the pump code by the logic's own rule, from the counts at the presets
     shares = np.asarray(tuned["curve_v"]) / vdda
@@ -338,17 +551,32 @@ def measure_and_report(corner, pool):
     edges = edges_job.result()
     up, dn = pump_at_code(pump, icp_code)
     icp_lock = 0.5 * (np.interp(tuned["vctrl_v"], pump["vctrl_v"], up) + np.interp(tuned["vctrl_v"], pump["vctrl_v"], dn))
-    sources = noise_by_source(corner, tuned, oscillator, pump_noise, edges, pfd, filters, icp_lock, delay_s)
+    stages = divider_noise_job.result()
+    print(f"tank_common_v = {oscillator['tank_common_v']:.4f}")
+    edge_jitter, edge_white, edge_slow = edge_time_noise(edges, pfd, divider, stages, corner["vddd"])
+    say(f"kit inverter's white floor {math.sqrt(edge_white) * 1e9:.2f} nV/rtHz (median from "
+        f"{EDGE_WHITE_BAND_HZ[0]:.3g} to {EDGE_WHITE_BAND_HZ[1]:.3g} Hz)")
+    for label, value in edge_jitter.items():
+        print(f"edge_{label}_jitter_fs = {value * 1e15:.2f}")
+    sources = noise_by_source(corner, tuned, oscillator, pump_noise, edge_jitter, edge_slow, pfd, filters, icp_lock,
+                              delay_s)
     jitter = phase_noise.jitter_by_source(NOISE_OFFSETS_HZ, sources, CARRIER_HZ)
     for source, value in jitter.items():
         if source != "total":
             print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+    bounded = noise_by_source(corner, tuned, oscillator, pump_noise, edge_jitter, edge_slow, pfd, filters, icp_lock,
+                              delay_s, bound=True)
+    bound_jitter = phase_noise.jitter_by_source(NOISE_OFFSETS_HZ, bounded, CARRIER_HZ)
+    print(f"jitter_oscillator_bound_ps = {bound_jitter['oscillator'] * 1e12:.4f}")
+    print(f"jitter_bound_ps = {bound_jitter['total'] * 1e12:.4f}")
+    report_flicker(oscillator)
     total = phase_noise.total_rad2_per_hz(sources)
     for offset in (1e5, 1e6, 1e7):
         level = phase_noise.l_dbc_per_hz(np.interp(offset, NOISE_OFFSETS_HZ, total))
         print(f"phase_noise_{offset / 1e6:g}mhz_dbc_per_hz = {float(level):.2f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
     phase_noise.write_phase_noise_csv(corner["directory"] / "phase_noise.csv", NOISE_OFFSETS_HZ, sources)
+    write_free_running_csv(corner["directory"] / "oscillator_free.csv", oscillator)
 
     # Plant parameters, the cold start and the temperature ramp
     parameters = plant_parameters.from_measurements(corner, tuned, environment.get("band_middle_hz") or {}, drift,

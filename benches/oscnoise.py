@@ -1,6 +1,7 @@
 """Oscillator noise sources and impulse sensitivity"""
 
 import os
+import pickle
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +20,8 @@ import osc
 
 CYCLE_STEP = 1.5e-12
 CYCLE_STOP = 3.0e-9
+# At least three rising crossings of outp - outn down to 2.5 GHz
+CYCLE_WINDOW = 1.3e-9
 BIAS_POINTS = 12
 KICK_STEP = 1.5e-12
 KICK_WIDTH = 12e-12
@@ -45,6 +48,13 @@ COMMON_MODE_TOLERANCE_V = 3e-3
 # through the gate resistors for its gain: both gates of each varactor group. The base line of the
 # gyrator's tails is left out, because its own loop holds it (30 uA moved it by 0.18 mV at typical).
 BIAS_NODES = {f'xcore_vg{k}p': ((f'xcore.vg{k}p', f'xcore.vg{k}n'), 4e-7) for k in range(5)}
+
+# Noise that reaches the phase through gyr is taken once, as frequency modulation (K_gyr times the
+# noise on gyr), so the bias-point decks hold gyr by a source. Left free there, it gave the DAC a flicker
+# term through the impulse sensitivity of 0.65 times its modulation term at every frequency, and the
+# common-mode, tail-reference and bias-cell groups' terms within 20% of theirs (run pn_model_typ,
+# schematic), the same noise counted twice.
+FM_HELD = ('gyr',)
 
 # A common-mode kick does not settle within the kick spacing (the common-mode loops recover over
 # hundreds of cycles), and its sensitivity would pair with the common-mode noise of the same loops, so
@@ -167,7 +177,7 @@ def settled_cycle(env, band, share, anchor, cpu):
     vectors = [f'v({n})' for n in nodes]
     saves = ['all']
     name = 'noise_cycle'
-    start = CYCLE_STOP - 0.8e-9
+    start = CYCLE_STOP - CYCLE_WINDOW
     control = ['run', 'write noise_cycle.raw', 'rusage']
     lines = osc.transient_deck(env, name, setting_at(env, band, share), CYCLE_STOP, warm_start(env, band, anchor),
                                False, saves, control)
@@ -242,9 +252,10 @@ def pair_label(pair):
     return hold_name(pair[0])
 
 
-def held_deck(env, name, cycle, instant, core, band, share):
+def held_deck(env, name, cycle, instant, core, band, share, fixed=()):
     """DC deck at one instant of the settled cycle: the difference of each pair held by a floating
-    source with no AC, every other node held through an inductor that opens at every noise frequency.
+    source with no AC, every other node held through an inductor that opens at every noise frequency,
+    and the nodes in fixed held by a source at every frequency.
 
     Thermal nodes are held there too, at the warm run's temperatures, because a DC solution would heat
     each HBT by its instantaneous power."""
@@ -264,8 +275,13 @@ def held_deck(env, name, cycle, instant, core, band, share):
         if node in floating or skip.match(node):
             continue
         label = hold_name(node)
+        if node in fixed:
+            lines.append(f'Vf_{label} {node} 0 dc {value_at(cycle, node, instant):.6f}')
+            continue
         lines += [f'Vl_{label} l_{label} 0 dc {value_at(cycle, node, instant):.6f}',
                   f'Ll_{label} l_{label} {node} {HOLD_HENRY:g}']
+    if not set(fixed) <= set(cycle['nodes']):
+        raise NoiseError(f'{name}: the cycle has no node {" or ".join(sorted(set(fixed) - set(cycle["nodes"])))}')
     lines += ['Vnin nin 0 dc 0 ac 1', 'Rnin nin 0 1k']
     # KLU breaks .noise, so the deck sets no solver option
     return lines + ['.options method=trap']
@@ -376,7 +392,7 @@ def bias_point_noise(env, cycle, core, instant, weights, index, band, share, cpu
 
     weights maps each pair's label to Gamma_dm / q_max (1/C) at the instant."""
     name = f'noise_point{index}'
-    lines = held_deck(env, name, cycle, instant, core, band, share)
+    lines = held_deck(env, name, cycle, instant, core, band, share, fixed=FM_HELD)
     outputs = []
     for pair in PAIRS:
         label = pair_label(pair)
@@ -580,7 +596,7 @@ def pair_swing(cycle, pair):
     return 0.5 * float(np.ptp(cycle['volts'][pair[0]][inside] - cycle['volts'][pair[1]][inside]))
 
 
-def measure(env, band, share):
+def measure(env, band, share, on_cycle=None):
     """Differential impulse sensitivity and bias-point noise of the oscillator at the lock band and
     vctrl, with the frequency gains of gyr and of the bias nodes (an estimate)."""
     cpu = []
@@ -593,6 +609,10 @@ def measure(env, band, share):
     swing = {pair_label(pair): pair_swing(cycle, pair) for pair in PAIRS}
     say(f'settled cycle {1 / period / 1e9:.4f} GHz, differential swing ' +
         ', '.join(f'{label} {swing[label] * 1e3:.0f} mV' for label in labels))
+    common_v = 0.5 * (cycle_mean(cycle, 'outp') + cycle_mean(cycle, 'outn'))
+    say(f'tank common mode {common_v:.4f} V over the cycle')
+    if on_cycle is not None:
+        on_cycle(common_v, swing[pair_label(PAIRS[0])])
 
     # charge scale of each pair
     core = held_core(env, cycle)
@@ -641,6 +661,9 @@ def measure(env, band, share):
         raise NoiseError('the bias points list different devices')
     result['psd_rate_by_device'] = {d: np.array([point['rate'][d] for point in points]) for d in devices}
     result['device_group'] = {d: group_of(d) for d in devices}
+    for label in labels:
+        result[f'psd_a2_per_hz_by_device_{label}'] = {
+            d: np.array([point[f'{label}_dm'][d] for point in points]) for d in devices}
 
     # frequency modulation through gyr and the varactor gates
     for node, by_group in voltages.items():
@@ -651,7 +674,12 @@ def measure(env, band, share):
         result[f'k_hz_per_v_{label}'] = gains[label]
         say(f'{label} gain {gains[label] / 1e6:.1f} MHz/V over {shifts[label] * 1e3:.1f} mV')
     result['fm_nodes'] = tuple(BIAS_NODES)
-    result.update(k_gyr_hz_per_v=k_gyr, gyr_step_v=step_v, groups=groups, cpu_s=float(sum(cpu)))
+    result.update(k_gyr_hz_per_v=k_gyr, gyr_step_v=step_v, groups=groups, cpu_s=float(sum(cpu)),
+                  tank_common_v=common_v)
+
+    # Keep the measurement beside its decks so that the model can be rerun from it
+    with open(os.path.join(env['SIGNOFF_DIR'], 'oscnoise.pickle'), 'wb') as handle:
+        pickle.dump(result, handle)
     say(f'{result["cpu_s"]:.1f} CPU-s in ngspice')
     return result
 

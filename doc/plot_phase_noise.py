@@ -1,6 +1,7 @@
 # Phase noise by source plot
-# Generator of doc/phase_noise.png, from the noise-by-source table that the model bench writes at the
-# typical corner (python3 doc/plot_phase_noise.py [table.csv]).
+# Generator of doc/phase_noise.png, from the noise-by-source table and the free-running oscillator's
+# table that the model bench writes at the typical corner
+# (python3 doc/plot_phase_noise.py [phase_noise.csv [oscillator_free.csv]]).
 
 import csv
 import sys
@@ -18,6 +19,8 @@ OUTPUT = ROOT / "doc/phase_noise.png"
 
 
 def read_table(path):
+    if not Path(path).is_file():
+        raise SystemExit(f"plot_phase_noise: {path} is missing")
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
     if len(rows) < 3 or rows[0][0] != "frequency_hz":
@@ -35,26 +38,44 @@ def read_table(path):
 
 def main():
     table = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT_TABLE
-    print(f"plot_phase_noise: reading {table}")
+    free_table = Path(sys.argv[2]) if len(sys.argv) > 2 else table.with_name("oscillator_free.csv")
+    print(f"plot_phase_noise: reading {table} and {free_table}")
     frequency, levels = read_table(table)
-    if "total" not in levels:
-        raise SystemExit(f"plot_phase_noise: {table} has no total column")
+    free_frequency, free = read_table(free_table)
+    for name, found in ((table, levels), (free_table, free)):
+        if "total" not in found:
+            raise SystemExit(f"plot_phase_noise: {name} has no total column")
+    if not {"white", "flicker", "flicker_bound"} <= set(free):
+        raise SystemExit(f"plot_phase_noise: {free_table} lacks the white and flicker columns")
 
     # draw each source, then the total on top
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, (closed, alone) = plt.subplots(1, 2, figsize=(10, 4), dpi=80)
     for name, level in levels.items():
         if name != "total":
-            axes.semilogx(frequency, level, linewidth=1.0, label=name.replace("_", " "))
-    axes.semilogx(frequency, levels["total"], color="black", linewidth=1.8, label="total")
-    axes.set_xlabel("offset from 3.2 GHz (Hz)")
-    axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title("Closed-loop phase noise by source (estimate)")
-    axes.set_ylim(max(np.min(levels["total"]) - 40, -180), np.max(levels["total"]) + 10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+            closed.semilogx(frequency, level, linewidth=1.0, label=name.replace("_", " "))
+    closed.semilogx(frequency, levels["total"], color="black", linewidth=1.8, label="total")
+    closed.set_title("Closed loop by source (estimate)", fontsize=10)
+    closed.set_ylim(max(np.min(levels["total"]) - 40, -180), np.max(levels["total"]) + 10)
+
+    # draw the free-running oscillator with its flicker part and the flicker's coherent bound
+    alone.semilogx(free_frequency, free["white"], linewidth=1.0, label="devices, white (1/f^2)")
+    alone.semilogx(free_frequency, free["flicker"], linewidth=1.0, label="devices, flicker through c0 (1/f^3)")
+    alone.semilogx(free_frequency, free["flicker_bound"], linewidth=1.0, linestyle="--",
+                   label="flicker, coherent bound")
+    if "bias_fm" in free:
+        alone.semilogx(free_frequency, free["bias_fm"], linewidth=1.0, label="bias nodes (FM)")
+    alone.semilogx(free_frequency, free["total"], color="black", linewidth=1.8, label="total")
+    alone.set_title("Free-running oscillator (estimate)", fontsize=10)
+    alone.set_ylim(np.max(free["total"]) - 110, np.max(free["total"]) + 10)
+
+    for axes in (closed, alone):
+        axes.set_xlabel("offset from 3.2 GHz (Hz)")
+        axes.set_ylabel("L (dBc/Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(OUTPUT)
-    print(f"plot_phase_noise: wrote {OUTPUT}")
+    print(f"plot_phase_noise: wrote {OUTPUT} ({OUTPUT.stat().st_size / 1e3:.0f} kB)")
 
 
 if __name__ == "__main__":

@@ -22,10 +22,22 @@ keeps the correlation of a device that drives both pairs, so that
 
     white:    S_phi(df) = <S_r,white(phi)> / (2 pi df)^2
 
-The white level is taken around the carrier's harmonics. A density from .noise has no sign, so the
-flicker form above treats each device's current as of one sign over the cycle; the bound
-<sqrt(S_r,flicker(phi))>^2 of each device is given apart. Bias nodes that move the frequency (K in
-Hz/V) add S_phi = K^2 S_v / df^2.
+The white level is taken around the carrier's harmonics. Flicker is taken device by device and the
+devices' powers added: device k reaches the phase through its own effective ISF, the sum over the
+pairs of Gamma_dm(phi) alpha_k(phi) / q_max, where alpha_k is the signed amplitude of its flicker
+current in that pair, and its term is the square of that ISF's mean c0,k:
+
+    flicker:  S_phi(df) = sum over k of c0,k^2 S_f,k(df) / (2 pi df)^2
+
+Adding the two halves of a pair first would give a density periodic in half a cycle, against which
+the differential ISF averages to zero. A density from .noise has no sign, so each device's current
+is taken as of one sign in its larger pair over the cycle (as a device that feeds one side does),
+unless its density there repeats every half cycle and dips twice, as a tail's that steers between the
+two sides, whose sign changes at the dips. The sign in the other pair at each bias point comes from
+the cross term of the phase rate. S_f,k is the density's excess over its white level, so a bias
+noise that a filter confines below the white band goes through c0,k too. The coherent bound
+<sqrt(S_r,flicker(phi))>^2 of each device, as if its current took the sign of Gamma at every bias
+point, is given apart. Bias nodes that move the frequency (K in Hz/V) add S_phi = K^2 S_v / df^2.
 
 Closed loop, with L(s) the sampled open-loop gain of the loop model:
 
@@ -54,6 +66,10 @@ from model.loop import ModelError
 BOLTZMANN = 1.380649e-23
 # around the carrier and its first harmonics
 WHITE_BAND_HZ = (1e9, 1e10)
+# a density over the cycle whose first harmonic is under this share of its second, and whose second
+# is at least this share of its mean, is that of a device that steers between a pair's sides
+STEERING_ODD_SHARE = 0.2
+STEERING_DEPTH = 0.5
 JITTER_BAND_HZ = (1e5, 5e7)
 
 
@@ -175,29 +191,113 @@ def _devices(measured, group):
     return {d: _array(r, f"phase rate of {d}") for d, r in rates.items() if owners.get(d) == group}
 
 
-def free_running_by_group(offset_hz, measured, exclude=("dac",)):
-    """S_phi (rad^2/Hz) of the free-running oscillator by noise group from the differential pairs: the
-    white phase rate of the group's devices, and the flicker of each pair with Gamma_dm's sign.
+def transfer_sign(density):
+    """Sign of a device's current in a pair at bias points spread evenly over the cycle, from its
+    density there: one sign, unless the density repeats every half cycle and dips twice, as that of a
+    device that steers its current between the pair's two sides (a tail), whose sign changes at the
+    dips."""
+    density = _array(density, "density over the cycle")
+    count = density.size
+    if density.ndim != 1 or count < 8 or count % 2:
+        raise ModelError("the density needs an even count of eight or more bias points")
+    harmonics = np.fft.rfft(density) / count
+    mean, odd, even = harmonics[0].real, abs(harmonics[1]), harmonics[2]
+    if mean <= 0 or odd > STEERING_ODD_SHARE * abs(even) or 2 * abs(even) < STEERING_DEPTH * mean:
+        return np.ones(count)
+    # a density mean - B cos(2 (phi - theta)) dips at theta and theta + pi
+    theta = -np.angle(-even) / 2
+    return np.sign(np.sin(2 * np.pi * np.arange(count) / count - theta))
+
+
+def device_flicker_rate(frequency_hz, rate, pair_densities, weights, band_hz=WHITE_BAND_HZ):
+    """c0^2 S_f (1/s^2/Hz) of one device and its coherent bound, each at the noise frequencies.
+
+    rate is the device's phase-rate density [bias point, frequency], pair_densities its differential
+    short-circuit current density in each pair (A^2/Hz), and weights Gamma_dm / q_max (1/C) of each
+    pair at the bias points."""
+    frequency_hz = _array(frequency_hz, "frequencies")
+    rate = np.atleast_2d(_array(rate, "phase rate"))
+    pairs = list(weights)
+    if not 1 <= len(pairs) <= 2 or set(pair_densities) != set(pairs):
+        raise ModelError("one or two pairs, each with its weights and the device's density, are needed")
+    _, rate_flicker = white_and_flicker(frequency_hz, rate, band_hz)
+    terms, excesses = {}, {}
+    for pair in pairs:
+        weight = _array(weights[pair], f"weights of {pair}")
+        density = np.atleast_2d(_array(pair_densities[pair], f"density in {pair}"))
+        if density.shape != rate.shape or weight.shape != (rate.shape[0],):
+            raise ModelError(f"the density in {pair} and its weights must match the phase rate")
+        _, excesses[pair] = white_and_flicker(frequency_hz, density, band_hz)
+        terms[pair] = weight[:, None] * np.sqrt(excesses[pair])
+
+    # sign of the device's phase-rate amplitude at each bias point and frequency
+    reference = max(pairs, key=lambda pair: float(np.sum(terms[pair] ** 2)))
+    steering = transfer_sign(np.sum(excesses[reference], axis=1))
+    signed = steering[:, None] * terms[reference]
+    for pair in pairs:
+        if pair != reference:
+            cross = rate_flicker - terms[reference] ** 2 - terms[pair] ** 2
+            together = np.where(cross * terms[reference] * terms[pair] < 0, -1.0, 1.0)
+            signed = signed + together * terms[pair]
+    amplitude = np.where(signed < 0, -1.0, 1.0) * np.sqrt(rate_flicker)
+    return np.mean(amplitude, axis=0) ** 2, np.mean(np.abs(amplitude), axis=0) ** 2
+
+
+def flicker_by_device(measured, exclude=("dac",)):
+    """Per-device flicker phase rate (1/s^2/Hz) and its coherent bound at the noise frequencies, with
+    the device's group: {device: (group, flicker, bound)}."""
+    frequency_hz = _array(measured.get("frequency_hz"), "noise frequencies")
+    phases = _array(measured.get("bias_phase_rad"), "bias-point phases")
+    weights = {}
+    for pair in _pairs(measured):
+        gamma = isf_at(phases, measured.get(f"isf_phase_rad_{pair}"), measured.get(f"isf_{pair}"))
+        weights[pair] = gamma / _positive(measured.get(f"q_max_c_{pair}"), f"q_max of {pair}")
+    by_pair = {}
+    for pair in weights:
+        found = measured.get(f"psd_a2_per_hz_by_device_{pair}")
+        if not found:
+            raise ModelError(f"the measurement has no densities by device in {pair}")
+        by_pair[pair] = found
+    result = {}
+    for group in _groups(measured, exclude):
+        for device, rate in _devices(measured, group).items():
+            if any(device not in found for found in by_pair.values()):
+                raise ModelError(f"{device} has a phase rate but no density in every pair")
+            densities = {pair: by_pair[pair][device] for pair in weights}
+            flicker, bound = device_flicker_rate(frequency_hz, rate, densities, weights)
+            result[device] = (group, flicker, bound)
+    return result
+
+
+def free_running_by_group(offset_hz, measured, exclude=("dac",), bound=False):
+    """S_phi (rad^2/Hz) of the free-running oscillator by noise group: the white phase rate of the
+    group's devices, and the sum of its devices' flicker terms (their coherent bounds if bound).
 
     The DAC drives the gyrator's degeneration gates, so its noise reaches the phase as frequency
     modulation through gyr (free_running_fm) and is left out here."""
     offset_hz = _array(offset_hz, "offset")
     frequency_hz = _array(measured.get("frequency_hz"), "noise frequencies")
-    phases = _array(measured.get("bias_phase_rad"), "bias-point phases")
+    devices = flicker_by_device(measured, exclude)
     result = {}
     for group in _groups(measured, exclude):
         rates = list(_devices(measured, group).values())
         white = phase_rate_white(frequency_hz, sum(rates)) if rates else 0.0
         flicker = np.zeros(frequency_hz.size)
-        for pair in _pairs(measured):
-            gamma = isf_at(phases, measured.get(f"isf_phase_rad_{pair}"), measured.get(f"isf_{pair}"))
-            density = _array(measured.get(f"psd_a2_per_hz_{pair}_dm_{group}"), f"density of {pair}, {group}")
-            _, excess = white_and_flicker(frequency_hz, density)
-            flicker += (cyclostationary_flicker_a2_per_hz(gamma, excess)
-                        / _positive(measured.get(f"q_max_c_{pair}"), f"q_max of {pair}") ** 2)
+        for owner, device_flicker, device_bound in devices.values():
+            if owner == group:
+                flicker += device_bound if bound else device_flicker
         rate = white + _log_interpolate(offset_hz, frequency_hz, flicker)
         result[group] = rate / (2 * math.pi * offset_hz) ** 2
     return result
+
+
+def white_phase_rate(measured, exclude=("dac",)):
+    """White phase rate (1/s^2/Hz) of every group's devices together."""
+    frequency_hz = _array(measured.get("frequency_hz"), "noise frequencies")
+    rates = [rate for group in _groups(measured, exclude) for rate in _devices(measured, group).values()]
+    if not rates:
+        raise ModelError("the measurement has no devices in its groups")
+    return phase_rate_white(frequency_hz, sum(rates))
 
 
 def flicker_bound_by_group(offset_hz, measured, exclude=("dac",)):
@@ -320,6 +420,34 @@ def edge_floor_output(s_phi_in_rad2_per_hz, divide, gain):
     """Input-referred phase noise at the reference (rad^2/Hz) times N^2 |L / (1 + L)|^2."""
     return (_positive(divide, "N") ** 2 * _array(s_phi_in_rad2_per_hz, "input S_phi")
             * input_transfer_squared(gain))
+
+
+def edge_input_rad2_per_hz(white_jitter_s, flicker_s2_per_hz, reference_hz):
+    """Input phase density (rad^2/Hz) of an edge taken once a reference period: its white jitter
+    sigma spread over half the reference frequency, 8 pi^2 f_ref sigma^2, and its slow time noise
+    S_t (s^2/Hz, below half the reference frequency) as (2 pi f_ref)^2 S_t."""
+    reference_hz = _positive(reference_hz, "reference frequency")
+    white = _array(white_jitter_s, "white edge jitter")
+    if white.size != 1 or white.item() < 0:
+        raise ModelError("the white edge jitter must be one number of at least 0")
+    white = white.item()
+    flicker = _array(flicker_s2_per_hz, "edge time-noise density")
+    if np.any(flicker < 0):
+        raise ModelError("an edge time-noise density is negative")
+    return 8 * math.pi ** 2 * reference_hz * white ** 2 + (2 * math.pi * reference_hz) ** 2 * flicker
+
+
+def charge_edge_noise(frequency_hz, current_a2_per_hz, capacitance_f, slew_v_per_s, window_s,
+                      band_hz=WHITE_BAND_HZ):
+    """Time noise of an edge on a node of capacitance C that slews at slew, from the node's
+    short-circuit noise current integrated over the edge's window T: the white part gives
+    sigma^2 = S_i T / (2 (C slew)^2), and the rest a time-noise density S_i,f (T / (C slew))^2.
+    Returns sigma (s) and that density (s^2/Hz) at the given frequencies."""
+    white, flicker = white_and_flicker(frequency_hz, current_a2_per_hz, band_hz)
+    charge_slew = _positive(capacitance_f, "node capacitance") * _positive(abs(slew_v_per_s), "slew")
+    window_s = _positive(window_s, "edge window")
+    sigma = math.sqrt(float(white[0]) * window_s / 2) / charge_slew
+    return sigma, flicker[0] * (window_s / charge_slew) ** 2
 
 
 # figures and table
