@@ -293,7 +293,8 @@ def report_flicker(oscillator, offsets=(1e5, 1e6), shown=6):
         print(f"oscillator_flicker_bound_{name}_dbc_per_hz = {level(bound, offset):.2f}")
         print(f"oscillator_white_{name}_dbc_per_hz = {level(np.full(frequency.size, white), offset):.2f}")
 
-    # Give the 1/f^3 corner where the devices' flicker falls under the white phase rate
+    # Give where the devices' flicker term falls under the white phase rate
+    # The term holds filtered bias noise that is not 1/f, so this is no 1/f^3 corner.
     below = np.nonzero(flicker <= white)[0]
     if flicker[0] <= white:
         say("oscillator: the devices' flicker stays under the white phase rate from the lowest noise frequency")
@@ -301,7 +302,7 @@ def report_flicker(oscillator, offsets=(1e5, 1e6), shown=6):
         k = below[0]
         crossing = np.exp(np.interp(0.0, np.log([flicker[k] / white, flicker[k - 1] / white]),
                                     np.log(frequency[[k, k - 1]])))
-        print(f"oscillator_flicker_corner_khz = {crossing / 1e3:.2f}")
+        print(f"oscillator_flicker_meets_white_khz = {crossing / 1e3:.2f}")
 
     at = int(np.argmin(np.abs(np.log(frequency / offsets[0]))))
     largest = sorted(devices.items(), key=lambda item: -item[1][1][at])[:shown]

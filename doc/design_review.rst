@@ -366,3 +366,28 @@ Review of the controller
    * - L5. The gain calibration counted before the preset had settled.
      - The cold start in the model picked icp 22 at typical and 29 at slow, 14.8% and 24.9% over nominal against the chord gain that it counts, while the model bench's counts on the settled curve pick icp 18 at typical. ``ctrl_gain_cal`` waited 32 cycles after each preset step, and the preset drives vctrl through about 30 kOhm and the loop filter (0.63 us at typical), so each count saw vctrl still moving and the count difference came out about 15% small.
      - The wait after each preset step is 200 cycles (2 us) in the RTL and the reference, so the step takes 1,201 cycles and the cold start about 18 us. Logic-bench cases ``cold_start_typical``, ``cold_start_slow`` and ``cold_start_fast`` (working tree of the commit that made the change, ``build/logic``): icp 17, 21 and 16, calibration error +1.25%, +5.36% and -5.16%, the last two from L4. Failure note "Controller: the gain calibration counted before the preset had settled". This changes the plan's start-up sequence: the gain calibration takes 12 us, not 8.4.
+
+Review after the model and the controller
+-----------------------------------------
+
+The project was read again at commit 4517d43, after the model and the controller had landed: a clean-clone ``.ci/run`` (68.5 minutes and 429 CPU-minutes on 8 cores) and the analog netlists, the model and the logic, with short runs of their own. Findings V1 to V4 concern the core and the jitter estimate and are answered below (``signoff sim`` on the working tree between commits 4517d43 and da60d9e, schematic; phase noise and jitter are estimates). V5 to V9 (the loop gain over supply and resistor corners, the pump-stop flop, the plant sets, CI on two cores and a shared bias) are not answered yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Case
+     - Run and what stands
+   * - V1. The core over-stresses with its bias off.
+     - With ``bias_en`` low and VDDA up nothing pulled ``pgate`` up, MPASS turned fully on, the rail reached VDDA, and with the bias cell disabled at 2.625 V QCP saw 164.0% of its Vce rating at typical 25 C and fast -40 C and 161.9% at slow 125 C (runs ``v1_scratch/osc_before_newcheck`` and ``offchk_b_*``).
+     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0: HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors float to VDDA reach 138 to 164% of the Vce rating with no current, the core's QB2 reaches 129 to 155% during a 1 us supply ramp, and the ``bias_en`` transient stops with a time step too small at 1.68 us, by which point QAP/QAN reach 117.7% while the rail rises ahead of the tank. These stand in ``signoff/pending`` under ``bias_off``. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
+   * - V2. The gyrator's internal node had no wire load.
+     - 8 fF on ``yp``/``yn`` (about 65 um at 0.12 fF/um) and 2.5 fF on each emitter node lowered the top band at 0.65 VDDA at slow 125 C from 3.6407 to 3.3761 GHz and the bottom band at 0.35 VDDA at fast -40 C from 3.1287 to 3.0061 GHz (runs ``v2_osc1_*``).
+     - The loads are in the schematic with their lengths, and 3% less degeneration in both transconductors re-centres the plan without a wider bank. The ``osc`` bench prints both extraction margins: the top band at slow 125 C is 3.4363 GHz, 2.02% over 3.2 GHz after a further 5% loss, and the bottom band at fast -40 C is 104.3 MHz under 3.2 GHz beyond the half step. Every ``osc`` row holds at all nine points (runs ``v2_osc2_*`` and ``v2_osc3_*``, failure note "aivco_core: the gyrator's internal node had no wire load"). No cap_cmim was put on ``y``: 10 fF there would cost about 7% of f in the top band.
+   * - V3. The jitter estimate lost the oscillator's flicker.
+     - Adding both halves' densities before the differential ISF made the flicker term zero by construction, so the estimate gave 3.67 ps at typical (run ``pn_model_typ``).
+     - Each device's flicker now goes through its own effective ISF and the devices' powers add, with the coherent bound printed beside it. The edge flicker, the CML stages' own noise, a median white floor and the measured tank common mode (1.26 to 1.41 V) are in. Known-answer tests: two mirror-image devices give twice one device's term, and a stationary device gives the ISF's mean squared times its density. ``jitter`` is 5.73 ps at typical, 6.93 ps at slow and 7.45 ps at fast (runs ``pn_model_typ2``, ``pn_model_slow2``, ``pn_model_fast``), set by bias-network flicker that reaches the gyrator's tails as a common current (failure note "aivco_core: bias-network flicker sets the jitter"). The phase-noise plot is redrawn with its 1/f^3 part.
+   * - V4. Jitter at slow.
+     - The tank's charge swing is lowest at slow 125 C (band 1, swing 213 mV against 297 mV at typical 25 C, runs ``v2_osc3_slow_125`` and ``v2_osc3_typical_25``).
+     - Two attempts are recorded and neither is kept (failure note "aivco_core: oscillator noise sets the jitter at slow"): longer y loads cost 10.6% of f for no swing, and a cross-pair tail raised by ``band3`` lifted the swing at slow 125 C from 226 to 307 mV but made band 7 fall under band 8 at typical 25 C. After V3 the jitter is set at every corner by bias-network flicker, not by the swing at slow alone, so ``jitter`` stays pending with its figures at every corner.

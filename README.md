@@ -60,7 +60,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 
 The same run took 61.4 minutes on 8 cores, and the clean-clone run of commit 5eb63d9, with the same benches and the same figures, 56.6 minutes, against the 60 minutes that CI may take (the run-time record, section "CI"). Both ended SIGNOFF OPEN, with their three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 6.14 MHz at slow and 3.88 MHz at fast (design review, finding L4). The oscillator figures that changed since commit 70bd921 moved with the warm 30 ns runs of the `osc` bench's end codes and tails (the run-time record, section "The oscillator bench's derived settings"), and the cold start grew from about 14.7 to 18 us when the gain calibration began to wait 2 us after each preset step (finding L5).
 
-The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
+The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The core clamps itself whenever its own bias current is absent: two current comparators hold the rail at ground and the pass device off until `ib_neg` flows, so no logic level and no VDDD is needed for it (the record "Oscillator core with its bias off", which also gives the top level with `bias_en` low from `make biasoff`). The gyrator's internal nodes `yp`/`yn` and its emitter nodes carry wire loads sized from the planned layout (8 fF and 2.5 fF a node), and the `osc` bench prints the band plan's margins for a further 5% loss of frequency in extraction (`top_margin_pct` at slow 125 C, `bottom_margin_mhz` at fast -40 C). The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 
@@ -86,6 +86,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, 
 | `make netlists` | Netlists the xschem leaves into `build/xschem` |
 | `make warmcheck` | Compares the `osc` bench's warm-started figures with 100 ns runs of the same settings at typical 25 C and slow 125 C (outside CI) |
 | `make loopslices` | Times a 20 ns slice of the whole transistor lock deck at slow and fast (outside CI) |
+| `make biasoff` | Ramps the whole top level with `bias_en` low at slow 125 C and 2.625 V, and at fast -40 C with `bias_en` rising after the ramp and with VDDA rising while VDDD is 0, and writes each block's worst device stress into `build/biasoff` (outside CI; it fails while the enable run stops short, see `signoff/pending`) |
 | `make crossings` | Runs each block's shortest bench at the range crossings of the specification (outside CI) into `build/crossings` |
 
 `.ci/run` installs what the checks need and calls `make test`.

@@ -57,3 +57,7 @@ With the drawn core and the pump's reference centred on `bias_dvbe`, the spur be
 Cause, as far as read: in copies of the fast decks of run `spur_t1`, the PFD's UP pulse is 4.5 ps wider than DN at zero input, yet the pump delivers about -3 fC a cycle at zero offset at both codes, so a charge that does not scale with the current (switch charge, or the dummy-node buffer at -40 C) sets the offset, not the current mismatch. The offset spreads 46 ps over the corners at code 0, so a fixed edge trim could centre it only to about 23 ps.
 
 Fix: none yet; the row stands in the pending list with these figures, and no attempt has been made.
+
+## With the gyrator wire loads: met, at a new lock point
+
+With the gyrator's wire loads in and the band plan re-centred (failure note "aivco_core: the gyrator's internal node had no wire load"), the spur bench locks at band 7 and 1.280 V at typical, band 1 and 1.180 V at slow, and band 15 and 1.418 V at fast, and the zero-charge offsets at icp codes 0 and 31 are -3.2 and -2.1 ps, -1.4 and -7.4 ps, and -12.7 and -4.6 ps (run `reh`, `signoff sim signoff/dulgyro.toml spur --corner typical,slow,fast` on the working tree of commit da60d9e, schematic). `static_offset` is therefore 3.2, 7.4 and 12.7 ps, within 25 ps at every corner, and leaves the pending list. No change was made to the PFD or the pump: the charge that the pump delivers at zero offset follows the lock point's vctrl, and the fast lock point moved from 0.45 VDDA to 0.54 VDDA. The offset will move again when the extracted core re-centres the bands.
