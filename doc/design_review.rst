@@ -387,7 +387,7 @@ The project was read again at commit 4517d43, after the model and the controller
      - The loads are in the schematic with their lengths, and 3% less degeneration in both transconductors re-centres the plan without a wider bank. The ``osc`` bench prints both extraction margins: the top band at slow 125 C is 3.4363 GHz, 2.02% over 3.2 GHz after a further 5% loss, and the bottom band at fast -40 C is 104.3 MHz under 3.2 GHz beyond the half step. Every ``osc`` row holds at all nine points (runs ``v2_osc2_*`` and ``v2_osc3_*``, failure note "aivco_core: the gyrator's internal node had no wire load"). No cap_cmim was put on ``y``: 10 fF there would cost about 7% of f in the top band.
    * - V3. The jitter estimate lost the oscillator's flicker.
      - Adding both halves' densities before the differential ISF made the flicker term zero by construction, so the estimate gave 3.67 ps at typical (run ``pn_model_typ``).
-     - Each device's flicker now goes through its own effective ISF and the devices' powers add, with the coherent bound printed beside it. The edge flicker, the CML stages' own noise, a median white floor and the measured tank common mode (1.26 to 1.41 V) are in. Known-answer tests: two mirror-image devices give twice one device's term, and a stationary device gives the ISF's mean squared times its density. ``jitter`` is 5.73 ps at typical, 6.93 ps at slow and 7.45 ps at fast (runs ``pn_model_typ2``, ``pn_model_slow2``, ``pn_model_fast``), set by bias-network flicker that reaches the gyrator's tails as a common current (failure note "aivco_core: bias-network flicker sets the jitter"). The phase-noise plot is redrawn with its 1/f^3 part.
+     - Each device's flicker now goes through its own effective ISF and the devices' powers add, with the coherent bound printed beside it. The edge flicker, the CML stages' own noise, a median white floor and the measured tank common mode (1.26 to 1.41 V) are in. Known-answer tests: two mirror-image devices give twice one device's term, and a stationary device gives the ISF's mean squared times its density. ``jitter`` is 5.65 ps at typical, 6.93 ps at slow and 7.45 ps at fast in the clean-clone CI run of commit 321a570 (5.73 ps at typical in run ``pn_model_typ2``, before the wire loads), set by bias-network flicker that reaches the gyrator's tails as a common current (failure note "aivco_core: bias-network flicker sets the jitter"). The phase-noise plot is redrawn with its 1/f^3 part.
    * - V4. Jitter at slow.
      - The tank's charge swing is lowest at slow 125 C (band 1, swing 213 mV against 297 mV at typical 25 C, runs ``v2_osc3_slow_125`` and ``v2_osc3_typical_25``).
-     - Two attempts are recorded and neither is kept (failure note "aivco_core: oscillator noise sets the jitter at slow"): longer y loads cost 10.6% of f for no swing, and a cross-pair tail raised by ``band3`` lifted the swing at slow 125 C from 226 to 307 mV but made band 7 fall under band 8 at typical 25 C. After V3 the jitter is set at every corner by bias-network flicker, not by the swing at slow alone, so ``jitter`` stays pending with its figures at every corner.
+     - Three attempts are recorded and none is kept. Longer y loads cost 10.6% of f for no swing, and a cross-pair tail raised by ``band3`` lifted the swing at slow 125 C from 226 to 307 mV but made band 7 fall under band 8 at typical 25 C (failure note "aivco_core: oscillator noise sets the jitter at slow"). After V3 the jitter is set at every corner by bias-network flicker, not by the swing at slow alone, and an RC low-pass of about 100 kHz on the core's two mirror gate lines took the estimate at slow only from 6.93 to 6.61 ps, because the filter resistors' thermal noise replaced the flicker it removed (run ``v4c_model_slow`` on a copy of the netlist, failure note "aivco_core: bias-network flicker sets the jitter"). ``jitter`` stays pending with its figures at every corner.

@@ -62,3 +62,24 @@ The oscillator and DAC benches were run at the four crossings on the drawn commo
 | `dac_monotonic` (at most 0.5 LSB) | 0.004 LSB | 0.004 LSB | 0.003 LSB | 0.003 LSB |
 
 Every row is met at every crossing. `slow_cold` is the same corner as the slow CI corner at -40 C, and its figures equal those of that point. The first of these runs was started without `--at` and also ran the oscillator bench at the other two temperatures of each crossing, which the specification's ranges do not pair with it. It was stopped after the crossing points had finished, and its other figures are not used.
+
+## The core with its clamp and gyrator wire loads
+
+The `osc`, `dac` and `spur` benches were run at the four crossings on the core in the cells, with its bias-off clamp and the gyrator's wire loads (design review, section "Review after the model and the controller", V1 and V2), on the core and benches of commit f42d187 (the working trees of commits da60d9e and 321a570, whose changes after it are in the model and the documents) with `signoff sim benches/crossings.toml osc dac spur --corner C --at temp=T --samples 0`, at each crossing's own temperature (runs `cross_slow_cold`, `cross_fast_hot_low`, `cross_mos_slow_passive_fast` and `cross_mos_fast_passive_slow`, schematic, no mismatch samples). These runs shared the machine with a clean-clone CI run at a lower priority. The `dac` bench at `slow_cold` ran past its 15-minute limit there and the `spur` and `dac` benches at `fast_hot_low` were stopped, so those three were run again once the machine was free (runs `cross2_slow_cold` and `cross2_fast_hot_low`, same tree and command).
+
+| Row | slow_cold | fast_hot_low | mos_slow_passive_fast | mos_fast_passive_slow |
+|---|---|---|---|---|
+| `reach_3g2` (25 to 75%) | 61.1% | 47.5% | 46.7% | 60.0% |
+| `band_overlap` (at least 33.34%) | 84.7% | 112.0% | 117.7% | 109.3% |
+| `stress_oscillator` (at most 100%) | 82.3% | 82.1% | 86.2% | 76.5% |
+| `dac_range` (at least 19.2%) | 30.2% | 25.9% | 24.3% | 34.0% |
+| `tail_sensitivity` (at most 3%) | 1.07% | 0.31% | 0.96% | 0.65% |
+| `supply_pushing` (at most 100 MHz/V) | 65.6 MHz/V | 61.3 MHz/V | 45.9 MHz/V | 65.2 MHz/V |
+| `kvco_at_target` (220 to 550 MHz/V) | 363 MHz/V | 228 MHz/V | 234 MHz/V | 378 MHz/V |
+| `dac_monotonic` (at most 0.5 LSB) | 0.0037 LSB | 0.0035 LSB | 0.0025 LSB | 0.0027 LSB |
+| `static_offset` (at most 25 ps) | 19.7 ps | 8.5 ps | 3.0 ps | 20.1 ps |
+| `ref_spur` (at most -35 dBc) | -47.3 dBc | -55.7 dBc | -52.7 dBc | -57.3 dBc |
+| top margin after a further 5% loss (printed) | 9.0% | 32.5% | 35.3% | 12.5% |
+| bottom margin beyond the half step (printed) | 974 MHz | 225 MHz | 240 MHz | 895 MHz |
+
+Every row is met at every crossing. `slow_cold` is the slow CI corner at -40 C, and its oscillator and DAC figures equal that point's. The narrowest margins are KVCO at `fast_hot_low` (228 MHz/V against 220, at the lock point in band 12 at 1.15 V) and the static offset at `mos_fast_passive_slow` and `slow_cold` (20.1 and 19.7 ps against 25), where the pump's charge at zero offset follows the lock point's vctrl (failure note "Spur bench: static offset set by the pump's switch drivers").

@@ -59,15 +59,15 @@ The `logic` bench runs once, with no corner: the reset test, then eleven cocotb 
 
 ## Every bench at every point
 
-CPU time of each command bench at each corner or point in the clean-clone `signoff run` of commit 96d6b17 (through `.ci/run`, 8 cores, empty HOME), as the bench prints it (`cpu_seconds`, `bench_cpu_s`, `cpu_s`), with the time from its start to its end in that run. The deck benches print none; their figures below are still those of the clean-clone run of commit c82023a (ngspice's analysis time for `pump` and `hold`, otherwise the time from the deck's writing to the end of its log).
+CPU time of each command bench at each corner or point in the clean-clone `signoff run` of commit 321a570 (through `.ci/run`, 8 cores, empty HOME), as the bench prints it (`cpu_seconds`, `bench_cpu_s`, `cpu_s`). The deck benches print none; their figures below are still those of the clean-clone run of commit c82023a (ngspice's analysis time for `pump` and `hold`, otherwise the time from the deck's writing to the end of its log).
 
 | Bench | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|
-| `osc` at -40, 25 and 125 C | 772, 584, 973 s | 706, 549, 938 s | 806, 1,264, 1,122 s | 7,714 s |
-| `model` | 1,140 s (9.1 minutes) | 1,375 s (14.4 minutes) | 1,655 s (14.6 minutes) | 4,170 s |
-| `loop` (two-run method) | 1,066 s (19.2 minutes) | 1,241 s (21.0 minutes) | 1,225 s (20.1 minutes) | 3,532 s |
-| `spur` | 428 s | 455 s | 558 s | 1,441 s |
-| `dac` at -40, 25 and 125 C | 182, 197, 158 s | 221, 106, 24 s | 162, 88, 137 s | 1,275 s |
+| `osc` at -40, 25 and 125 C | 960, 724, 1,185 s | 807, 715, 1,132 s | 1,255, 1,232, 1,297 s | 9,306 s |
+| `model` | 1,412 s | 1,581 s | 1,797 s | 4,790 s |
+| `loop` (two-run method) | 1,215 s | 1,426 s | 1,582 s | 4,223 s |
+| `spur` | 452 s | 529 s | 733 s | 1,713 s |
+| `dac` at -40, 25 and 125 C | 204, 238, 143 s | 287, 129, 28 s | 246, 60, 165 s | 1,498 s |
 | `pump` (run of c82023a) | 97 s | 83 s | 99 s | 279 s |
 | `hold` (run of c82023a) | 76 s | 76 s | 83 s | 235 s |
 | `divider` (run of c82023a) | 168 s | 184 s | 192 s | 544 s |
@@ -75,11 +75,13 @@ CPU time of each command bench at each corner or point in the clean-clone `signo
 | `div2` (run of c82023a) | 9 s | 11 s | 9 s | 29 s |
 | `buffer` (run of c82023a, and 30 mismatch samples at typical) | about 1 s a run | about 1 s | about 1 s | about 35 s |
 | `bias` (run of c82023a) | under 1 s | 1 s | 1 s | 2 s |
-| `logic` (no corner) | 84 s (run by hand, working tree that became 6cdbdd2) | | | 84 s |
+| `logic` (no corner) | 100 s | | | 100 s |
 
-The rows' benches add up to about 19,500 CPU-s; the planted faults rerun the `model` bench at every corner (3,640 CPU-s in the run of 96d6b17 with the C1 cut), the `logic` bench and the `div2` deck. No CI bench passes 30 CPU-minutes at its corner or point; the longest are the fast `model` bench (27.6 CPU-minutes) and the `osc` bench at fast 25 C (21.1 CPU-minutes).
+The rows' benches add up to about 22,900 CPU-s (382 CPU-minutes). The `osc` bench rose from 7,714 to 9,306 CPU-s against the run of 96d6b17, with its DC sweep of the core with the bias off and the machine shared (see "CI" below), and the `model` bench from 4,170 to 4,790 CPU-s with the per-device flicker, the CML stages' own noise runs and a longer settled cycle for the noise runs. The fast `model` bench took 1,797 CPU-s, 30 s under the 30 CPU-minutes that a CI bench may take at its corner (1,827 CPU-s, over it, in run `reh` on the same tree with 14 runs on the 8 cores), and the fast `loop` bench 1,582 CPU-s (1,826 CPU-s in run `reh`).
 
 ## CI
+
+The clean-clone run of `.ci/run` on commit 321a570 (8 cores, empty HOME, under `/usr/bin/time -v`) took 80.9 minutes (07:14:02 to 08:34:56): exit 0, SIGNOFF OPEN, the rows 3,772 s and the three planted faults 1,042 s, each one caught. `/usr/bin/time` gave 27,525 s of user and 132 s of system time, 461 CPU-minutes for the whole run. For the first 30 minutes four oscillator, DAC and spur runs at the range crossings shared the machine at a lower priority, and a scratch model and oscillator run on two cores for about 45 minutes, so the wall time is longer than the same benches would take alone. It is over the 60 minutes that the project set itself, over the 45 minutes that CI must keep to and within the hard limit of 120, and its CPU sum is over the 200 CPU-minutes that it must come within for a 2-core machine. Both stand in the pending list.
 
 The clean-clone run of `.ci/run` on commit 5eb63d9, whose benches are those of 96d6b17 (it adds documents, a shared lock preamble of three logic cases and the removal of an unused calibration function), took 56.6 minutes (23:04:53 to 00:01:30) on 8 cores with nothing else running: exit 0, SIGNOFF OPEN, the rows 42.5 minutes and the three planted faults 848 s, each one caught, and every row's figure the same as in the run of 96d6b17. The `loop` bench started 20.0 to 24.1 minutes into the run, and the `osc` points took 491 to 1,141 CPU-s. It is within the 60 minutes that CI may take, but the two runs before it, with the same benches or nearly, took 61.4 and 62.3 minutes, so the margin is a few minutes at most and moves by about 5 minutes from run to run.
 
