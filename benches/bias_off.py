@@ -23,7 +23,6 @@ RESET_CODES = dict(band=8, dac=32, icp=14)
 
 # supplies ramp over SUPPLY_RAMP, bias_en rises at ENABLE_AT in the enable run, and every run reads
 # READ_TIME past its event
-EDGE_TIME = 50e-12
 SUPPLY_RAMP = 1e-6
 ENABLE_AT = 1.2e-6
 READ_TIME = 2e-6
@@ -153,7 +152,7 @@ class Bench:
         lines += ["", "* reset codes"]
         for name, bit in codes.items():
             if run == "enable" and name == "bias_en":
-                source = f"pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE_TIME:.6g} {{vddd}})"
+                source = f"pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + loop.EDGE_TIME:.6g} {{vddd}})"
             else:
                 source = level if bit and run != "supply" else "0"
             lines += [f"vcode_{name} code_{name} 0 {source}", f"rcode_{name} code_{name} {name} 1e3"]

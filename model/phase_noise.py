@@ -155,13 +155,6 @@ def phase_rate_white(frequency_hz, rate, band_hz=WHITE_BAND_HZ):
     return float(np.mean(white))
 
 
-def coherent_flicker_bound(frequency_hz, rate, band_hz=WHITE_BAND_HZ):
-    """<sqrt(S_r,flicker(phi))>^2 (1/s^2/Hz) of one device, as if its current took the sign of Gamma at
-    every bias point."""
-    _, flicker = white_and_flicker(frequency_hz, rate, band_hz)
-    return np.mean(np.sqrt(flicker), axis=0) ** 2
-
-
 def _log_interpolate(x, xp, fp):
     """Log-log interpolation; beyond the last point a flicker density falls as 1/f."""
     fp = np.clip(fp, 1e-300, None)
@@ -298,19 +291,6 @@ def white_phase_rate(measured, exclude=("dac",)):
     if not rates:
         raise ModelError("the measurement has no devices in its groups")
     return phase_rate_white(frequency_hz, sum(rates))
-
-
-def flicker_bound_by_group(offset_hz, measured, exclude=("dac",)):
-    """Upper bound of the flicker part of free_running_by_group: each device's coherent bound."""
-    offset_hz = _array(offset_hz, "offset")
-    frequency_hz = _array(measured.get("frequency_hz"), "noise frequencies")
-    result = {}
-    for group in _groups(measured, exclude):
-        bound = np.zeros(frequency_hz.size)
-        for rate in _devices(measured, group).values():
-            bound += coherent_flicker_bound(frequency_hz, rate)
-        result[group] = _log_interpolate(offset_hz, frequency_hz, bound) / (2 * math.pi * offset_hz) ** 2
-    return result
 
 
 def free_running_fm(offset_hz, measured):

@@ -102,8 +102,8 @@ def test_mirror_image_devices_give_twice_one_device_not_zero():
     s_phi = phase_noise.free_running_by_group(offset, pair)["gyrator"][0]
     white = np.mean(gamma ** 2 * (modulation + np.roll(modulation, 32))) * 1e-22 / 30e-15 ** 2
     assert s_phi == pytest.approx((white + 2 * one) / (2 * math.pi * 1e4) ** 2, rel=1e-3)
-    bound = phase_noise.flicker_bound_by_group(offset, pair)["gyrator"][0]
-    assert bound > 2 * one / (2 * math.pi * 1e4) ** 2
+    bound = phase_noise.free_running_by_group(offset, pair, bound=True)["gyrator"][0]
+    assert bound > (white + 2 * one) / (2 * math.pi * 1e4) ** 2
 
 
 def test_device_that_steers_between_the_sides_changes_sign_at_its_dips():
@@ -185,12 +185,12 @@ def test_odd_differential_isf_upconverts_no_flicker_but_the_bound_does():
     measured = differential_measurement(rate, flicker, gamma, frequency)
     offset = np.array([1e4])
     signed = phase_noise.free_running_by_group(offset, measured)["gyrator"][0]
-    bound = phase_noise.flicker_bound_by_group(offset, measured)["gyrator"][0]
+    bound = phase_noise.free_running_by_group(offset, measured, bound=True)["gyrator"][0]
     white = 0.5 * 1e-22 / (30e-15 * 2 * math.pi * 1e4) ** 2
     assert signed == pytest.approx(white, rel=1e-3)
     # <|cos|>^2 (near (2 / pi)^2) of the flicker excess 1e-22 * 1e5 / 1e4
     expected = np.mean(np.abs(gamma)) ** 2 * 1e-22 * 10 / (30e-15 * 2 * math.pi * 1e4) ** 2
-    assert bound == pytest.approx(expected, rel=1e-3)
+    assert bound - white == pytest.approx(expected, rel=1e-3)
 
 
 def test_bias_node_gains_give_k_squared_s_over_f_squared():
