@@ -381,7 +381,7 @@ The project was read again at commit 4517d43, after the model and the controller
      - Run and what stands
    * - V1. The core over-stresses with its bias off.
      - With ``bias_en`` low and VDDA up nothing pulled ``pgate`` up, MPASS turned fully on, the rail reached VDDA, and with the bias cell disabled at 2.625 V QCP saw 164.0% of its Vce rating at typical 25 C and fast -40 C and 161.9% at slow 125 C (runs ``v1_scratch/osc_before_newcheck`` and ``offchk_b_*``).
-     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0. The core's QB2 reached 129 to 155% during a 1 us supply ramp, because CB held the tap reference off; a start that acts while ``vbg`` is low (MSD, MSH, MSS) now holds it to 84.1% and 75.5% (runs ``build/biasoff/*``), with every ``osc`` figure unchanged at typical 25 C, slow 125 C and fast -40 C (runs ``hb_osc_*``, failure note "aivco_core: tap reference held off by CB during a fast supply ramp"). HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` that carry no current still reach 121 to 164% of the Vce rating; follower clamps and switched collectors were tried and are not kept, and each CML block needs a switched local rail like the core's (failure note "dulgyro: HBTs at VDDA while the bias is off"). In addition, the ``bias_en`` transient stops with a time step too small at 1.68 us, by which point QAP/QAN reach 117.7% while the rail rises ahead of the tank. These stand in ``signoff/pending`` under ``bias_off``. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
+     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0: HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors float to VDDA reach 138 to 164% of the Vce rating with no current, the core's QB2 reaches 129 to 155% during a 1 us supply ramp, and the ``bias_en`` transient stops with a time step too small at 1.68 us, by which point QAP/QAN reach 117.7% while the rail rises ahead of the tank. These stand in ``signoff/pending`` under ``bias_off``. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
    * - V2. The gyrator's internal node had no wire load.
      - 8 fF on ``yp``/``yn`` (about 65 um at 0.12 fF/um) and 2.5 fF on each emitter node lowered the top band at 0.65 VDDA at slow 125 C from 3.6407 to 3.3761 GHz and the bottom band at 0.35 VDDA at fast -40 C from 3.1287 to 3.0061 GHz (runs ``v2_osc1_*``).
      - The loads are in the schematic with their lengths, and 3% less degeneration in both transconductors re-centres the plan without a wider bank. The ``osc`` bench prints both extraction margins: the top band at slow 125 C is 3.4363 GHz, 2.02% over 3.2 GHz after a further 5% loss, and the bottom band at fast -40 C is 104.3 MHz under 3.2 GHz beyond the half step. Every ``osc`` row holds at all nine points (runs ``v2_osc2_*`` and ``v2_osc3_*``, failure note "aivco_core: the gyrator's internal node had no wire load"). No cap_cmim was put on ``y``: 10 fF there would cost about 7% of f in the top band.

@@ -31,18 +31,6 @@ The release thresholds below are `ib_neg` currents from a DC sweep of the bias c
 
 Both clamps therefore release at 5 to 16% of the bias. At that point the regulator's amplifier has 1 to 3 uA of tail, and the tank common mode is below `vcm`, so it drives `pgate` down from VDDA and the rail rises under its control.
 
-## Tap reference start on a fast supply ramp
-
-CB (3 pF from `bc1` to VDDA) carries about 8 uA while VDDA rises at 2.6 V/us and holds `bc1` near VDDA, which MCLB alone cannot pull down. A second start-up therefore acts while `vbg` is low: MSD (hv NMOS 2/1 um, gate `vbg`) against MSH (hv PMOS 0.3/10 um, about 1.5 uA) makes `refoff`, and MSS (hv NMOS 2/1 um) pulls `bc1` down while `refoff` is high. Once the reference runs, `refoff` sits at 10 to 12 mV at every corner and MSS is off, with the bias on or off.
-
-| Run (oscillator bench's circuit, bias off, VDDA 0 to 2.625 V in 1 us, schematic) | QB2 without MSS | QB2 with MSS |
-|---|---|---|
-| slow 125 C (`build/hb/vd_s`, `build/hb/b4_s`) | 155.3% | 84.3% |
-| fast -40 C (`build/hb/vd_f`, `build/hb/b4_f`) | 129.5% | 75.7% |
-| typical 25 C (`build/hb/b4_t`) | | 80.2% |
-
-The final bias-off state is the same with and without MSS (rail 0.050 V, `bc1` 1.477 V and 0.31 mA from VDDA at slow 125 C). On the 10 us ramp of the bias cell's start-up, QB2 stayed at 87.2% and 80.1% without MSS (`build/hb/vd10_s`, `vd10_f`). A stronger MCLB was tried first and is not kept (failure note "aivco_core: tap reference held off by CB during a fast supply ramp").
-
 ## Normal operation
 
 The `osc` bench at typical 25 C was run on the same netlist without and with the clamp. The core netlist of both runs was frozen at the start of the work, and the clamp lines were added to it, so other changes to the schematic do not enter the comparison (schematic, command `python3 benches/osc.py` with the bench's environment set by hand).
@@ -60,8 +48,6 @@ The `osc` bench at typical 25 C was run on the same netlist without and with the
 | stress_pct | 81.46 | 81.46 |
 
 Every figure moves by less than 0.5% (supply pushing, a difference of about 50 kHz between its two runs at 3.2 GHz) and most by less than 0.05%, which is the bench's noise. An earlier sizing of the clamp (MCLN 1/2, MCLH 0.3/50, MCLB 0.3/50, run `build/v1_scratch/osc_after`) gave the same figures within 0.6%.
-
-The tap reference start (MSD, MSH, MSS) moved no figure of the `osc` bench beyond its noise at typical 25 C, slow 125 C and fast -40 C. For example, vctrl_at_target_pct went from 52.033, 49.549 and 56.722 to 52.037, 49.553 and 56.724, and stress_pct stayed at 81.458, 84.159 and 84.1% (schematic, runs `build/hb_osc_typ_25`, `build/hb_osc_slow_125` and `build/hb_osc_fast_m40` against `v2_osc*_typical_25`, `v1_osc_slow_125` and `v1_osc_fast_m40`). The band 15 operating point at fast -40 C, where an earlier switched start of this reference failed, converged.
 
 ## Stress of the core with its bias off
 
@@ -87,13 +73,13 @@ On the schematic as it stands, with the clamp and the gyrator wire loads, `signo
 | enable | fast -40 C, 2.625 V, 1.26 V | the same ramp, then `bias_en` rising at 1.2 us, read to 3.2 us |
 | supply | fast -40 C, 2.625 V | VDDA ramped over 1 us with VDDD at 0, read to 2 us |
 
-The stress is the largest voltage of every watched pair over the whole run, by the loop bench's rule (`model/stress.py`), with the worst device of each block written to `stress_RUN.csv`. The largest step is 100 ps, and the truncation error sets the step while anything switches. The dc and supply runs took 171 and 207 CPU-s.
+The stress is the largest voltage of every watched pair over the whole run, by the loop bench's rule (`model/stress.py`), with the worst device of each block written to `stress_RUN.csv`. The largest step is 100 ps, and the truncation error sets the step while anything switches. The dc and supply runs took 255 and 287 CPU-s for about 20,000 time points each.
 
 | Block | dc, slow 125 C | supply, fast -40 C | enable to 1.679 us (gear), fast -40 C |
 |---|---|---|---|
 | bias_dvbe | 163.5% xbias.xq2 c-e | 164.0% xq2 | 164.4% xq2 |
-| cml_buf | 163.3% xbuf.xqb1 c-e | 164.0% xqb1 | 164.1% xqb1 |
-| aivco_core | 84.1% xcore.xqb2 c-e | 75.5% xqb2 | 129.0% xqb2 |
+| cml_buf | 163.4% xbuf.xqb1 c-e | 164.1% xqb1 | 164.1% xqb1 |
+| aivco_core | 154.6% xcore.xqb2 c-e | 129.0% xqb2 | 129.0% xqb2 |
 | cml2cmos | 141.3% xc2c.xqbias c-e | 124.2% xqbias | 123.2% xqbias |
 | cml_div2 | 138.2% xdiv3.xqbias c-e | 123.6% xdiv3.xqbias | 122.8% xdiv2.xqbias |
 | pfd | 95.5% kit cell d-g | 1.2% | 100.5% kit cell d-s |
@@ -103,13 +89,14 @@ The stress is the largest voltage of every watched pair over the whole run, by t
 | vctrl_win | 95.5% kit cell d-g | 72.3% xmeip d-s | 95.5% kit cell d-g |
 | gyro_dac | 72.3% xdac.xmr3 g-b | 72.3% xmg3 | 72.3% xmr4 |
 
-These are schematic figures. The dc and supply columns come from `build/biasoff/slow_hot_high/spec/bias_off/slow_hot_high` and `build/biasoff/fast/spec/bias_off/fast`, on the core with its tap reference start (MSD, MSH, MSS). Before that start was added, the core's QB2 reached 154.6% and 129.0% in the same runs. The enable column comes from `build/v1_biasoff_fast_gear/spec/bias_off/fast`, on the core without that start. The enable run did not finish (see below), so its column holds the maxima of each pair up to the stop, which ngspice still printed. `DULGYRO_BIASOFF_METHOD` (trap or gear) and `DULGYRO_BIASOFF_STEP_PS` set the integration method and the largest step. The kit's logic cells reach 95 to 100.5% between their inner nodes at 1.26 V, which is known from every other use of them (110 to 125% in the lock run) and is not mended here.
+These are schematic figures from `build/biasoff/slow_hot_high/spec/bias_off/slow_hot_high`, `build/biasoff/fast/spec/bias_off/fast` and, for the enable run, `build/v1_biasoff_fast_gear/spec/bias_off/fast`. The enable run did not finish (see below), so its column holds the maxima of each pair up to the stop, which ngspice still printed. `DULGYRO_BIASOFF_METHOD` (trap or gear) and `DULGYRO_BIASOFF_STEP_PS` set the integration method and the largest step. The kit's logic cells reach 95 to 100.5% between their inner nodes at 1.26 V, which is known from every other use of them (110 to 125% in the lock run) and is not mended here.
 
 In every run the core's own clamp holds: at the end of the dc run the rail is at 51 mV, `pgate` at 2.62 V, `clamp` at 2.62 V and `release` at 0 V, and the supply run ends with the rail at 73 mV. Note that the tank still sits at 0.71 V, held by the divider and buffer inputs, and that VDDA draws 1.6 mA with the bias off at fast -40 C.
 
 ### Open items
 
-- HBTs that carry no current with the bias off exceed 1.6 V of Vce in four blocks. These are bias_dvbe Q2, Q7 and Q8, the reference devices of cml_buf, cml2cmos and cml_div2, and the tails and follower sinks of every CML block (121 to 164% with each block run alone). Source-follower clamps released by each block's bias, and switched collectors in bias_dvbe, were tried and are not kept. Each CML block needs a switched local rail like the core's (failure note "dulgyro: HBTs at VDDA while the bias is off"). They are not mended.
+- HBTs whose collectors float to VDDA when their bias is off exceed 1.6 V of Vce in four blocks: bias_dvbe Q2 (its collector resistor returns to `pg`, which ME1 pulls to VDDA), the reference devices XQB1 of cml_buf and XQBIAS of cml_div2 and cml2cmos. They carry no current then, but the project's rule counts them. Each block needs its own hold-off, for example a collector clamp released by its own bias current like the core's. They are not mended.
+- In the core, QB2 and QB1 exceed 1.6 V during the 1 us supply ramps (129% at fast -40 C, 154.6% at slow 125 C), before the tap reference has started. CB (3 pF from `bc1` to VDDA) lifts `bc1` with the supply at about 7.5 uA of displacement current against a few microamperes from MCLB, so the reference starts only near 2.0 to 2.2 V. In the DC sweep of the `osc` bench they stay under 72.3%. A slower ramp, or a stronger start once the clamp is up, is still to be checked.
 - The enable run stopped at 1.356 us, 156 ns after the edge, with a time step too small in the driver fixture's HBT (xfcd.xqn), just as `clamp` released. A repeat with gear integration (`DULGYRO_BIASOFF_METHOD=gear`, run `build/v1_biasoff_fast_gear`) got to 1.679 us and stopped in XQTAN, as the oscillation began. Transients of the oscillator bench's circuit through the same release also stopped with a time step too small in a core HBT (typical 25 C at 269 ns and 1.417 us, slow 125 C at 423 ns, scratch runs `build/v1_scratch/tr_*`), with selft=0 as well. A repeat with trap and a 20 ps largest step stopped at 1.351 us on the bias cell's XQ1 (`build/v1_biasoff_fast_step20`). Until the enable run finishes, `make biasoff` fails.
 - In the gear run the bias current rises about 110 ns after the edge, the rail clamp lets go 60 ns later with `ib_cp` at 0.89 V of its final 1.06 V, and the pass gate 60 ns after that. The rail then rises under the regulator from 0.27 V to 1.93 V in 250 ns. While it rises, the tank lags the y nodes, QAP and QAN reach 1.88 V of Vce (117.7%) and the buffer's output tails 118.6%. The start-up of the enabled core therefore still needs a rail that rises with the tank, and is not mended here.
 
