@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices biasoff clean
+.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices biasoff plant clean
 
 all: netlists
 
@@ -70,6 +70,13 @@ biasoff: netlists
 	DULGYRO_BIASOFF_RUNS=dc signoff sim benches/biasoff.toml bias_off --corner slow_hot_high --out build/biasoff/slow_hot_high & \
 	DULGYRO_BIASOFF_RUNS=enable,supply signoff sim benches/biasoff.toml bias_off --corner fast --out build/biasoff/fast; \
 	fast=$$?; wait $$!; slow=$$?; test $$fast -eq 0 -a $$slow -eq 0
+
+# the logic bench's plant sets from one model bench run at each corner, outside CI
+# signoff sim exits 1 on any missed row, so a run that wrote no plant.json is caught by plant_cases instead.
+plant: netlists
+	rm -rf build/plant
+	signoff sim signoff/dulgyro.toml model --corner typical,slow,fast -j 3 --out build/plant || true
+	$(PYTHON) benches/plant_cases.py build/plant --command "make plant"
 
 clean:
 	rm -rf build

@@ -32,6 +32,12 @@ START_STEP = 1e-12
 # at about 20,000 points and 5 CPU-minutes a run.
 MAX_STEP = 100e-12
 
+# The enable run takes the loop bench's largest step, because larger steps stop with "timestep too small"
+# in the HBTs once the tank starts, and it reads ENABLE_READ past the edge. A restart from the ramp's
+# last state would keep the large step before the edge, but its first time point failed to converge.
+ENABLED_STEP = 6.25e-12
+ENABLE_READ = 1e-6
+
 WAVES = ["xdut.xcore.rail", "xdut.xcore.pgate", "xdut.xcore.clamp", "xdut.xcore.release", "xdut.ib_neg",
          "xdut.ib_cp", "xdut.tankp", "xdut.tankn", "xdut.bias_en_h", "i(vvdda)"]
 RUNS = ("dc", "enable", "supply")
@@ -120,11 +126,14 @@ class Bench:
         if self.method not in ("trap", "gear"):
             raise BenchError(f"DULGYRO_BIASOFF_METHOD is {self.method!r}; it takes trap or gear")
         slice_ns = environment.get("DULGYRO_BIASOFF_SLICE_NS")
-        self.read_time = READ_TIME if slice_ns is None else loop._finite(slice_ns, "DULGYRO_BIASOFF_SLICE_NS") * 1e-9
+        self.slice = None if slice_ns is None else loop._finite(slice_ns, "DULGYRO_BIASOFF_SLICE_NS") * 1e-9
+        self.read_time = READ_TIME if self.slice is None else self.slice
         self.fixture_in_header = "fcd_load" in self.header.read_text(errors="replace")
 
     def stop(self, run):
-        return self.read_time + (ENABLE_AT if run == "enable" else 0.0)
+        if run == "enable":
+            return ENABLE_AT + (ENABLE_READ if self.slice is None else self.slice)
+        return self.read_time
 
     def deck(self, run, pairs):
         lines = [f"* dulgyro bias off, {run}",
@@ -171,7 +180,8 @@ class Bench:
         # Every run starts from zero supplies, where the solution is known, because the operating-point
         # search of the disabled top level fails (fast -40 C and slow 125 C, singular matrix in the bias cell).
         stop = self.stop(run)
-        control = ["set num_threads=1", f"tran {START_STEP:.6g} {stop:.6g} 0 {self.max_step:.6g} uic", "rusage all",
+        max_step = min(self.max_step, ENABLED_STEP) if run == "enable" else self.max_step
+        control = ["set num_threads=1", f"tran {START_STEP:.6g} {stop:.6g} 0 {max_step:.6g} uic", "rusage all",
                    "set wr_singlescale", "set wr_vecnames", f"wrdata {run}.txt " + " ".join(saves)]
 
         # Take each watched pair's largest voltage inside ngspice, in the enable run also before the edge

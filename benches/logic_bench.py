@@ -21,10 +21,14 @@ RESET_SCRIPT = REPOSITORY / "benches" / "logic_reset.py"
 TOP = "dulgyro_ctrl"
 TEST_MODULE = "ctrl_cases"
 CAL_FAIL_CASE = "cal_fail"
+PLANT_CORNERS = ("typical", "slow", "fast")
 CASES = (
     "cold_start_typical",
     "cold_start_slow",
     "cold_start_fast",
+    "cold_start_dn_lead",
+    "fb_delay_cold_start",
+    "fb_delay_locked",
     "band_midway",
     "band_midway_low",
     "band_midway_high",
@@ -91,6 +95,21 @@ def check_tools():
     except ImportError as error:
         raise BenchError(f"cocotb is not installed: {error}") from None
     return cocotb.__version__, runner
+
+
+def check_plant_sets(plant_dir):
+    """Load every corner's plant set before the simulator starts, so that a missing or malformed one stops the bench."""
+    sys.path.insert(0, str(LOGIC))
+    sys.path.insert(0, str(REPOSITORY))
+    from stimulus import StimulusError, load_parameters
+
+    for corner in PLANT_CORNERS:
+        path = plant_dir / f"plant_{corner}.json"
+        try:
+            load_parameters(path)
+        except (StimulusError, ValueError, TypeError, KeyError) as error:
+            raise BenchError(f"plant set {path}: {error}") from None
+        say(f"plant set {corner}: {path}")
 
 
 def limit_simulator_cpu():
@@ -223,6 +242,7 @@ def main(argv=None):
     try:
         version, runner_module = check_tools()
         say(f"cocotb {version}, Icarus {shutil.which('iverilog')}")
+        check_plant_sets(arguments.plant_dir.resolve())
         limit_simulator_cpu()
         verdicts = read_results(simulate(runner_module, folder, cases, arguments.plant_dir.resolve()))
     except BenchError as error:

@@ -550,10 +550,12 @@ class Bench:
 
 
 # The oscillator bench's nets and the top level's
+# The oscillator bench ends ib_cp, ib_div3, ib_c2c and ib_win in resistors, so their levels there are not
+# the loop deck's. Held at them, they kept the switched rails of div3 and c2c off through the pre-run.
 TOP_NETS = {"outp": "xdut.tankp", "outn": "xdut.tankn", "gyr": "xdut.gyr", "gref": "xdut.gref",
-            "ibneg": "xdut.ib_neg", "ibdac": "xdut.ib_dac", "ibcp": "xdut.ib_cp", "ibdiv1": "xdut.ib_div1",
-            "ibdiv2": "xdut.ib_div2", "ibdiv3": "xdut.ib_div3", "ibc2c": "xdut.ib_c2c", "ibbuf": "xdut.ib_buf",
-            "ibwin": "xdut.ib_win", "div1p": "xdut.div1p", "div1n": "xdut.div1n", "div2p": "xdut.div2p",
+            "ibneg": "xdut.ib_neg", "ibdac": "xdut.ib_dac", "ibdiv1": "xdut.ib_div1",
+            "ibdiv2": "xdut.ib_div2", "ibbuf": "xdut.ib_buf",
+            "div1p": "xdut.div1p", "div1n": "xdut.div1n", "div2p": "xdut.div2p",
             "div2n": "xdut.div2n", "bufp": "clk_outp", "bufn": "clk_outn"}
 TOP_CELLS = ("xcore.", "xdac.", "xbias.", "xdiv1.", "xdiv2.", "xbuf.")
 

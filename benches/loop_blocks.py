@@ -15,6 +15,7 @@ sys.path.insert(0, str(REPOSITORY / "benches"))
 sys.path.insert(0, str(REPOSITORY))
 
 from model import measure  # noqa: E402
+import cores  # noqa: E402
 import osc  # noqa: E402
 import spur  # noqa: E402
 
@@ -408,11 +409,11 @@ class Setup:
         return log
 
     def simulate(self, jobs):
-        """Run (name, deck) jobs, at most PARALLEL at a time; each run's folder and log by name."""
+        """Run (name, deck) jobs, at most PARALLEL at a time (fewer on fewer cores); each run's folder and log by name."""
         results, active = {}, []
         try:
             for name, text in jobs:
-                if len(active) >= PARALLEL:
+                if len(active) >= cores.workers(PARALLEL):
                     done = active.pop(0)
                     results[done[0]] = (done[1], self.finish(*done))
                 folder, process = self.start(name, text)

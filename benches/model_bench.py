@@ -16,6 +16,7 @@ sys.path.insert(0, str(REPOSITORY))
 sys.path.insert(0, str(REPOSITORY / "benches"))
 
 from model import calibration, loop, phase_noise, plant_parameters, ramp  # noqa: E402
+import cores  # noqa: E402
 import filter_values  # noqa: E402
 import loop_blocks  # noqa: E402
 import osc  # noqa: E402
@@ -107,6 +108,38 @@ def loop_over_window(tuning_figures, pump, filter_figures, icp_code, delay_s, vd
     if len(rows) < 2:
         raise BenchError("fewer than two slope points inside the calibration window")
     return rows
+
+
+def preset_pump_code(tuning_figures, vdda):
+    """The gain calibration as the logic does it: the count difference at the presets, the pump code that
+    its rule picks from it, and the KVCO that the counts give."""
+    shares = np.asarray(tuning_figures["curve_v"]) / vdda
+    f_low = float(np.interp(calibration.PRESET_LOW, shares, tuning_figures["curve_hz"]))
+    f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuning_figures["curve_hz"]))
+    difference = calibration.count_difference(f_low, f_high)
+    return difference, calibration.pump_code(difference), calibration.counted_gain(f_low, f_high, vdda)
+
+
+def report_loop_gain(rows, tell=say):
+    """Each slope point's loop figures, then the bandwidth's range and the least phase margin."""
+    for vctrl_v, kvco, icp_a, crossing_hz, margin_deg in rows:
+        tell(f"  {vctrl_v:.3f} V: Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp_a * 1e6:.1f} uA, "
+             f"unity gain {crossing_hz / 1e6:.3f} MHz, margin {margin_deg:.2f} deg")
+    print(f"bandwidth_min_mhz = {min(row[3] for row in rows) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(row[3] for row in rows) / 1e6:.4f}")
+    print(f"phase_margin_deg = {min(row[4] for row in rows):.3f}")
+
+
+def report_filter(filter_figures):
+    print(f"filter_r_kohm = {filter_figures['r_ohm'] / 1e3:.4f}")
+    print(f"filter_c1_pf = {filter_figures['c1_f'] * 1e12:.4f}")
+    print(f"filter_c2_pf = {filter_figures['c2_f'] * 1e12:.4f}")
+    print(f"vctrl_load_pf = {filter_figures['load_f'] * 1e12:.4f}")
+
+
+def report_bench_cpu():
+    usage = os.times()
+    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
 
 
 # Divider stages' own noise
@@ -435,7 +468,7 @@ class LineWriter:
 def main():
     corner = corner_from(os.environ)
     sys.stdout = LineWriter(sys.stdout)
-    pool = ThreadPoolExecutor(max_workers=STREAMS)
+    pool = ThreadPoolExecutor(max_workers=cores.workers(STREAMS))
     try:
         result = measure_and_report(corner, pool)
     except BaseException:
@@ -448,7 +481,7 @@ def main():
 def measure_and_report(corner, pool):
     vdda = corner["vdda"]
     say(f"corner {corner['name']}, VDDA {vdda} V, VDDD {corner['vddd']} V, {corner['temp']:g} C, "
-        f"{STREAMS} block runs beside the oscillator's")
+        f"{cores.workers(STREAMS)} block runs beside the oscillator's")
 
     # Block runs that need nothing from the oscillator go first, beside the lock-point search
     say("block runs: pump, PFD, preset drive, PFD perr threshold and DAC filter (schematic)")
@@ -486,12 +519,7 @@ def measure_and_report(corner, pool):
     divider_noise_job = pool.submit(divider_stage_noise, corner, tuned["swing_v"], cycle, noise_job)
 
     # Pick the pump code by the logic's own rule, from the counts at the presets
-    shares = np.asarray(tuned["curve_v"]) / vdda
-    f_low = float(np.interp(calibration.PRESET_LOW, shares, tuned["curve_hz"]))
-    f_high = float(np.interp(calibration.PRESET_HIGH, shares, tuned["curve_hz"]))
-    difference = calibration.count_difference(f_low, f_high)
-    icp_code = calibration.pump_code(difference)
-    kvco_counted = calibration.counted_gain(f_low, f_high, vdda)
+    difference, icp_code, kvco_counted = preset_pump_code(tuned, vdda)
     pump_noise_job = pool.submit(loop_blocks.pump_noise, corner, code=icp_code)
 
     # The pump, PFD, dividers and filter
@@ -505,10 +533,7 @@ def measure_and_report(corner, pool):
     print(f"pfd_clock_to_up_ps = {pfd['clock_to_up_s'] * 1e12:.1f}")
     print(f"pfd_reset_overlap_ps = {pfd['reset_overlap_s'] * 1e12:.1f}")
     print(f"divider_latency_ps = {divider['latency_s'] * 1e12:.1f}")
-    print(f"filter_r_kohm = {filters['r_ohm'] / 1e3:.4f}")
-    print(f"filter_c1_pf = {filters['c1_f'] * 1e12:.4f}")
-    print(f"filter_c2_pf = {filters['c2_f'] * 1e12:.4f}")
-    print(f"vctrl_load_pf = {filters['load_f'] * 1e12:.4f}")
+    report_filter(filters)
 
     # The rest of what the plant needs
     say("figures of the runs above: oscillator at the other temperatures, preset drive, PFD perr threshold and "
@@ -537,12 +562,7 @@ def measure_and_report(corner, pool):
     delay_s = pfd["clock_to_up_s"] + divider["latency_s"]
     say(f"sampled loop gain across the calibration window, loop delay {delay_s * 1e12:.0f} ps")
     rows = loop_over_window(tuned, pump, filters, icp_code, delay_s, vdda)
-    for vctrl_v, kvco, icp_a, crossing_hz, margin_deg in rows:
-        say(f"  {vctrl_v:.3f} V: Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp_a * 1e6:.1f} uA, "
-            f"unity gain {crossing_hz / 1e6:.3f} MHz, margin {margin_deg:.2f} deg")
-    print(f"bandwidth_min_mhz = {min(row[3] for row in rows) / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {max(row[3] for row in rows) / 1e6:.4f}")
-    print(f"phase_margin_deg = {min(row[4] for row in rows):.3f}")
+    report_loop_gain(rows)
 
     # Noise by source at the lock point
     say("noise runs: oscillator impulse sensitivity and .noise at its bias points, pump, PFD and dividers "
@@ -591,8 +611,7 @@ def measure_and_report(corner, pool):
         f"{ramp.RAMP_RATE_C_PER_S:g} C/s, quasi-static between calibration events (model)")
     report_ramp(ramp.temperature_ramp(parameters))
 
-    usage = os.times()
-    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
+    report_bench_cpu()
     return 0
 
 

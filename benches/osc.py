@@ -471,9 +471,22 @@ def run_transient(env, name, lines, stop, vectors, runs, cpu=None):
         cpu.append(result.cpu_s)
 
     # retry once with a finer step; some starts stop in the kit's HBT temperature limiter
+    text = '\n'.join(lines)
     if aborted(result):
         print(f'  {name} stopped early, repeating with a {RETRY_STEP * 1e12:g} ps step', flush=True)
         text = re.sub(r'^\.tran .*$', f'.tran {RETRY_STEP:g} {stop:g} 0 {RETRY_STEP:g}', '\n'.join(lines), flags=re.M)
+        with open(path, 'w') as handle:
+            handle.write(text + '\n')
+        result = run_ngspice(path, folder, name)
+        if cpu is not None:
+            cpu.append(result.cpu_s)
+
+    # retry once more with the held electrical levels as a guess for the operating point, keeping the
+    # thermal nodes held: a start whose held levels no longer fit an altered vctrl can stop at its first
+    # time point (fast 125 C, 0.35 VDDA), and the thermal nodes keep the run warm
+    if aborted(result) and re.search(r'^\.ic v\(', text, flags=re.M):
+        print(f'  {name} stopped again, repeating with its electrical nodes as a guess', flush=True)
+        text = re.sub(r'^\.ic v\((?![^)]*\.t\))', '.nodeset v(', text, flags=re.M)
         with open(path, 'w') as handle:
             handle.write(text + '\n')
         result = run_ngspice(path, folder, name)

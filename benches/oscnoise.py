@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cores
 import osc
 
 # ngspice has no periodic noise analysis and its devices are silent in transient, so the free-running
@@ -624,7 +625,7 @@ def measure(env, band, share, on_cycle=None):
                              for label in labels))
 
     # The frequency-modulation runs need no impulse sensitivity, so they run beside the kicks
-    side = ThreadPoolExecutor(max_workers=POINT_RUNS)
+    side = ThreadPoolExecutor(max_workers=cores.workers(POINT_RUNS))
     try:
         modulation = side.submit(frequency_modulation, env, cycle, core, instants[0], band, share, anchor, cpu)
 

@@ -4,6 +4,7 @@
 import argparse
 import hashlib
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -62,10 +63,24 @@ def check_loads(parameters, path):
         raise CaseError(f"the plant refuses {path}: {error}") from None
 
 
-def with_provenance(parameters, bench_provenance, text, source, corner):
+def commit():
+    """The commit that the sets come from, marked when the tree holds changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPOSITORY, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPOSITORY,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CaseError(f"cannot read the commit: {error}") from None
+    return f"{head} with uncommitted changes" if changed else head
+
+
+def with_provenance(parameters, bench_provenance, text, source, corner, command, revision):
     marked = {PROVENANCE: {
         "generated": True,
         "generator": GENERATOR,
+        "command": command,
+        "commit": revision,
         "source_run": relative(source.parent.parent.parent.parent),
         "source_file": relative(source),
         "corner": corner,
@@ -83,7 +98,9 @@ def strip_provenance(parameters):
     return {key: value for key, value in parameters.items() if key != PROVENANCE}
 
 
-def generate(run, folder=CASES, corners=CORNERS, check=True):
+def generate(run, folder=CASES, corners=CORNERS, check=True, command=None, revision=None):
+    command = command or f"python3 {GENERATOR} {run}"
+    revision = revision or commit()
     written = []
     for corner in corners:
         source = source_path(run, corner)
@@ -92,7 +109,7 @@ def generate(run, folder=CASES, corners=CORNERS, check=True):
             check_loads(parameters, source)
         target = case_path(corner, folder)
         target.parent.mkdir(parents=True, exist_ok=True)
-        marked = with_provenance(parameters, bench_provenance, text, source, corner)
+        marked = with_provenance(parameters, bench_provenance, text, source, corner, command, revision)
         target.write_text(json.dumps(marked, indent=1) + "\n")
         print(f"plant_cases: {relative(source)} -> {relative(target)}", flush=True)
         written.append(target)
@@ -104,11 +121,12 @@ def main(argv=None):
     parser.add_argument("run", help="the model bench's run folder, for example build/plant_t3")
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="one corner (repeatable); every corner by default")
+    parser.add_argument("--command", help="the command that made the run, written into each set")
     arguments = parser.parse_args(argv)
 
     sys.path.insert(0, str(REPOSITORY))
     try:
-        generate(arguments.run, corners=arguments.corner or CORNERS)
+        generate(arguments.run, corners=arguments.corner or CORNERS, command=arguments.command)
     except CaseError as error:
         print(f"plant_cases: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,7 @@ sys.path.insert(0, str(REPOSITORY))
 from model import measure  # noqa: E402
 
 sys.path.insert(0, str(REPOSITORY / "benches"))
+import cores  # noqa: E402
 import osc  # noqa: E402
 
 FIXTURE = REPOSITORY / "benches" / "fcd_load.spice"
@@ -278,11 +279,11 @@ class Bench:
         return log
 
     def simulate(self, jobs):
-        """Run (name, deck) jobs, at most PARALLEL at a time, and return each run's folder."""
+        """Run (name, deck) jobs, at most PARALLEL at a time (fewer on fewer cores), and return each run's folder."""
         folders, active = {}, []
         try:
             for name, text in jobs:
-                if len(active) >= PARALLEL:
+                if len(active) >= cores.workers(PARALLEL):
                     self.check(*active.pop(0))
                 folder, process = self.run(name, text)
                 folders[name] = folder

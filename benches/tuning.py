@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cores  # noqa: E402
 import osc  # noqa: E402
 
 TARGET_HZ = 3.2e9
@@ -262,7 +263,7 @@ def warm_curve(env, band, code=DAC_CODE, seconds_per_share=RAMP_S_PER_SHARE):
                   & (vctrl <= SWING_SHARES[1] * vdda))
         return cycles, float(np.max(np.abs(differential[middle])))
 
-    with ThreadPoolExecutor(max_workers=len(PASSES)) as pool:
+    with ThreadPoolExecutor(max_workers=cores.workers(len(PASSES))) as pool:
         runs = dict(zip(PASSES, pool.map(pass_run, PASSES)))
     passes = {direction: run[0] for direction, run in runs.items()}
 

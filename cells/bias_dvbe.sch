@@ -39,24 +39,24 @@ T {drops Q2 Vce below 1.6 V at 2.625 V} 1420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MP1 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l13 lab=pg}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=pg}
-C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=vdda}
-C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=vdda}
+C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=rail}
+C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=rail}
 T {PTAT unit 10 uA, long L for output resistance} 1920 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MP2 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l17 lab=vb}
 C {lab_pin.sym} 2480 0 0 0 {name=l18 lab=pg}
-C {lab_pin.sym} 2520 -30 0 1 {name=l19 lab=vdda}
-C {lab_pin.sym} 2520 0 0 1 {name=l20 lab=vdda}
+C {lab_pin.sym} 2520 -30 0 1 {name=l19 lab=rail}
+C {lab_pin.sym} 2520 0 0 1 {name=l20 lab=rail}
 T {PTAT unit into Q1} 2420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CPG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l21 lab=pg}
-C {lab_pin.sym} 0 330 0 0 {name=l22 lab=vdda}
+C {lab_pin.sym} 0 330 0 0 {name=l22 lab=rail}
 T {1 pF filters mirror-gate noise} -80 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MP3 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 330 0 1 {name=l23 lab=vs2}
 C {lab_pin.sym} 480 300 0 0 {name=l24 lab=pg}
-C {lab_pin.sym} 520 270 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} 520 300 0 1 {name=l26 lab=vdda}
+C {lab_pin.sym} 520 270 0 1 {name=l25 lab=rail}
+C {lab_pin.sym} 520 300 0 1 {name=l26 lab=rail}
 T {PTAT unit into the diode stack} 420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 270 0 1 {name=l27 lab=vs2}
@@ -83,18 +83,18 @@ T {Vbe / R2, 20 uA, the CTAT part of the ZTAT current before Vbe / R3 is taken o
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MV1 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l41 lab=pv}
 C {lab_pin.sym} -20 600 0 0 {name=l42 lab=pv}
-C {lab_pin.sym} 20 570 0 1 {name=l43 lab=vdda}
-C {lab_pin.sym} 20 600 0 1 {name=l44 lab=vdda}
+C {lab_pin.sym} 20 570 0 1 {name=l43 lab=rail}
+C {lab_pin.sym} 20 600 0 1 {name=l44 lab=rail}
 T {diode of the Vbe/R mirror} -80 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CPV model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l45 lab=pv}
-C {lab_pin.sym} 500 630 0 0 {name=l46 lab=vdda}
+C {lab_pin.sym} 500 630 0 0 {name=l46 lab=rail}
 T {1 pF filters mirror-gate noise} 420 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 600 0 0 {name=MS1 model=sg13_hv_pmos w=2u l=2u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l47 lab=sdet}
 C {lab_pin.sym} 980 600 0 0 {name=l48 lab=pg}
-C {lab_pin.sym} 1020 570 0 1 {name=l49 lab=vdda}
-C {lab_pin.sym} 1020 600 0 1 {name=l50 lab=vdda}
+C {lab_pin.sym} 1020 570 0 1 {name=l49 lab=rail}
+C {lab_pin.sym} 1020 600 0 1 {name=l50 lab=rail}
 T {quarter-unit senses that the core runs} 920 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MS2 model=sg13_hv_nmos w=0.3u l=50u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l51 lab=sdet}
@@ -102,89 +102,89 @@ C {lab_pin.sym} 1480 600 0 0 {name=l52 lab=en}
 C {lab_pin.sym} 1520 630 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l54 lab=vss}
 T {weak pull-down, far below the sense current} 1420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MS3 model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MR1 model=sg13_hv_pmos w=100u l=0.5u ng=20 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l125 lab=rail}
+C {lab_pin.sym} -20 900 0 0 {name=l126 lab=ramp}
+C {lab_pin.sym} 20 870 0 1 {name=l127 lab=vdda}
+C {lab_pin.sym} 20 900 0 1 {name=l128 lab=vdda}
+T {rail header, 13 to 33 mV drop at full load} -80 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MR2 model=sg13_hv_nmos w=0.5u l=2u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 870 0 1 {name=l129 lab=rail}
+C {lab_pin.sym} 480 900 0 0 {name=l130 lab=ramp}
+C {lab_pin.sym} 520 930 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 520 900 0 1 {name=l132 lab=vss}
+T {holds the rail at 0 V while disabled, so no HBT sees VDDA. Weak, because it still conducts early in the ramp} 420 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MS3 model=sg13_hv_pmos w=2u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 1 {name=l55 lab=sx}
 C {lab_pin.sym} 1980 600 0 0 {name=l56 lab=sdet}
-C {lab_pin.sym} 2020 570 0 1 {name=l57 lab=vdda}
-C {lab_pin.sym} 2020 600 0 1 {name=l58 lab=vdda}
-T {injects into Q1 while the core is off} 1920 670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 570 0 1 {name=l57 lab=rail}
+C {lab_pin.sym} 2020 600 0 1 {name=l58 lab=rail}
+T {injects into Q1 while the core is off, strong enough that Q2 holds pg down while the rail rises} 1920 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 600 0 0 {name=MS4 model=sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 1 {name=l59 lab=sx}
 C {lab_pin.sym} 2480 600 0 0 {name=l60 lab=en}
 C {lab_pin.sym} 2520 630 0 1 {name=l61 lab=vb}
 C {lab_pin.sym} 2520 600 0 1 {name=l62 lab=vss}
 T {blocks the start-up current while disabled} 2420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=ME1 model=sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l63 lab=pg}
-C {lab_pin.sym} -20 900 0 0 {name=l64 lab=en}
-C {lab_pin.sym} 20 870 0 1 {name=l65 lab=vdda}
-C {lab_pin.sym} 20 900 0 1 {name=l66 lab=vdda}
-T {pulls the PTAT gates to VDDA while disabled} -80 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=ME2 model=sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l67 lab=pv}
-C {lab_pin.sym} 480 900 0 0 {name=l68 lab=en}
-C {lab_pin.sym} 520 870 0 1 {name=l69 lab=vdda}
-C {lab_pin.sym} 520 900 0 1 {name=l70 lab=vdda}
-T {pulls the Vbe/R gates to VDDA while disabled} 420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MO1 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 930 0 1 {name=l71 lab=ib_neg}
 C {lab_pin.sym} 980 900 0 0 {name=l72 lab=pg}
-C {lab_pin.sym} 1020 870 0 1 {name=l73 lab=vdda}
-C {lab_pin.sym} 1020 900 0 1 {name=l74 lab=vdda}
+C {lab_pin.sym} 1020 870 0 1 {name=l73 lab=rail}
+C {lab_pin.sym} 1020 900 0 1 {name=l74 lab=rail}
 T {20 uA PTAT} 920 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MO2 model=sg13_hv_pmos w=16u l=2u ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 1 {name=l75 lab=ib_div1}
 C {lab_pin.sym} 1480 900 0 0 {name=l76 lab=pg}
-C {lab_pin.sym} 1520 870 0 1 {name=l77 lab=vdda}
-C {lab_pin.sym} 1520 900 0 1 {name=l78 lab=vdda}
+C {lab_pin.sym} 1520 870 0 1 {name=l77 lab=rail}
+C {lab_pin.sym} 1520 900 0 1 {name=l78 lab=rail}
 T {40 uA PTAT} 1420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MO3 model=sg13_hv_pmos w=12u l=2u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 930 0 1 {name=l79 lab=ib_div2}
 C {lab_pin.sym} 1980 900 0 0 {name=l80 lab=pg}
-C {lab_pin.sym} 2020 870 0 1 {name=l81 lab=vdda}
-C {lab_pin.sym} 2020 900 0 1 {name=l82 lab=vdda}
+C {lab_pin.sym} 2020 870 0 1 {name=l81 lab=rail}
+C {lab_pin.sym} 2020 900 0 1 {name=l82 lab=rail}
 T {30 uA PTAT} 1920 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 900 0 0 {name=MO4 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 930 0 1 {name=l83 lab=ib_div3}
 C {lab_pin.sym} 2480 900 0 0 {name=l84 lab=pg}
-C {lab_pin.sym} 2520 870 0 1 {name=l85 lab=vdda}
-C {lab_pin.sym} 2520 900 0 1 {name=l86 lab=vdda}
+C {lab_pin.sym} 2520 870 0 1 {name=l85 lab=rail}
+C {lab_pin.sym} 2520 900 0 1 {name=l86 lab=rail}
 T {20 uA PTAT} 2420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MO5 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l87 lab=ib_c2c}
 C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=pg}
-C {lab_pin.sym} 20 1170 0 1 {name=l89 lab=vdda}
-C {lab_pin.sym} 20 1200 0 1 {name=l90 lab=vdda}
+C {lab_pin.sym} 20 1170 0 1 {name=l89 lab=rail}
+C {lab_pin.sym} 20 1200 0 1 {name=l90 lab=rail}
 T {20 uA PTAT} -80 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1200 0 0 {name=MO6 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 1 {name=l91 lab=ib_buf}
 C {lab_pin.sym} 480 1200 0 0 {name=l92 lab=pg}
-C {lab_pin.sym} 520 1170 0 1 {name=l93 lab=vdda}
-C {lab_pin.sym} 520 1200 0 1 {name=l94 lab=vdda}
+C {lab_pin.sym} 520 1170 0 1 {name=l93 lab=rail}
+C {lab_pin.sym} 520 1200 0 1 {name=l94 lab=rail}
 T {20 uA PTAT} 420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1200 0 0 {name=MO7 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1230 0 1 {name=l95 lab=ib_win}
 C {lab_pin.sym} 980 1200 0 0 {name=l96 lab=pg}
-C {lab_pin.sym} 1020 1170 0 1 {name=l97 lab=vdda}
-C {lab_pin.sym} 1020 1200 0 1 {name=l98 lab=vdda}
+C {lab_pin.sym} 1020 1170 0 1 {name=l97 lab=rail}
+C {lab_pin.sym} 1020 1200 0 1 {name=l98 lab=rail}
 T {10 uA PTAT} 920 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1200 0 0 {name=MZ1 model=sg13_hv_pmos w=5u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1230 0 1 {name=l99 lab=ib_cp}
 C {lab_pin.sym} 1480 1200 0 0 {name=l100 lab=pg}
-C {lab_pin.sym} 1520 1170 0 1 {name=l101 lab=vdda}
-C {lab_pin.sym} 1520 1200 0 1 {name=l102 lab=vdda}
+C {lab_pin.sym} 1520 1170 0 1 {name=l101 lab=rail}
+C {lab_pin.sym} 1520 1200 0 1 {name=l102 lab=rail}
 T {PTAT share of the 20 uA ZTAT, 12.5 uA} 1420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MZ2 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 1 {name=l103 lab=ib_cp}
 C {lab_pin.sym} 1980 1200 0 0 {name=l104 lab=pv}
-C {lab_pin.sym} 2020 1170 0 1 {name=l105 lab=vdda}
-C {lab_pin.sym} 2020 1200 0 1 {name=l106 lab=vdda}
+C {lab_pin.sym} 2020 1170 0 1 {name=l105 lab=rail}
+C {lab_pin.sym} 2020 1200 0 1 {name=l106 lab=rail}
 T {Vbe / R2 - Vbe / R3 share of the 20 uA ZTAT, 7.5 uA} 1920 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 1200 0 0 {name=MO8 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 1230 0 1 {name=l107 lab=ib_dac}
 C {lab_pin.sym} 2480 1200 0 0 {name=l108 lab=pg}
-C {lab_pin.sym} 2520 1170 0 1 {name=l109 lab=vdda}
-C {lab_pin.sym} 2520 1200 0 1 {name=l110 lab=vdda}
+C {lab_pin.sym} 2520 1170 0 1 {name=l109 lab=rail}
+C {lab_pin.sym} 2520 1200 0 1 {name=l110 lab=rail}
 T {20 uA PTAT, so the DAC step follows RD/R1 and not the resistor corner} 2420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1500 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1470 0 1 {name=l111 lab=ph}
@@ -199,12 +199,34 @@ T {rhigh moves 25% at the resistor corners against 10% for rppd, so taking Vbe /
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1500 0 0 {name=MW1 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1530 0 1 {name=l117 lab=ph}
 C {lab_pin.sym} 980 1500 0 0 {name=l118 lab=ph}
-C {lab_pin.sym} 1020 1470 0 1 {name=l119 lab=vdda}
-C {lab_pin.sym} 1020 1500 0 1 {name=l120 lab=vdda}
+C {lab_pin.sym} 1020 1470 0 1 {name=l119 lab=rail}
+C {lab_pin.sym} 1020 1500 0 1 {name=l120 lab=rail}
 T {diode of the Vbe / R3 mirror, same as MV1} 920 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MW2 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1530 0 1 {name=l121 lab=pv}
 C {lab_pin.sym} 1480 1500 0 0 {name=l122 lab=ph}
-C {lab_pin.sym} 1520 1470 0 1 {name=l123 lab=vdda}
-C {lab_pin.sym} 1520 1500 0 1 {name=l124 lab=vdda}
+C {lab_pin.sym} 1520 1470 0 1 {name=l123 lab=rail}
+C {lab_pin.sym} 1520 1500 0 1 {name=l124 lab=rail}
 T {feeds Vbe / R3 into pv, so MV1 and MZ2 carry Vbe / R2 - Vbe / R3} 1420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MR3 model=sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l133 lab=ramp}
+C {lab_pin.sym} -20 1800 0 0 {name=l134 lab=en}
+C {lab_pin.sym} 20 1770 0 1 {name=l135 lab=vdda}
+C {lab_pin.sym} 20 1800 0 1 {name=l136 lab=vdda}
+T {turns the header off within nanoseconds of en falling} -80 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1800 0 0 {name=MR4 model=sg13_hv_nmos w=0.3u l=50u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 1 {name=l137 lab=ramp}
+C {lab_pin.sym} 480 1800 0 0 {name=l138 lab=en}
+C {lab_pin.sym} 520 1830 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 520 1800 0 1 {name=l140 lab=vss}
+T {0.7 to 1.5 uA, slews the header gate down against CR} 420 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CR model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l141 lab=ramp}
+C {lab_pin.sym} 1000 1830 0 0 {name=l142 lab=rail}
+T {0.1 pF Miller capacitor, the rail rises at 5 to 12 V/us after en instead of stepping} 920 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MS5 model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1830 0 1 {name=l143 lab=vs2}
+C {lab_pin.sym} 1480 1800 0 0 {name=l144 lab=sdet}
+C {lab_pin.sym} 1520 1770 0 1 {name=l145 lab=rail}
+C {lab_pin.sym} 1520 1800 0 1 {name=l146 lab=rail}
+T {lifts vs2 with the rail, so Q7 and Q8 conduct before the PTAT loop is up} 1420 1870 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=eref}
 C {lab_pin.sym} 500 30 0 0 {name=l6 lab=vss}
 T {0.15 V degeneration at 20 uA} 420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RA w=0.50e-6 l=28.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=vdda}
+C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=va}
 C {lab_pin.sym} 1000 30 0 0 {name=l8 lab=rep}
 T {replica drop 0.3 V} 920 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QREP model=npn13G2 spiceprefix=X Nx=1}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 520 630 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 520 600 0 1 {name=l40 lab=vss}
 T {input pair} 420 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RC w=1.00e-6 l=8.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l41 lab=vdda}
+C {lab_pin.sym} 1000 570 0 0 {name=l41 lab=va}
 C {lab_pin.sym} 1000 630 0 0 {name=l42 lab=top}
 T {common drop of 0.55 V keeps the off-side Vce under 1.6 V} 920 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RLP w=1.00e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -143,3 +143,35 @@ C {sg13g2_pr/cap_cpara.sym} 2500 1200 0 0 {name=CWO model=cparasitic C=3f spicep
 C {lab_pin.sym} 2500 1170 0 0 {name=l71 lab=out}
 C {lab_pin.sym} 2500 1230 0 0 {name=l72 lab=vss}
 T {wire load estimate} 2420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MH model=sg13_hv_pmos w=120e-6 l=0.5e-6 ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l73 lab=va}
+C {lab_pin.sym} -20 1500 0 0 {name=l74 lab=hg}
+C {lab_pin.sym} 20 1470 0 1 {name=l75 lab=vdda}
+C {lab_pin.sym} 20 1500 0 1 {name=l76 lab=vdda}
+T {rail header, 23 mV at 0.25 mA at slow 125 C} -80 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1500 0 0 {name=MU model=sg13_hv_pmos w=0.3e-6 l=4e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 1 {name=l77 lab=hg}
+C {lab_pin.sym} 480 1500 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 520 1470 0 1 {name=l79 lab=vdda}
+C {lab_pin.sym} 520 1500 0 1 {name=l80 lab=vdda}
+T {weak pull-up, 2.4 to 6.2 uA, holds the header off with no bias and turns it off within 1 us of the bias going} 420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MR model=sg13_hv_nmos w=5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 1 {name=l81 lab=hg}
+C {lab_pin.sym} 980 1500 0 0 {name=l82 lab=ib}
+C {lab_pin.sym} 1020 1530 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1020 1500 0 1 {name=l84 lab=vss}
+T {releases the header at 0.4 to 7.8 uA of bias, leaks 15 pA/um with ib at 0 V at fast 125 C} 920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1500 0 0 {name=MD model=sg13_hv_nmos w=1e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 1 {name=l85 lab=va}
+C {lab_pin.sym} 1480 1500 0 0 {name=l86 lab=hg}
+C {lab_pin.sym} 1520 1530 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1520 1500 0 1 {name=l88 lab=vss}
+T {rail to ground while the bias is absent} 1420 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=CVA model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l89 lab=va}
+C {lab_pin.sym} 2000 1530 0 0 {name=l90 lab=vss}
+T {1 pF, va ripples about 3 mV peak to peak at 400 MHz} 1920 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1500 0 0 {name=CMH model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 1470 0 0 {name=l91 lab=va}
+C {lab_pin.sym} 2500 1530 0 0 {name=l92 lab=hg}
+T {0.5 pF Miller cap, va rises in 50 to 420 ns, slow enough for bp/bn and xp/xn to follow} 2420 1570 0 0 0.2 0.2 {}

@@ -34,14 +34,14 @@ T {same degeneration as the reference} 1420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MP0 model=sg13_hv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l13 lab=pd}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=pd}
-C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=vdda}
-C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=vdda}
+C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=va}
+C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=va}
 T {diode at 20 uA} 1920 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MP1 model=sg13_hv_pmos w=10u l=2u ng=5 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l17 lab=x}
 C {lab_pin.sym} 2480 0 0 0 {name=l18 lab=pd}
-C {lab_pin.sym} 2520 -30 0 1 {name=l19 lab=vdda}
-C {lab_pin.sym} 2520 0 0 1 {name=l20 lab=vdda}
+C {lab_pin.sym} 2520 -30 0 1 {name=l19 lab=va}
+C {lab_pin.sym} 2520 0 0 1 {name=l20 lab=va}
 T {50 uA local reference} 2420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 270 0 1 {name=l21 lab=xc}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1000 270 0 0 {name=l27 lab=eb3}
 C {lab_pin.sym} 1000 330 0 0 {name=l28 lab=vss}
 T {0.4 V degeneration sets the tail ratios} 920 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 300 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=vdda}
+C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=va}
 C {lab_pin.sym} 1480 300 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 1520 330 0 1 {name=l31 lab=nt}
 C {lab_pin.sym} 1520 300 0 1 {name=l32 lab=vss}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 500 570 0 0 {name=l41 lab=eb1}
 C {lab_pin.sym} 500 630 0 0 {name=l42 lab=vss}
 T {20 uA} 420 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RB w=1.0e-6 l=95.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l43 lab=vdda}
+C {lab_pin.sym} 1000 570 0 0 {name=l43 lab=va}
 C {lab_pin.sym} 1000 630 0 0 {name=l44 lab=nb}
 T {input bias 0.5 V below VDDA keeps the first pair out of saturation} 920 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CCP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2000 870 0 0 {name=l63 lab=t1}
 C {lab_pin.sym} 2000 930 0 0 {name=l64 lab=c1n}
 T {0.34 V swing at 0.6 mA} 1920 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 900 0 0 {name=R1C w=4e-6 l=3.577e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 870 0 0 {name=l65 lab=vdda}
+C {lab_pin.sym} 2500 870 0 0 {name=l65 lab=va}
 C {lab_pin.sym} 2500 930 0 0 {name=l66 lab=t1}
 T {0.15 V common drop keeps the second pair out of saturation} 2420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=4}
@@ -156,11 +156,11 @@ C {lab_pin.sym} 2520 1230 0 1 {name=l83 lab=e2}
 C {lab_pin.sym} 2520 1200 0 1 {name=l84 lab=vss}
 T {two emitters for 1.2 mA peaks} 2420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R2P w=4e-6 l=4.654e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l85 lab=vdda}
+C {lab_pin.sym} 0 1470 0 0 {name=l85 lab=va}
 C {lab_pin.sym} 0 1530 0 0 {name=l86 lab=c2p}
 T {0.38 V swing at 1.2 mA} -80 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1500 0 0 {name=R2N w=4e-6 l=4.654e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1470 0 0 {name=l87 lab=vdda}
+C {lab_pin.sym} 500 1470 0 0 {name=l87 lab=va}
 C {lab_pin.sym} 500 1530 0 0 {name=l88 lab=c2n}
 T {0.38 V swing at 1.2 mA} 420 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1500 0 0 {name=QT2 model=npn13G2 spiceprefix=X Nx=8}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 2500 1470 0 0 {name=l97 lab=c2n}
 C {lab_pin.sym} 2500 1530 0 0 {name=l98 lab=vss}
 T {estimated wire load} 2420 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1800 0 0 {name=QEP model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=vdda}
+C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=va}
 C {lab_pin.sym} -20 1800 0 0 {name=l100 lab=c2p}
 C {lab_pin.sym} 20 1830 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 20 1800 0 1 {name=l102 lab=vss}
 T {follower shifts the output into the CML range} -80 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 1800 0 0 {name=QEN model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 520 1770 0 1 {name=l103 lab=vdda}
+C {lab_pin.sym} 520 1770 0 1 {name=l103 lab=va}
 C {lab_pin.sym} 480 1800 0 0 {name=l104 lab=c2n}
 C {lab_pin.sym} 520 1830 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 520 1800 0 1 {name=l106 lab=vss}
@@ -213,3 +213,56 @@ C {sg13g2_pr/rppd.sym} 2500 1800 0 0 {name=RTN w=2e-6 l=4.962e-6 model=rppd body
 C {lab_pin.sym} 2500 1770 0 0 {name=l117 lab=etn}
 C {lab_pin.sym} 2500 1830 0 0 {name=l118 lab=vss}
 T {follower degeneration, 0.55 mA} 2420 1870 0 0 0.2 0.2 {}
+T {local rail va, held at ground while ib carries no current} 0 1980 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MH model=sg13_hv_pmos w=1400u l=0.5u ng=70 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l119 lab=va}
+C {lab_pin.sym} -20 2100 0 0 {name=l120 lab=hg}
+C {lab_pin.sym} 20 2070 0 1 {name=l121 lab=vdda}
+C {lab_pin.sym} 20 2100 0 1 {name=l122 lab=vdda}
+T {header, 26 mV drop at 3.3 mA, slow 125 C and 2.375 V} -80 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2100 0 0 {name=MPU model=sg13_hv_pmos w=0.3u l=20u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 1 {name=l123 lab=off}
+C {lab_pin.sym} 480 2100 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 520 2070 0 1 {name=l125 lab=vdda}
+C {lab_pin.sym} 520 2100 0 1 {name=l126 lab=vdda}
+T {weak pull-up, 0.5 to 1.2 uA, holds off at VDDA with no bias} 420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2100 0 0 {name=MREL model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l127 lab=off}
+C {lab_pin.sym} 980 2100 0 0 {name=l128 lab=ib}
+C {lab_pin.sym} 1020 2130 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 1020 2100 0 1 {name=l130 lab=vss}
+T {pulls off low once ib passes 0.53 to 0.77 V (0.25 to 2.3 uA); ib sits at 1.1 V or more with the bias on} 920 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2100 0 0 {name=MRD model=sg13_hv_nmos w=1u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 1 {name=l131 lab=va}
+C {lab_pin.sym} 1480 2100 0 0 {name=l132 lab=off}
+C {lab_pin.sym} 1520 2130 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 1520 2100 0 1 {name=l134 lab=vss}
+T {rail to ground while the bias is absent} 1420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 2100 0 0 {name=MI1P model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 2130 0 1 {name=l137 lab=on}
+C {lab_pin.sym} 2480 2100 0 0 {name=l138 lab=off}
+C {lab_pin.sym} 2520 2070 0 1 {name=l139 lab=vdda}
+C {lab_pin.sym} 2520 2100 0 1 {name=l140 lab=vdda}
+T {inverter, small so off stays a light node} 2420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MI1N model=sg13_hv_nmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l141 lab=on}
+C {lab_pin.sym} -20 2400 0 0 {name=l142 lab=off}
+C {lab_pin.sym} 20 2430 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l144 lab=vss}
+T {inverter, small so off stays a light node} -80 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2400 0 0 {name=MI2P model=sg13_hv_pmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2430 0 1 {name=l145 lab=hg}
+C {lab_pin.sym} 480 2400 0 0 {name=l146 lab=on}
+C {lab_pin.sym} 520 2370 0 1 {name=l147 lab=vdda}
+C {lab_pin.sym} 520 2400 0 1 {name=l148 lab=vdda}
+T {turns the header off within 20 ns once off rises} 420 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2400 0 0 {name=MI2N model=sg13_hv_nmos w=0.3u l=10u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 1 {name=l149 lab=hg}
+C {lab_pin.sym} 980 2400 0 0 {name=l150 lab=on}
+C {lab_pin.sym} 1020 2430 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1020 2400 0 1 {name=l152 lab=vss}
+T {weak, so the rail rises over 0.13 to 0.35 us and the bias mirrors keep up} 920 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CVA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l135 lab=va}
+C {lab_pin.sym} 2000 2130 0 0 {name=l136 lab=vss}
+T {2.4 pF, 21 ohm at 3.2 GHz beside the header} 1920 2170 0 0 0.2 0.2 {}

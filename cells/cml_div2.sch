@@ -22,7 +22,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=eref}
 C {lab_pin.sym} 500 30 0 0 {name=l6 lab=vss}
 T {0.15 V degeneration at 40 uA} 420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RA w=0.50e-6 l=14.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=vdda}
+C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=va}
 C {lab_pin.sym} 1000 30 0 0 {name=l8 lab=rep}
 T {replica drop 0.3 V, sets clock bias below the data emitters} 920 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QREP model=npn13G2 spiceprefix=X Nx=1}
@@ -112,11 +112,11 @@ C {lab_pin.sym} 520 930 0 1 {name=l59 lab=hm}
 C {lab_pin.sym} 520 900 0 1 {name=l60 lab=vss}
 T {hold pair} 420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 900 0 0 {name=RLMP w=2.00e-6 l=6.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 870 0 0 {name=l61 lab=vdda}
+C {lab_pin.sym} 1000 870 0 0 {name=l61 lab=va}
 C {lab_pin.sym} 1000 930 0 0 {name=l62 lab=mp}
 T {load, 0.45 V swing at 0.5 mA} 920 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 900 0 0 {name=RLMN w=2.00e-6 l=6.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 870 0 0 {name=l63 lab=vdda}
+C {lab_pin.sym} 1500 870 0 0 {name=l63 lab=va}
 C {lab_pin.sym} 1500 930 0 0 {name=l64 lab=mn}
 T {load} 1420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 900 0 0 {name=QTS model=npn13G2 spiceprefix=X Nx=10}
@@ -166,21 +166,21 @@ C {lab_pin.sym} 2520 1230 0 1 {name=l93 lab=hs}
 C {lab_pin.sym} 2520 1200 0 1 {name=l94 lab=vss}
 T {hold pair} 2420 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RLSP w=2.00e-6 l=6.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l95 lab=vdda}
+C {lab_pin.sym} 0 1470 0 0 {name=l95 lab=va}
 C {lab_pin.sym} 0 1530 0 0 {name=l96 lab=sp}
 T {load} -80 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1500 0 0 {name=RLSN w=2.00e-6 l=6.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 1470 0 0 {name=l97 lab=vdda}
+C {lab_pin.sym} 500 1470 0 0 {name=l97 lab=va}
 C {lab_pin.sym} 500 1530 0 0 {name=l98 lab=sn}
 T {load} 420 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1500 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 1470 0 1 {name=l99 lab=vdda}
+C {lab_pin.sym} 1020 1470 0 1 {name=l99 lab=va}
 C {lab_pin.sym} 980 1500 0 0 {name=l100 lab=sp}
 C {lab_pin.sym} 1020 1530 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 1020 1500 0 1 {name=l102 lab=vss}
 T {follower, shifts one Vbe into the CML common mode} 920 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 1500 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1470 0 1 {name=l103 lab=vdda}
+C {lab_pin.sym} 1520 1470 0 1 {name=l103 lab=va}
 C {lab_pin.sym} 1480 1500 0 0 {name=l104 lab=sn}
 C {lab_pin.sym} 1520 1530 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 1520 1500 0 1 {name=l106 lab=vss}
@@ -221,3 +221,31 @@ C {sg13g2_pr/cap_cpara.sym} 2500 1800 0 0 {name=CWON model=cparasitic C=5f spice
 C {lab_pin.sym} 2500 1770 0 0 {name=l125 lab=outn}
 C {lab_pin.sym} 2500 1830 0 0 {name=l126 lab=vss}
 T {wire load estimate} 2420 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MHEAD model=sg13_hv_pmos w=480e-6 l=0.4e-6 ng=48 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l127 lab=va}
+C {lab_pin.sym} -20 2100 0 0 {name=l128 lab=hg}
+C {lab_pin.sym} 20 2070 0 1 {name=l129 lab=vdda}
+C {lab_pin.sym} 20 2100 0 1 {name=l130 lab=vdda}
+T {rail header, 25 mV drop at 1.4 mA, slow 125 C} -80 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2100 0 0 {name=MOFF model=sg13_hv_pmos w=0.3e-6 l=20e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2130 0 1 {name=l131 lab=hg}
+C {lab_pin.sym} 480 2100 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 520 2070 0 1 {name=l133 lab=vdda}
+C {lab_pin.sym} 520 2100 0 1 {name=l134 lab=vdda}
+T {0.5 to 1.2 uA, holds the header off with no bias} 420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2100 0 0 {name=MREL model=sg13_hv_nmos w=2e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l135 lab=hg}
+C {lab_pin.sym} 980 2100 0 0 {name=l136 lab=ib}
+C {lab_pin.sym} 1020 2130 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1020 2100 0 1 {name=l138 lab=vss}
+T {releases at 5 nA to 1.6 uA of bias, small gate on ib} 920 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2100 0 0 {name=MRAIL model=sg13_hv_nmos w=1e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 1 {name=l139 lab=va}
+C {lab_pin.sym} 1480 2100 0 0 {name=l140 lab=hg}
+C {lab_pin.sym} 1520 2130 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1520 2100 0 1 {name=l142 lab=vss}
+T {grounds va against header leakage} 1420 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CRAIL model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l143 lab=va}
+C {lab_pin.sym} 2000 2130 0 0 {name=l144 lab=vss}
+T {2.4 pF, 1.4 mV ripple at 3.2 GHz} 1920 2170 0 0 0.2 0.2 {}

@@ -370,7 +370,7 @@ Review of the controller
 Review after the model and the controller
 -----------------------------------------
 
-The project was read again at commit 4517d43, after the model and the controller had landed: a clean-clone ``.ci/run`` (68.5 minutes and 429 CPU-minutes on 8 cores) and the analog netlists, the model and the logic, with short runs of their own. Findings V1 to V4 concern the core and the jitter estimate and are answered below (``signoff sim`` on the working tree between commits 4517d43 and da60d9e, schematic; phase noise and jitter are estimates). V5 to V9 (the loop gain over supply and resistor corners, the pump-stop flop, the plant sets, CI on two cores and a shared bias) are not answered yet and stand in ``signoff/pending``.
+The project was read again at commit 4517d43, after the model and the controller had landed: a clean-clone ``.ci/run`` (68.5 minutes and 429 CPU-minutes on 8 cores) and the analog netlists, the model and the logic, with short runs of their own. Findings V1 to V4 concern the core and the jitter estimate and are answered below (``signoff sim`` on the working tree between commits 4517d43 and da60d9e, schematic; phase noise and jitter are estimates). V6, the pump-stop flop, is answered below (logic bench on the working tree after commit c8b7637), and V7 and V8 in part. V5 and V9 (the loop gain over supply and resistor corners and a shared bias) are not answered yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +381,7 @@ The project was read again at commit 4517d43, after the model and the controller
      - Run and what stands
    * - V1. The core over-stresses with its bias off.
      - With ``bias_en`` low and VDDA up nothing pulled ``pgate`` up, MPASS turned fully on, the rail reached VDDA, and with the bias cell disabled at 2.625 V QCP saw 164.0% of its Vce rating at typical 25 C and fast -40 C and 161.9% at slow 125 C (runs ``v1_scratch/osc_before_newcheck`` and ``offchk_b_*``).
-     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0: HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors float to VDDA reach 138 to 164% of the Vce rating with no current, the core's QB2 reaches 129 to 155% during a 1 us supply ramp, and the ``bias_en`` transient stops with a time step too small at 1.68 us, by which point QAP/QAN reach 117.7% while the rail rises ahead of the tank. These stand in ``signoff/pending`` under ``bias_off``. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
+     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0. Its first runs found HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors floated to VDDA at 138 to 164% of the Vce rating with no current. Those four blocks now run from switched local rails (the CML blocks' released by their own bias current, the bias cell's by ``en`` through a slewed header), and every block but the core stays at or below 72.3% in both runs, the kit logic cells at 95.5% (runs ``biasoff/slow_hot_high`` and ``biasoff/fast``, doc ``Oscillator core with its bias off``, section "CML blocks with switched rails"). The core's QB2 still reaches 129 to 155% during a 1 us supply ramp before its tap reference starts, with three attempts recorded, and stands in ``signoff/pending`` under ``bias_off``. The ``bias_en`` transient, read with the loop bench's 6.25 ps step for 1 us after the edge at fast -40 C, finished on commit 1ac543f (run ``biasoff_enable``, 6,049 CPU-s): after the edge ``xdiv3``'s QBIAS reaches 103.8%, ``cml2cmos``'s QN 101.2% and the kit logic cells up to 102.2%, and no device of the core passes its rating; these stand under ``bias_off`` and ``div_qbias_high_supply`` in ``signoff/pending``. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
    * - V2. The gyrator's internal node had no wire load.
      - 8 fF on ``yp``/``yn`` (about 65 um at 0.12 fF/um) and 2.5 fF on each emitter node lowered the top band at 0.65 VDDA at slow 125 C from 3.6407 to 3.3761 GHz and the bottom band at 0.35 VDDA at fast -40 C from 3.1287 to 3.0061 GHz (runs ``v2_osc1_*``).
      - The loads are in the schematic with their lengths, and 3% less degeneration in both transconductors re-centres the plan without a wider bank. The ``osc`` bench prints both extraction margins: the top band at slow 125 C is 3.4363 GHz, 2.02% over 3.2 GHz after a further 5% loss, and the bottom band at fast -40 C is 104.3 MHz under 3.2 GHz beyond the half step. Every ``osc`` row holds at all nine points (runs ``v2_osc2_*`` and ``v2_osc3_*``, failure note "aivco_core: the gyrator's internal node had no wire load"). No cap_cmim was put on ``y``: 10 fF there would cost about 7% of f in the top band.
@@ -391,3 +391,12 @@ The project was read again at commit 4517d43, after the model and the controller
    * - V4. Jitter at slow.
      - The tank's charge swing is lowest at slow 125 C (band 1, swing 213 mV against 297 mV at typical 25 C, runs ``v2_osc3_slow_125`` and ``v2_osc3_typical_25``).
      - Three attempts are recorded and none is kept. Longer y loads cost 10.6% of f for no swing, and a cross-pair tail raised by ``band3`` lifted the swing at slow 125 C from 226 to 307 mV but made band 7 fall under band 8 at typical 25 C (failure note "aivco_core: oscillator noise sets the jitter at slow"). After V3 the jitter is set at every corner by bias-network flicker, not by the swing at slow alone, and an RC low-pass of about 100 kHz on the core's two mirror gate lines took the estimate at slow only from 6.93 to 6.61 ps, because the filter resistors' thermal noise replaced the flicker it removed (run ``v4c_model_slow`` on a copy of the netlist, failure note "aivco_core: bias-network flicker sets the jitter"). ``jitter`` stays pending with its figures at every corner.
+   * - V6. The pump-stop flop races the PFD's DN pulse.
+     - ``pump_stop`` sampled ``dn`` on the rising ``fb`` edge, which starts the DN pulse 271, 380 and 530 ps later at fast, typical and slow. With ``fb`` 0.5 ns late into the logic the flop caught the pulse on every cycle: the typical cold start did not lock in 4,000 cycles, and in manual mode on the ideal feedback the pump was off on all 300 locked cycles (run ``v6_logic_oldrtl``).
+     - ``dn`` is sampled on the falling ``fb`` edge, armed only while the reference domain's ``locked`` flag, synchronised to ``fb``, is set, and the Python reference follows. Logic-bench cases ``fb_delay_locked``, ``fb_delay_cold_start`` and ``cold_start_dn_lead`` pass, and ``reference_stop`` stops the pump 5.165 ns after the first missing reference edge (10.41 ns before) with f 0.466% low after 2 us (0.738% before) (runs ``v6_logic`` and ``v6_logic_before``). Failure note "Controller: the pump stop raced the PFD's DN pulse".
+   * - V7. The logic bench's plant sets do not follow the circuit.
+     - ``tests/cases/plant_*.json`` came from three hand runs on older trees.
+     - ``make plant`` runs the ``model`` bench at typical, slow and fast and rewrites the three sets, each naming the command and the commit it came from, and the logic bench stops when a set is missing or malformed. The sets are not regenerated yet, because the presets of V5 will move them again.
+   * - V8. CI on two cores.
+     - The clean-clone run of commit 321a570 took 461 CPU-minutes, against 200.
+     - The run-time record gives every bench and fault a share of the 200 CPU-minutes with the lever that is to bring it there (section "Budget for two cores"). The first lever is built: the planted C1 fault is judged on ``loop_gain_phase_margin`` from the short ``loop_gain`` bench, which gives the model bench's bandwidth and phase margin to the last digit at typical in 855 CPU-s and 49.5 deg under the fault in 753 CPU-s (runs ``lg_typ`` and ``c1_typ``). Benches that run decks side by side size their workers to their CPU affinity. The clean-clone run of commit 1ac543f took 95.1 minutes and 628 CPU-minutes and ended in an error, the ``osc`` bench at fast 125 C past its 45-minute wall-clock time-out with up to 17 ngspice runs on 8 cores, though it takes 1,739 CPU-s alone (run ``osc_f125``; failure note "CI: a row's bench ran past its wall-clock time-out"); the ``osc``, ``model`` and ``spur`` time-outs are now 60, 40 and 30 minutes. The clean-clone run of commit bfbedce then passed (SIGNOFF OPEN) in 84.1 minutes and 550 CPU-minutes, the faults in 983 s, the C1 fault caught at every corner (49.5, 52.7 and 44.4 deg). ``ci_two_cores`` and ``ci_runtime`` stay in ``signoff/pending``.

@@ -131,15 +131,25 @@ class State:
 
 # Blocks
 
+# share of the tuning table's span that vctrl may pass its ends by, along the end segments
+# A pump pulse's drop across R can carry vctrl briefly past the measured span (1 mV at slow).
+TABLE_OVERRUN = 0.05
+
+
 def frequency_hz(loop, vctrl_v):
-    """f(vctrl), linear between the tuning table's points."""
+    """f(vctrl), linear between the tuning table's points and along its end segments just past them."""
     vctrl_v = np.asarray(vctrl_v, dtype=float)
-    low, high = loop.vctrl_table_v[0], loop.vctrl_table_v[-1]
+    table_v, table_hz = np.asarray(loop.vctrl_table_v, dtype=float), np.asarray(loop.frequency_table_hz, dtype=float)
+    margin = TABLE_OVERRUN * (table_v[-1] - table_v[0])
+    low, high = table_v[0] - margin, table_v[-1] + margin
     if not np.all(np.isfinite(vctrl_v)) or np.any(vctrl_v < low) or np.any(vctrl_v > high):
         outside = vctrl_v[~((vctrl_v >= low) & (vctrl_v <= high))]
         raise ModelError(f"vctrl reached {outside.flat[0]:.4g} V, outside the tuning table "
-                         f"({low:.4g} to {high:.4g} V)")
-    return np.interp(vctrl_v, loop.vctrl_table_v, loop.frequency_table_hz)
+                         f"({table_v[0]:.4g} to {table_v[-1]:.4g} V, with {margin * 1e3:.0f} mV either side)")
+    inside = np.interp(vctrl_v, table_v, table_hz)
+    below = table_hz[0] + (vctrl_v - table_v[0]) * (table_hz[1] - table_hz[0]) / (table_v[1] - table_v[0])
+    above = table_hz[-1] + (vctrl_v - table_v[-1]) * (table_hz[-1] - table_hz[-2]) / (table_v[-1] - table_v[-2])
+    return np.where(vctrl_v < table_v[0], below, np.where(vctrl_v > table_v[-1], above, inside))
 
 
 def pump_current_a(loop, vctrl_v, up, dn):

@@ -147,6 +147,8 @@ class FeedbackDomain:
         self.gray_sync = 0
         self.gray_last = 0
         self.lost_count = 0
+        self.locked_meta = False
+        self.armed = False
 
     @property
     def rising_gray(self):
@@ -156,8 +158,9 @@ class FeedbackDomain:
     def falling_gray(self):
         return to_gray(self.falling)
 
-    def rise(self, dn, ref_gray):
-        """Rising fb edge with the levels of dn and of the reference Gray count just before it."""
+    def rise(self, ref_gray, locked=False):
+        """Rising fb edge with the levels of the reference Gray count and of the reference-domain lock flag
+        (before ref_lost gates it) just before it."""
         seen = self.gray_sync != self.gray_last
 
         # Flip ref_lost after 8 edges that contradict it
@@ -173,11 +176,14 @@ class FeedbackDomain:
         self.gray_last = self.gray_sync
         self.gray_sync = self.gray_meta
         self.gray_meta = ref_gray & 3
-        self.pump_stop = bool(dn)
+        self.armed = self.locked_meta
+        self.locked_meta = bool(locked)
         self.rising = (self.rising + 1) % COUNTER_MODULUS
 
-    def fall(self):
+    def fall(self, dn=False):
+        """Falling fb edge with the level of dn just before it. The pump stop acts only while armed."""
         self.falling = self.rising
+        self.pump_stop = bool(dn) and self.armed
 
     def count(self, state1, state0):
         return read_count(state1, state0, self.rising, self.falling)

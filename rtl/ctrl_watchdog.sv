@@ -6,12 +6,14 @@ module ctrl_watchdog (
   input  logic       fb,
   input  logic       rst_fb_n,
   input  logic       dn,
+  input  logic       locked,
   input  logic [9:0] rising_sync,
   output logic       pump_stop,
   output logic       ref_lost,
   output logic       fb_stopped
 );
 
+  logic       armed;
   logic [1:0] ref_gray;
   logic [1:0] gray_sync;
   logic [1:0] gray_last;
@@ -29,13 +31,24 @@ module ctrl_watchdog (
       ref_gray <= {ref_gray[0], ~ref_gray[1]};
   end
 
-  // Stop the pump when dn is still high at an fb edge
+  // Arm the pump stop only while locked
+  // Outside lock a DN-side phase error of over half an fb period is common and would hold the pump off.
+  // locked is the reference-domain flag before ref_lost gates it, so a stopped reference leaves it set.
+  ctrl_sync #(.WIDTH(1)) u_lock_sync (
+    .clk   (fb),
+    .rst_n (rst_fb_n),
+    .d     (locked),
+    .q     (armed)
+  );
+
+  // Stop the pump when dn is still high half an fb period after an fb edge
+  // The rising fb edge starts the DN pulse, so dn is sampled on the falling edge to avoid racing it.
   // dn passes one flop only, because a second would let C1 drain for a further fb period.
-  always_ff @(posedge fb or negedge rst_fb_n) begin
+  always_ff @(negedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n)
       pump_stop <= 1'b0;
     else
-      pump_stop <= dn;
+      pump_stop <= dn && armed;
   end
 
   // Watch for reference edges in the fb domain

@@ -100,6 +100,7 @@ module dulgyro_ctrl (
     .fb          (fb),
     .rst_fb_n    (rst_fb_n),
     .dn          (dn),
+    .locked      (locked_ref),
     .rising_sync (rising_sync),
     .pump_stop   (pump_stop),
     .ref_lost    (ref_lost),

@@ -245,6 +245,16 @@ def test_generator_marks_its_files(tmp_path):
     assert plant_cases.strip_provenance(content) == {"corner": "slow", "r_ohm": 12200.0}
 
 
+def test_generator_names_its_command_and_commit(tmp_path):
+    run = tmp_path / "run"
+    made_up_run(run, corners=("fast",))
+    written = plant_cases.generate(run, folder=tmp_path / "cases", corners=("fast",), check=False,
+                                   command="make plant", revision="0123abc")
+    provenance = json.loads(written[0].read_text())["provenance"]
+    assert provenance["command"] == "make plant"
+    assert provenance["commit"] == "0123abc"
+
+
 def test_generator_refuses_missing_and_garbled_runs(tmp_path):
     run = tmp_path / "run"
     made_up_run(run, corners=("typical",))

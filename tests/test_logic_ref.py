@@ -239,10 +239,65 @@ def test_feedback_count_steps_with_every_state():
     for ticks in range(1, 4 * 1024 + 20):
         state = successor[state]
         if state == (1, 1):
-            feedback.rise(False, 0)
+            feedback.rise(0)
         elif state == (0, 0):
             feedback.fall()
         assert feedback.count(*state) == (ticks + 2) % 4096
+
+
+# Pump stop
+def feedback_cycles(feedback, cycles, dn, locked, ref_gray=0):
+    """Whole fb periods with dn, the lock flag and the reference Gray count held; pump_stop after each
+    falling edge."""
+    stops = []
+    for _ in range(cycles):
+        feedback.rise(ref_gray, locked)
+        feedback.fall(dn)
+        stops.append(feedback.pump_stop)
+    return stops
+
+
+def test_pump_stop_ignores_dn_outside_lock():
+    assert feedback_cycles(FeedbackDomain(), 20, dn=True, locked=False) == [False] * 20
+
+
+def test_pump_stop_arms_two_edges_after_lock():
+    feedback = FeedbackDomain()
+    assert feedback_cycles(feedback, 3, dn=True, locked=True) == [False, True, True]
+
+
+def test_pump_stop_samples_dn_on_falling_edge():
+    feedback = FeedbackDomain()
+    feedback_cycles(feedback, 4, dn=False, locked=True)
+    feedback.rise(0, True)
+    assert not feedback.pump_stop
+    feedback.fall(True)
+    assert feedback.pump_stop
+    feedback.rise(0, True)
+    assert feedback.pump_stop
+    feedback.fall(False)
+    assert not feedback.pump_stop
+
+
+def test_pump_stop_disarms_two_edges_after_lock_loss():
+    feedback = FeedbackDomain()
+    feedback_cycles(feedback, 4, dn=True, locked=True)
+    assert feedback_cycles(feedback, 3, dn=True, locked=False) == [True, False, False]
+
+
+def test_stopped_reference_keeps_pump_stop():
+    feedback = FeedbackDomain()
+    gray = 0
+    for _ in range(12):
+        gray = (gray & 1) << 1 | (1 - (gray >> 1))
+        feedback.rise(gray, True)
+        feedback.fall(False)
+    assert not feedback.pump_stop and not feedback.ref_lost
+
+    # The reference domain is frozen, so its Gray count and lock flag hold
+    stops = feedback_cycles(feedback, 12, dn=True, locked=True, ref_gray=gray)
+    assert all(stops)
+    assert feedback.ref_lost
 
 
 # Lock detector
@@ -474,15 +529,20 @@ def test_rtl_matches_reference(tmp_path):
     feedback = FeedbackDomain()
     lines = (tmp_path / "feedback_edges.txt").read_text().splitlines()
     misses = []
+    stopped = ignored = 0
     for number, line in enumerate(lines, 1):
-        kind, dn, gray, rising, falling, stop, lost = line.split()
+        kind, level, gray, rising, falling, stop, lost = line.split()
         if kind == "R":
-            feedback.rise(dn == "1", int(gray))
+            feedback.rise(int(gray), level == "1")
         else:
-            feedback.fall()
+            feedback.fall(level == "1")
+            stopped += feedback.pump_stop
+            ignored += level == "1" and not feedback.pump_stop
         got = (feedback.rising, feedback.falling_gray, int(feedback.pump_stop), int(feedback.ref_lost))
         if got != (int(rising), int(falling), int(stop), int(lost)):
             misses.append(number)
-    print(f"{len(lines)} feedback edges, {len(misses)} mismatches")
+    print(f"{len(lines)} feedback edges, {len(misses)} mismatches, dn high at {stopped} falling edges that "
+          f"stopped the pump and {ignored} that did not")
     assert len(lines) > 40000
+    assert stopped and ignored
     assert not misses, misses[:5]

@@ -199,6 +199,16 @@ def test_disabled_pump_never_settles():
         events.settle_time(loop, VCTRL_LOCK_V, VCTRL_LOCK_V, 0.7e-9, 10e-12, max_cycles=60)
 
 
+def test_vctrl_just_past_the_table_follows_the_end_segment():
+    print("vctrl 1 mV past the table's end takes the end segment's slope")
+    loop = linear_loop(table_v=(1.0, 1.2))
+    end = events.frequency_hz(loop, 1.2)
+    slope = (events.frequency_hz(loop, 1.2) - events.frequency_hz(loop, 1.1)) / 0.1
+    assert float(events.frequency_hz(loop, 1.201)) == pytest.approx(float(end + 0.001 * slope))
+    with pytest.raises(ModelError, match="outside the tuning table"):
+        events.frequency_hz(loop, 1.2 + 0.011)
+
+
 def test_vctrl_beyond_the_tuning_table_raises():
     print("vctrl past the tuning table stops the run")
     loop = linear_loop(table_v=(1.0, 1.2))

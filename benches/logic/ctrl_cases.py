@@ -35,6 +35,14 @@ SEARCH_COUNT_HZ = 12.5e6
 # The drift calibration's default wait, 256 cycles, and the step edge
 CAL_STEP_CYCLES = 257
 
+# fb clock insertion delay into the logic
+FB_INSERTION_S = 0.5e-9
+# Phase and frequency set up at pump enable: fb ahead of the reference by DN_LEAD_S and slow by ENABLE_OFFSET_HZ, so
+# that the DN pulses shrink slowly from there
+DN_LEAD_S = 8.5e-9
+DN_LEAD_RANGE_NS = (6.0, 9.0)
+ENABLE_OFFSET_HZ = -3e6
+
 # Count phase sweep
 # A feedback clock 2.5e-4 off the reference slides through a whole period in 4000 cycles.
 SLIDE = 2.5e-4
@@ -93,17 +101,70 @@ def edges_where(history, port, level, since=0):
     return found
 
 
-def scaled_plant(corner, scale=1.0):
+def scaled_plant(corner, scale=1.0, dn_lead_s=None, enable_offset_hz=0.0):
     """The corner's plant with every band's frequency multiplied by `scale`, which stands for a shift of
-    the oscillator that the temperature tables do not reach."""
+    the oscillator that the temperature tables do not reach.
+
+    With dn_lead_s the plant is set up once, when the pump is enabled: the filter at rest where f is
+    enable_offset_hz from 3.2 GHz, and the reference moved so that the first DN pulse with the pump on lasts
+    dn_lead_s, fb leading the reference by that much."""
     from model.plant import Plant
 
     class ScaledPlant(Plant):
         def _factor(self, band, dac_effective):
             return self.scale * super()._factor(band, dac_effective)
 
-    ScaledPlant.scale = scale
-    return ScaledPlant(load_parameters(PLANT_DIR / f"plant_{corner}.json"))
+    class LeadingPlant(ScaledPlant):
+        lead_s = dn_lead_s
+        offset_hz = enable_offset_hz
+        lead_step = "off"
+        lead_comparisons = None
+        measured_lead_s = None
+
+        def set_controls(self, **controls):
+            releasing = self.controls["pre"] != 0 and controls.get("pre", self.controls["pre"]) == 0
+            super().set_controls(**controls)
+
+            # Rest the filter at the offset frequency when the preset is released
+            # The release marks pump enable even where a pump stop holds cp_en low. The filter is put at rest
+            # because C1 and C2 would otherwise share their charge and move f by tens of MHz.
+            if releasing and self.lead_step == "off":
+                self.lead_step = "enabled"
+                self.settle_at(vctrl_for(self, TARGET_HZ + self.offset_hz))
+                self.enable_hz = self.frequency_hz()
+
+        def next_transition(self):
+            time_s, changes = super().next_transition()
+
+            # Move the reference at an fb edge that starts a DN pulse from an idle PFD
+            # An fb edge that ends an UP pulse is let pass with the reference held, so the next one finds the
+            # PFD idle.
+            if changes.get("fb") == 1 and self.lead_step in ("enabled", "held"):
+                if self._flip_flop["up"]:
+                    self.stop_reference()
+                    self.lead_step = "held"
+                else:
+                    self.start_reference(phase_s=time_s + self.lead_s)
+                    self.lead_step = "moved"
+                    self.lead_comparisons = self.comparisons
+
+            # Take the DN pulse's width from the PFD's own comparison
+            if self.lead_step == "moved" and self.comparisons > self.lead_comparisons:
+                self.measured_lead_s = -self.last_comparison_s
+                self.lead_step = "done"
+            return time_s, changes
+
+    kind = ScaledPlant if dn_lead_s is None else LeadingPlant
+    kind.scale = scale
+    return kind(load_parameters(PLANT_DIR / f"plant_{corner}.json"))
+
+
+def vctrl_for(plant, frequency_hz):
+    """The settled vctrl that gives frequency_hz at the present band and DAC code."""
+    from scipy import optimize
+
+    low, high = (share * plant.vdda for share in CURVE_REACH)
+    return optimize.brentq(lambda vctrl: float(plant.static_frequency_hz(vctrl)) - frequency_hz, low, high, xtol=1e-6)
 
 
 async def started(record, harness):
@@ -114,10 +175,10 @@ async def started(record, harness):
     return harness
 
 
-async def plant_harness(dut, record, plant):
+async def plant_harness(dut, record, plant, delays_s=None):
     from model.logic_ref import ControllerReference
 
-    harness = Harness(dut, plant, reference=ControllerReference)
+    harness = Harness(dut, plant, reference=ControllerReference, delays_s=delays_s)
     harness.history = []
     return await started(record, harness)
 
@@ -171,6 +232,7 @@ async def expect_outputs(record, harness, label, **expected):
 @case(timeout_us=400)
 async def count_phase(dut, record):
     worst_low, worst_high, drops_total, stops_total = 999, -1, 0, 0
+    pump_stops_total, slips_total = 0, 0
     for label, delays, sign in COUNT_PHASE_CONFIGS:
         source = IdealFeedback(fb_frequency_hz=(1 + sign * SLIDE) / REFERENCE_PERIOD_S)
         harness = Harness(dut, source, delays_s=delays, walk_registers=False)
@@ -184,6 +246,7 @@ async def count_phase(dut, record):
 
         # Watch COUNT, the lock flag and the pump gate on every cycle of the slide
         lock_edge = harness.edges
+        fb_rises_before, stops_before = harness.view.fb_rises, harness.pump_stops
         counts, watch = [], {"drops": 0, "stops": 0}
 
         def observe(h):
@@ -197,22 +260,32 @@ async def count_phase(dut, record):
         harness.edge_hooks.append(observe)
         await harness.run(cycles=SLIDE_CYCLES + COUNT_SETTLE_CYCLES)
         harness.edge_hooks.remove(observe)
+
+        # A cycle slip is an fb period gained or lost against the reference over the slide
+        slips = abs((harness.view.fb_rises - fb_rises_before) - (harness.edges - lock_edge))
+        pump_stops = harness.pump_stops - stops_before
         status = await harness.read(STATUS)
 
         low, high = min(counts), max(counts)
         report(dut, record, f"{label}: COUNT {low} to {high} over {len(counts)} cycles, "
                             f"{watch['drops']} cycles unlocked, lol_sticky {int(status_bit(status, 'lol_sticky'))}, "
-                            f"{watch['stops']} cycles with the pump stopped")
+                            f"{watch['stops']} cycles with the pump stopped, {pump_stops} pump stops in {slips} "
+                            f"cycle slips")
         record.check(f"{label}: COUNT within 127 to 129", 127 <= low and high <= 129)
         record.check(f"{label}: no loss of lock", watch["drops"] == 0 and not status_bit(status, "lol_sticky"))
+        record.check(f"{label}: at most one pump stop a cycle slip ({pump_stops} in {slips})", pump_stops <= slips)
         worst_low, worst_high = min(worst_low, low), max(worst_high, high)
         drops_total += watch["drops"]
         stops_total += watch["stops"]
+        pump_stops_total += pump_stops
+        slips_total += slips
 
     record.figure("count_min", worst_low)
     record.figure("count_max", worst_high)
     record.figure("unlocked_cycles", drops_total)
     record.figure("pump_stop_cycles", stops_total)
+    record.figure("pump_stops", pump_stops_total)
+    record.figure("cycle_slips", slips_total)
 
 
 @case(timeout_us=300)
@@ -357,13 +430,21 @@ async def registers(dut, record):
     reference_checks(record, harness)
 
 
-async def cold_start(dut, record, corner):
-    plant = scaled_plant(corner)
+async def cold_start(dut, record, corner, delays_s=None, leading=False):
+    if leading:
+        plant = scaled_plant(corner, dn_lead_s=DN_LEAD_S, enable_offset_hz=ENABLE_OFFSET_HZ)
+    else:
+        plant = scaled_plant(corner)
     report(dut, record, f"cold start on the {corner} plant at {plant.temperature_c:g} C")
-    harness = await plant_harness(dut, record, plant)
+    harness = await plant_harness(dut, record, plant, delays_s)
     lock_us = await acquire(harness)
+    if leading:
+        lead_checks(dut, record, plant)
     record.check("locks", lock_us is not None)
     record.figure("locked", int(lock_us is not None))
+    if delays_s or leading:
+        record.figure("pump_stops", harness.pump_stops)
+        record.check(f"no pump stop before lock ({harness.pump_stops})", harness.pump_stops == 0)
     if lock_us is None:
         reference_checks(record, harness)
         return
@@ -412,6 +493,62 @@ async def cold_start_slow(dut, record):
 @case(timeout_us=400)
 async def cold_start_fast(dut, record):
     await cold_start(dut, record, "fast")
+
+
+def lead_checks(dut, record, plant):
+    lead_ns = None if plant.measured_lead_s is None else round(plant.measured_lead_s * 1e9, 3)
+    offset_mhz = None if plant.lead_step == "off" else round((plant.enable_hz - TARGET_HZ) / 1e6, 3)
+    record.figure("dn_lead_ns", lead_ns)
+    record.figure("enable_offset_mhz", offset_mhz)
+    report(dut, record, f"at pump enable f is {offset_mhz} MHz from 3.2 GHz, and the first DN pulse with the pump "
+                        f"on is {lead_ns} ns wide")
+    low, high = DN_LEAD_RANGE_NS
+    record.check(f"fb leads the reference by {low:g} to {high:g} ns at pump enable",
+                 lead_ns is not None and low <= lead_ns <= high)
+
+
+@case(timeout_us=400)
+async def cold_start_dn_lead(dut, record):
+    await cold_start(dut, record, "typical", leading=True)
+
+
+@case(timeout_us=400)
+async def fb_delay_cold_start(dut, record):
+    await cold_start(dut, record, "typical", delays_s={"fb": FB_INSERTION_S})
+
+
+@case(timeout_us=100)
+async def fb_delay_locked(dut, record):
+    from model.logic_ref import ControllerReference
+
+    harness = Harness(dut, IdealFeedback(), reference=ControllerReference, delays_s={"fb": FB_INSERTION_S},
+                      walk_registers=False)
+    await started(record, harness)
+    report(dut, record, f"manual mode on the ideal feedback, fb {FB_INSERTION_S * 1e9:g} ns late into the logic")
+    await harness.write(CTRL, CTRL_AUTOMATIC | CTRL_MANUAL)
+    locked = await harness.run(cycles=400, until=lambda h: h.outputs["locked"] == 1)
+    record.check("manual mode locks on the ideal feedback", locked)
+    if not locked:
+        reference_checks(record, harness)
+        return
+
+    # Watch the pump gate on every cycle of the lock
+    watch = {"stopped": 0}
+    stops_before = harness.pump_stops
+
+    def observe(h):
+        watch["stopped"] += not h.outputs["cp_en"]
+
+    harness.edge_hooks.append(observe)
+    await harness.run(cycles=SETTLE_CYCLES)
+    harness.edge_hooks.remove(observe)
+    stops = harness.pump_stops - stops_before
+    record.figure("pump_stop_cycles", watch["stopped"])
+    record.figure("pump_stops", stops)
+    report(dut, record, f"{watch['stopped']} of {SETTLE_CYCLES} cycles with the pump stopped, {stops} pump stops")
+    record.check(f"the pump runs on every cycle of {SETTLE_CYCLES} while locked", watch["stopped"] == 0 and stops == 0)
+    record.check("still locked", harness.outputs["locked"] == 1)
+    reference_checks(record, harness)
 
 
 def solve_scale(plant, band, dac, vctrl_v):
@@ -585,7 +722,7 @@ async def reference_stop(dut, record):
     harness.fb_history = []
     await harness.run(cycles=8)
     last_edge_s = harness.event_time_s
-    fb_before = [time_s for time_s, _ in harness.fb_history]
+    fb_before = [time_s for time_s, edge, _ in harness.fb_history if edge == "rise"]
     fb_period_s = (fb_before[-1] - fb_before[0]) / (len(fb_before) - 1)
     missing_s = last_edge_s + plant.period_s
     harness.fb_history = []
@@ -593,13 +730,16 @@ async def reference_stop(dut, record):
     await harness.run(duration_s=2e-6)
     held_error = 100.0 * (plant.frequency_hz() / TARGET_HZ - 1)
 
-    # Pump stop, ref_lost and locked in the feedback domain, the fb edge paired with the last
+    # Pump stop on either fb edge; ref_lost and locked on the rising edges, the one paired with the last
     # reference edge left out
-    rows = [(time_s, outputs) for time_s, outputs in harness.fb_history if time_s > last_edge_s + 0.5 * fb_period_s]
+    edges = [(time_s, edge, levels) for time_s, edge, levels in harness.fb_history if time_s > last_edge_s]
+    rows = [(time_s, levels) for time_s, edge, levels in edges
+            if edge == "rise" and time_s > last_edge_s + 0.5 * fb_period_s]
     fb_edges = [time_s for time_s, _ in rows]
-    pump_off = next((time_s for time_s, outputs in rows if not outputs["cp_en"]), None)
-    lost_at = next((time_s for time_s, outputs in rows if outputs["ref_lost"]), None)
-    unlocked_at = next((time_s for time_s, outputs in rows if not outputs["locked"]), None)
+    dn_held = next((time_s for time_s, edge, levels in edges if edge == "fall" and levels["dn"]), None)
+    pump_off = next((time_s for time_s, _, levels in edges if not levels["cp_en"]), None)
+    lost_at = next((time_s for time_s, levels in rows if levels["ref_lost"]), None)
+    unlocked_at = next((time_s for time_s, levels in rows if not levels["locked"]), None)
     edges_to_lost = None if lost_at is None else fb_edges.index(lost_at) + 1
     record.figure("pump_stop_ns", None if pump_off is None else round((pump_off - missing_s) * 1e9, 3))
     record.figure("fb_cycles_to_ref_lost", edges_to_lost)
@@ -607,15 +747,18 @@ async def reference_stop(dut, record):
     report(dut, record, f"pump off {record.figures['pump_stop_ns']} ns after the first missing edge "
                         f"(fb period {fb_period_s * 1e9:.3f} ns before the stop, "
                         f"{(fb_edges[1] - fb_edges[0]) * 1e9:.3f} ns after it), "
+                        f"dn first high at a falling fb edge "
+                        f"{None if dn_held is None else round((dn_held - missing_s) * 1e9, 3)} ns after it, "
                         f"ref_lost {edges_to_lost} fb cycles after the last reference edge, "
                         f"f {held_error:+.3f}% after 2 us")
-    record.check("cp_en falls at the fb edge one fb period after the first missing edge",
-                 pump_off is not None and len(fb_edges) > 1 and pump_off == fb_edges[1])
+    record.check("cp_en falls at the first falling fb edge with dn still high, within one reference period of "
+                 "the first missing edge",
+                 pump_off is not None and pump_off == dn_held and missing_s < pump_off <= missing_s + plant.period_s)
     record.check("ref_lost rises 8 fb cycles after the last reference edge, plus at most the 2 of its "
                  "synchroniser", edges_to_lost is not None and 8 <= edges_to_lost <= 10)
     record.check("locked falls with ref_lost", unlocked_at is not None and unlocked_at == lost_at)
     record.check("cp_en stays low while the reference is stopped",
-                 pump_off is not None and all(not outputs["cp_en"] for time_s, outputs in rows if time_s > pump_off))
+                 pump_off is not None and all(not levels["cp_en"] for time_s, _, levels in edges if time_s > pump_off))
     record.check("the held frequency is within 1.3% of 3.2 GHz", abs(held_error) <= 1.3)
     harness.fb_history = None
 

@@ -8,6 +8,7 @@ from stimulus import (CONTROL_PORTS, INPUT_PORTS, OUTPUT_PORTS, FeedbackView, In
 
 FB_DOMAIN_PORTS = ("cp_en", "locked", "ref_lost")
 GATED_PORTS = ("cp_en", "locked")
+STOP_SIGNAL = "pump_stop"
 MISMATCH_LOG = 20
 
 # After rst_n rises, the reference-domain reset synchroniser holds the logic for two more edges.
@@ -53,12 +54,16 @@ class Harness:
         self.mismatch_log = []
         self.edge_hooks = []
         self.history = None
+        # Rows of (time, "rise" or "fall", fb-domain outputs and dn just before the fb edge)
         self.fb_history = None
+        self.pump_stop = 0
+        self.pump_stops = 0
         self.event_time_s = 0.0
         self.last_rdata = None
         self.log = dut._log
         self.input_handles = {signal: getattr(dut, port) for signal, port in INPUT_PORTS.items()}
         self.output_handles = {port: getattr(dut, port) for port in OUTPUT_PORTS}
+        self.stop_handle = self._internal(STOP_SIGNAL)
         self.reference_handles = {}
         if reference is not None:
             self.reference_handles = {port: self._internal(f"{port}_ref") for port in GATED_PORTS}
@@ -66,12 +71,12 @@ class Harness:
     # Drive and read
 
     def _internal(self, name):
-        """A reference-domain signal inside the top level, before its feedback-domain gate."""
+        """A signal inside the top level: a reference-domain value before its feedback-domain gate, or
+        the gate itself."""
         try:
             return getattr(self.dut, name)
         except AttributeError:
-            raise HarnessError(f"{self.dut._name} has no signal {name}, so its reference-domain value "
-                               f"cannot be compared") from None
+            raise HarnessError(f"{self.dut._name} has no signal {name}, so it cannot be watched") from None
 
     def _write(self, signal, level):
         self.input_handles[signal].value = level
@@ -188,12 +193,14 @@ class Harness:
         await Timer(max(when_ps - now, 1), "ps")
         self.event_time_s = (max(when_ps, now + 1) - self.schedule.offset_ps) * 1e-12
 
-        rising = falling = fb_rising = False
+        rising = falling = False
+        fb_edge = None
         for signal, level in group:
             if signal == "ref_in" and level != self.levels["ref_in"]:
                 rising, falling = bool(level), not level
-            elif signal == "fb" and level and not self.levels["fb"]:
-                fb_rising = True
+            elif signal == "fb" and level != self.levels["fb"]:
+                fb_edge = "rise" if level else "fall"
+        dn_before = self.levels["dn"]
         if rising:
             captured = self._capture() if self.reference is not None else None
             driven_registers = self.register_inputs
@@ -213,8 +220,8 @@ class Harness:
             if inputs != self.register_inputs:
                 self._write_registers(inputs)
 
-        # Only the two clocks move an output: the reference every output, fb the pump and lock flags
-        if not (rising or fb_rising):
+        # Only the two clocks move an output: the reference every output, either fb edge the pump and lock flags
+        if not (rising or fb_edge):
             return False
         await ReadOnly()
         if rising:
@@ -222,8 +229,11 @@ class Harness:
         else:
             for port in FB_DOMAIN_PORTS:
                 self.outputs[port] = read_port(self.output_handles[port])
+            self._watch_stop()
             if self.fb_history is not None:
-                self.fb_history.append((self.event_time_s, {port: self.outputs[port] for port in FB_DOMAIN_PORTS}))
+                levels = {port: self.outputs[port] for port in FB_DOMAIN_PORTS}
+                levels["dn"] = dn_before
+                self.fb_history.append((self.event_time_s, fb_edge, levels))
         self._pass_controls()
         if not rising:
             return False
@@ -238,6 +248,13 @@ class Harness:
         for hook in list(self.edge_hooks):
             hook(self)
         return True
+
+    def _watch_stop(self):
+        """Count the rising edges of the pump stop."""
+        stop = read_port(self.stop_handle)
+        if stop == 1 and self.pump_stop == 0:
+            self.pump_stops += 1
+        self.pump_stop = stop
 
     # Reference model
 

@@ -26,7 +26,9 @@ module sequence_tb;
   logic       osc_run = 1'b1;
   logic       count_fault = 1'b0;
   int         perr_mode = 0;
+  int         dn_mode = 0;
   int         seed = 7;
+  int         dn_seed = 11;
   logic [3:0] read_addr = 4'd0;
   int         edges = 0;
   int         log_file;
@@ -83,6 +85,13 @@ module sequence_tb;
     seed = seed + 1;
   end
 
+  // Random DN levels, changing at even picoseconds and so never with an fb edge
+  always @(negedge clk_ref) begin
+    if (dn_mode == 1)
+      dn <= ($urandom(dn_seed) % 2) == 0;
+    dn_seed = dn_seed + 1;
+  end
+
   // Log the reference edges
   always @(posedge clk_ref) begin
     logic       active, perr_level, win_hi_level, win_lo_level, lost_level, we_level;
@@ -113,26 +122,27 @@ module sequence_tb;
     end
   end
 
-  // Log the feedback edges
+  // Log the feedback edges: the lock flag before a rising edge, dn before a falling one
   always @(posedge fb) begin
-    logic       active, dn_level;
+    logic       active, locked_level;
     logic [1:0] gray_level;
-    active     = dut.rst_fb_n;
-    dn_level   = dn;
-    gray_level = dut.u_watchdog.ref_gray;
+    active       = dut.rst_fb_n;
+    locked_level = dut.locked_ref;
+    gray_level   = dut.u_watchdog.ref_gray;
     #1;
     if (active)
-      $fdisplay(fb_file, "R %0d %0d %0d %0d %0d %0d", dn_level, gray_level, dut.u_counter.rising_binary,
+      $fdisplay(fb_file, "R %0d %0d %0d %0d %0d %0d", locked_level, gray_level, dut.u_counter.rising_binary,
                 dut.u_counter.falling_gray, dut.u_watchdog.pump_stop, ref_lost);
   end
 
   always @(negedge fb) begin
-    logic active;
-    active = dut.rst_fb_n;
+    logic active, dn_level;
+    active   = dut.rst_fb_n;
+    dn_level = dn;
     #1;
     if (active)
-      $fdisplay(fb_file, "F 0 0 %0d %0d %0d %0d", dut.u_counter.rising_binary, dut.u_counter.falling_gray,
-                dut.u_watchdog.pump_stop, ref_lost);
+      $fdisplay(fb_file, "F %0d 0 %0d %0d %0d %0d", dn_level, dut.u_counter.rising_binary,
+                dut.u_counter.falling_gray, dut.u_watchdog.pump_stop, ref_lost);
   end
 
   // Stimulus helpers
@@ -178,10 +188,18 @@ module sequence_tb;
     rst_n = 1'b1;
     wait_step(3'd5, 3000);
     perr_mode = 1;
+    dn_mode   = 1;
     tick(150);
     perr_mode = 0;
     wait_step(3'd6, 500);
     $display("cold start locked at edge %0d, band %0d, icp %0d", edges, band, icp);
+
+    // Random DN while locked, then quiet
+    tick(200);
+    dn_mode = 0;
+    @(negedge clk_ref);
+    dn = 1'b0;
+    $display("random dn done at edge %0d", edges);
 
     // Drift steps both ways
     write(4'd6, 8'd5);

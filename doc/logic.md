@@ -75,7 +75,11 @@ Loss of lock clears `locked` and sets `lol_sticky`. With `relock_enable` the seq
 
 ### Reference stopped
 
-The feedback domain samples `dn` on each rising edge of `fb`. In lock `dn` is low just before an `fb` edge, so `dn` still high at an `fb` edge means that no reference edge came in a whole feedback period: `cp_en` is forced low at once, and C1 holds vctrl. The flag clears at the first `fb` edge after the reference returns. The same rule also fires on a cycle slip while `fb` runs faster than the reference during acquisition, which turns the pump off for one feedback period a slip. The feedback domain also counts `fb` edges against a 2-bit Gray count of reference edges, and `ref_lost` flips after 8 consecutive `fb` edges that contradict it: it sets 10 to 11 feedback cycles after the last reference edge and clears 8 after the reference returns, so the reference domain is sure to see it. `ref_lost` forces `locked` low without the reference clock. When the reference returns, the reference domain sees `ref_lost`, sets the sticky STATUS bits and treats it as a loss of lock.
+While locked, the feedback domain samples `dn` on each falling edge of `fb`, half a feedback period after the rising edge that starts the PFD's DN pulse. In lock that pulse ends within about 1 ns, so `dn` still high at a falling edge means that the reference edge is missing: `cp_en` is forced low at that edge, within one reference period of the first missing reference edge, and C1 holds vctrl after losing at most about 80 mV (1.3% of f) to the DN current. `dn` passes a single flop, because a second would let C1 drain for a further feedback period. The rising edge cannot be used, because DN rises only 271 to 530 ps after it (fast to slow), and a clock insertion delay of that order into the logic would catch the new pulse on every cycle and hold the pump off.
+
+The stop is armed only while the reference domain's `locked` flag is set. The flag is taken before `ref_lost` gates it and reaches the feedback domain through a two-flop synchroniser on `fb`. A stopped reference freezes it, so the stop stays armed. Outside lock a DN pulse longer than half a feedback period is normal, for example while the pump is first enabled, and it does not stop the pump. The stop clears at the first falling `fb` edge with `dn` low, or at the first one after `locked` has fallen and passed the synchroniser.
+
+The feedback domain also counts `fb` edges against a 2-bit Gray count of reference edges, and `ref_lost` flips after 8 consecutive `fb` edges that contradict it: it sets 10 to 11 feedback cycles after the last reference edge and clears 8 after the reference returns, so the reference domain is sure to see it. `ref_lost` forces `locked` low without the reference clock. When the reference returns, the reference domain sees `ref_lost`, sets the sticky STATUS bits and treats it as a loss of lock.
 
 ## Drift calibration
 

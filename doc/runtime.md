@@ -1,6 +1,6 @@
 # Run time of the benches
 
-Every time below is CPU time of one ngspice thread a run, on the schematic. Where a figure comes from a run made outside the CI run, the run is named; those runs were made on the working tree of commit 8411de3 with the drawn core, on an 8-core machine that other simulations shared.
+Every time below is CPU time of one ngspice thread a run, on the schematic. Commits 775ceb1, 1ac543f, bfbedce and b9d0249, named below, were made on working trees whose commits did not reach main; their work reached main together, as the tree of b9d0249, in the commit that adds this sentence. Where a figure comes from a run made outside the CI run, the run is named; those runs were made on the working tree of commit 8411de3 with the drawn core, on an 8-core machine that other simulations shared.
 
 ## The loop bench
 
@@ -55,7 +55,7 @@ Every figure lies within 0.111% of its 100 ns run, against the check's 0.3%; wit
 
 ## The logic bench
 
-The `logic` bench runs once, with no corner: the reset test, then eleven cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s; with the gain calibration's 2 us preset waits it took 84.1 CPU-s (`signoff sim signoff/dulgyro.toml logic`, working tree that became 6cdbdd2). The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
+The `logic` bench runs once, with no corner: the reset test, then fourteen cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s; with the gain calibration's 2 us preset waits it took 84.1 CPU-s (`signoff sim signoff/dulgyro.toml logic`, working tree that became 6cdbdd2). With the three cases of the falling-edge pump stop, and the harness reading both `fb` edges, it took 106.1 and 124.1 CPU-s in two runs of the same tree on a shared machine, against 89.8 CPU-s before (runs `v6_logic` and `v6_logic_before`). The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
 
 ## Every bench at every point
 
@@ -98,3 +98,60 @@ The clean-clone run of `.ci/run` on commit c82023a (8 cores, empty HOME, nothing
 ## A smaller machine
 
 The rows' benches of the run of 96d6b17 add up to about 19,500 CPU-s (325 CPU-minutes) and the planted faults to about 3,800 more, so on 2 cores CI would take at least 194 minutes of wall time, over the 120-minute hard limit, and its runs together are over the 200 CPU-minutes that they may take once the two-run method is in. The `osc` bench (7,714 CPU-s), the `model` bench (4,170 CPU-s, and again under the C1 fault) and the `loop` bench (3,532 CPU-s) are most of it. It stands in the pending list.
+
+## Budget for two cores
+
+CI must come within 200 CPU-minutes (12,000 CPU-s) for its runs together, planted faults included, so that a 2-core machine finishes inside the 120 minutes that CI may take. The clean-clone run of commit 321a570 took 27,657 CPU-s. The table gives each bench and fault its share of the 200 minutes, summed over its corners, and the lever that is to bring it there. Figures are from the table "Every bench at every point" above, and the levers' savings are estimates from the same record.
+
+| Bench or fault | Now (CPU-s) | Budget (CPU-s) | Lever |
+|---|---|---|---|
+| `osc`, nine points | 9,306 | 3,000 | Settle once a point and step band and vctrl within one transient, since the core's heat hardly moves with them (about 1,800 s); the codes, tails and supplies keep their settles. Judge the rows at the points that set them (slow 125 C and fast -40 C for reach and band overlap, every corner at 25 C for the rest) and leave the other temperatures to `make crossings` |
+| `model` | 4,790 | 2,400 | The oscillator at the two other temperatures from short settled runs of the lock point alone, instead of each temperature's own ramp, and six bias points for the oscillator's `.noise` instead of twelve |
+| `loop` | 4,223 | 2,400 | Seven vctrl values for the 3 ns tuning curve instead of thirteen, and the pump and PFD figures at the chosen code alone |
+| `spur` | 1,713 | 900 | One settled run a corner with the pump's leakage and mismatch stepped within it |
+| `dac` | 1,498 | 600 | The code sweep at 25 C in one transient, and the other temperatures only for the end codes |
+| `pump`, `hold`, `divider`, `divider_fast`, `div2`, `buffer`, `bias` | 1,288 | 1,000 | The divider bench's count window shortened to the cycles that the count needs |
+| `logic` | 120 | 150 | none, it is small |
+| `loop_gain` (rows) | about 2,600 | 600 | The 3 ns curve in place of the warm ramp (a fifth of its CPU time, within about 0.4% of the settled curve at the ends of the middle half) |
+| C1 fault (`lpf_c1_third`) | about 3,600 (about 7,000 in the run of 1ac543f) | 300 | Built: the short `loop_gain` bench with a row of the project's own, about 2,400 CPU-s over three corners (section "The C1 fault's short bench"); the rest is to come from the 3 ns curve in place of the warm ramp |
+| crossed-latch fault (`cml_div2_crossed_latch`) | about 30 | 30 | none |
+| reversed drift-step fault | about 120 | 150 | none |
+| layout fault (not built) | | 450 | the extraction of the core alone, and LVS, with no simulation |
+| Sum | 27,657 (with the run's overheads) | 11,980 | |
+
+The first step, to 300 CPU-minutes, is the C1 fault's short bench and the oscillator bench's single settle a point (about 5,400 CPU-s together). No warm start may be shorter than `make warmcheck` shows within 0.3%, so each lever on the oscillator runs is checked there before it lands.
+
+## Clean-clone runs of commits 775ceb1 and 1ac543f
+
+The clean-clone run of commit 775ceb1 started here at 19:19 was stopped with its session before its verdict. The run at landing of the same commit failed after 6,423 s (exit 2, `SIGNOFF FAIL` on `spec`, planted faults passed in 1,739 s); only the end of its output is on record.
+
+The clean-clone `.ci/run` of commit 1ac543f (same circuits and benches as 775ceb1; 8 cores, empty HOME, under `/usr/bin/time -v`; a `make biasoff` enable run at nice 19 and, for its last 30 minutes, a few runs by hand shared the machine) took 95.1 minutes (22:38:51 to 00:13:55) and failed: `ERROR spec`, the rows 4,464 s and the three planted faults 1,202 s, each one caught. `/usr/bin/time` gave 37,580 s of user and 111 s of system time, 628 CPU-minutes. The `osc` bench at fast 125 C had not finished after its 45 minutes, and `bandwidth_high` was met at slow while it stood in the pending list (failure note "CI: a row's bench ran past its wall-clock time-out"). The rows ran up to 17 ngspice threads on the 8 cores. CPU time of each command bench as it printed it:
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| `osc` at -40, 25 and 125 C | 1,380, 1,066, 1,791 s | 1,178, 1,226, 1,580 s | 1,438, 1,779 s, and 1,739 s alone (run `osc_f125`, not finished in CI) |
+| `model` | 1,937 s | 2,360 s | 2,717 s |
+| `loop` (two-run method) | 1,610 s | 1,836 s | 1,899 s |
+| `dac` at -40, 25 and 125 C | 260, 328, 207 s | 342, 160, 39 s | 255, 140, 207 s |
+| `logic` (no corner) | 171 s | | |
+
+Wall times in that run, from each run's start to its last line: `osc` points 17 to 44 minutes (fast 125 C stopped at 45), `loop` 29 to 33, `model` 17 to 25, `spur` 16 to 18, every deck bench under 6. The `model` bench is over the 30 CPU-minutes that a CI bench may take at its corner at every corner, and the `osc` points at typical 125 C and fast 25 C are within 10 CPU-s of it.
+
+## Clean-clone run of commit bfbedce
+
+The clean-clone `.ci/run` of commit bfbedce (8 cores, empty HOME, under `/usr/bin/time -v`; the `make biasoff` enable run at nice 19 shared the machine) took 84.1 minutes (00:27:55 to 01:51:58): exit 0, SIGNOFF OPEN, the rows 4,031 s and the three planted faults 983 s, each one caught. `/usr/bin/time` gave 32,899 s of user and 84 s of system time, 550 CPU-minutes. CPU time of each command bench as it printed it:
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| `osc` at -40, 25 and 125 C | 967, 730, 1,326 s | 809, 860, 1,181 s | 1,018, 1,318, 1,937 s |
+| `model` | 1,591 s | 1,991 s | 2,415 s |
+| `loop` (two-run method) | 1,518 s | 1,739 s | 1,849 s |
+| `loop_gain` | 892 s | 1,079 s | 1,154 s |
+| `dac` at -40, 25 and 125 C | 213, 276, 172 s | 293, 145, 34 s | 260, 140, 224 s |
+| `logic` (no corner) | 148 s | | |
+
+Under the C1 fault the `loop_gain` bench took 700, 814 and 890 CPU-s and gave 49.5, 52.7 and 44.4 deg at typical, slow and fast. The longest wall times were the `osc` point at fast 125 C (42 minutes of its 60), the `loop` bench (27 to 32 of 45), the `model` bench (21 of 40) and `spur` (16 of 30). Over the 30 CPU-minutes that a CI bench may take at its corner are the `osc` point at fast 125 C (1,937 CPU-s, 1,739 alone in run `osc_f125`) and the `model` bench at slow and fast. The same benches took 37,690 CPU-s in the run of 1ac543f on a more loaded machine; the CPU time of a run grows with the load.
+
+## The C1 fault's short bench
+
+The planted C1 fault (`tests/faults/lpf_c1_third.patch`) is judged on `loop_gain_phase_margin`, a row of the project's own from the `loop_gain` bench (`benches/loop_gain.py`): the model bench's pump, PFD, lock-point search, warm tuning curve, one settled cycle for the tank's common mode, divider latency and filter, into the same sampled loop gain, without the noise, drift, preset and plant runs. At typical it gave the model bench's figures to the last digit (66.710 deg, 4.434 and 5.437 MHz) in 855 CPU-s (run `lg_typ`, schematic), and under the fault 49.517 deg in 753 CPU-s (run `c1_typ` on a copy with the patch applied), against about 2,000 to 2,700 CPU-s a corner for the whole `model` bench. In the clean-clone run of commit bfbedce it took 3,125 CPU-s in the rows and 2,404 CPU-s under the fault, against about 7,000 CPU-s for the `model` bench under the fault in the run of 1ac543f, and the faults took 983 s of wall time against 1,202 s.

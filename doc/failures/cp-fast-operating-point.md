@@ -140,3 +140,7 @@ With that last sizing the whole bench's `.op` deck at fast solved in 77 s with i
 With this buffer the spur bench gives a static offset of 17.1 ps at typical and 4.6 ps at fast, and a reference spur of -58.5 and -55.6 dBc (`spur_main`, schematic, worst of icp codes 0 and 31), against 9.3 and 10.7 ps and -60.9 and -57.8 dBc with the 5-transistor buffer. Both rows stay met. The bench now solves with KLU, which takes its run at fast from over 30 minutes on a loaded machine to a few minutes (see "Pump bench: the run at fast outlasts its 30 minutes").
 
 The pump current and the perr threshold at fast, and the slow corner's operating point by dynamic gmin stepping, are the next steps.
+
+## Seventh attempt
+
+The bench now takes its operating point by `optran` (a 3 us transient from rest), and signoff notes that at every corner. Operating-point decks cut from the clean-clone CI run of commit 1ac543f (the bench's own deck with `op` in place of `optran` and the transient, schematic) found: at typical the operating point converges by dynamic gmin stepping; at slow gmin stepping fails with a singular matrix at the inner node of the PFD's rppd `R1` and at the noise node of the bias cell's `MV1`; at fast gmin and source stepping fail and the transient search stops with a singular matrix at the inner node of the bias cell's rppd `RC`. At slow and fast ngspice also reports a NaN in the HBTs' self-heating limiter during the search. A `.nodeset` of eleven nodes of each of the five bias cells (`pg`, `q2c`, `vb`, `ne`, `pv`, `vs1`, `vs2`, `sx`, `nh`, `nv`, `ph`) at their values in the transient solution did not help at fast. The `optran` start stays, and the node is not found; the next step is an operating-point deck of one bias cell with one pump at fast.

@@ -33,6 +33,8 @@ A thick-oxide PMOS from the floating collector to ground with its gate on the bl
 
 An inverter of `en` drove series hv PMOS switches into the collectors of Q2, Q7 and Q8, with pull-downs on the collectors (trial netlist `build/ha_work/try/bias_dvbe.spice`). With the bias off every HBT of the cell stayed under 27%, with no added current, and the enabled outputs moved by under 0.05%. The start-up on the 10 us ramp slowed from 6.4 to 8.8 us at typical, and at slow 125 C the start-up transient stopped with "timestep too small" in XQ1 at every supply from 2.375 to 2.625 V (runs `build/ha_work/on`). It is not kept.
 
-## What is left
+## Fix: switched rails
 
-A clamp on one node cannot hold a CML block, because pulling the bases or emitters of its pairs down would take milliamperes through 0.3 to 0.8 kOhm loads. Each CML block needs a switched local rail like the core's (a thick-oxide header, off and its rail pulled to ground while the block's bias is absent, released by that bias), and bias_dvbe needs its switched collectors with a start-up that converges at slow 125 C. Neither is built, and the row stays in `signoff/pending` under `bias_off`.
+A clamp on one node cannot hold a CML block, because pulling the bases or emitters of its pairs down would take milliamperes through 0.3 to 0.8 kOhm loads. Each of `cml_buf`, `cml_div2` and `cml2cmos` therefore runs from a local rail behind a thick-oxide header, which is off, with its rail at ground, while the block's own bias current is absent, and which that current releases. `bias_dvbe` runs from a rail that `en` switches through a slewed header, with a stronger start-up so that no HBT exceeds its enabled Vce while the rail rises (doc "Oscillator core with its bias off", sections "Bias cell with a switched rail" and "CML blocks with switched rails").
+
+With them, each block alone stays at 27% or less on any HBT with its bias off, and in `make biasoff` (runs `build/biasoff/slow_hot_high` and `build/biasoff/fast`, schematic) every block but the core stays at or below 72.3%, the kit logic cells at 95.5%. The core's QB2 on a 1 us supply ramp is a separate failure (failure note "aivco_core: tap reference held off by CB during a fast supply ramp").
