@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 """Loop gain alone: bandwidth and phase margin at the corner, without the noise, drift and plant runs
 
-The model bench's sampled loop gain, from the same runs that it takes for the gain: the pump currents
-at the measured codes, the PFD's clock-to-UP time, the lock-point search and the warm tuning curve,
-one settled cycle of the core at the lock point for the tank's common mode, the divider chain's
+The model bench's sampled loop gain, from the runs that it takes for the gain: the pump currents
+at the measured codes, the PFD's clock-to-UP time, the lock-point search, the tuning curve from 3 ns
+runs in place of the warm ramp (as the loop bench takes it), one settled cycle of the core at the lock point for the tank's common mode, the divider chain's
 latency at that swing and common mode, and the loop filter read from the netlist with the vctrl load
 at the lock point. The pump code comes from the logic's own rule at the presets, as in the model bench.
 
     loop gain  T(s) = Icp Kvco Z(s) e^(-s t_d) / (N s),  sampled at the 100 MHz reference
 
-Every figure comes from the schematic at the corner. The bench prints the same bandwidth and phase
-margin as the model bench, at a quarter of its runs, so that a fault in the filter or the pump is
-judged without the noise and temperature runs.
+Every figure comes from the schematic at the corner. The bench prints the model bench's bandwidth and
+phase margin, but for the gain of the short runs against the warm ramp's, at a fraction of its runs, so
+that a fault in the filter or the pump is judged without the noise, temperature and ramp runs.
 """
 
 import os
@@ -66,7 +66,7 @@ def main():
         filter_job = pool.submit(filter_values.filter_values, corner, band, share * vdda)
         common_job = pool.submit(tank_common_mode, environment, corner["directory"] / "cycle", band, share)
         try:
-            tuned = tuning.curve_at(environment, band, share, kvco_fixed)
+            tuned = tuning.curve_at(environment, band, share, kvco_fixed, warm=False)
         except tuning.TuningError as error:
             raise model_bench.BenchError(str(error)) from None
         tuning.report(tuned)

@@ -112,8 +112,8 @@ CI must come within 200 CPU-minutes (12,000 CPU-s) for its runs together, plante
 | `dac` | 1,498 | 600 | The code sweep at 25 C in one transient, and the other temperatures only for the end codes |
 | `pump`, `hold`, `divider`, `divider_fast`, `div2`, `buffer`, `bias` | 1,288 | 1,000 | The divider bench's count window shortened to the cycles that the count needs |
 | `logic` | 120 | 150 | none, it is small |
-| `loop_gain` (rows) | about 2,600 | 600 | The 3 ns curve in place of the warm ramp (a fifth of its CPU time, within about 0.4% of the settled curve at the ends of the middle half) |
-| C1 fault (`lpf_c1_third`) | about 3,600 (about 7,000 in the run of 1ac543f) | 300 | Built: the short `loop_gain` bench with a row of the project's own, about 2,400 CPU-s over three corners (section "The C1 fault's short bench"); the rest is to come from the 3 ns curve in place of the warm ramp |
+| `loop_gain` (rows) | about 2,600 | 600 | Built: the 3 ns curve in place of the warm ramp, 1,431 CPU-s over three corners (section "The C1 fault's short bench"); the rest is to come from fewer pump codes and a shorter lock-point search |
+| C1 fault (`lpf_c1_third`) | about 3,600 (about 7,000 in the run of 1ac543f) | 300 | Built: the short `loop_gain` bench with a row of the project's own, about 2,400 CPU-s over three corners (section "The C1 fault's short bench"); and with the 3 ns curve in place of the warm ramp 1,423 CPU-s |
 | crossed-latch fault (`cml_div2_crossed_latch`) | about 30 | 30 | none |
 | reversed drift-step fault | about 120 | 150 | none |
 | layout fault (not built) | | 450 | the extraction of the core alone, and LVS, with no simulation |
@@ -154,4 +154,14 @@ Under the C1 fault the `loop_gain` bench took 700, 814 and 890 CPU-s and gave 49
 
 ## The C1 fault's short bench
 
-The planted C1 fault (`tests/faults/lpf_c1_third.patch`) is judged on `loop_gain_phase_margin`, a row of the project's own from the `loop_gain` bench (`benches/loop_gain.py`): the model bench's pump, PFD, lock-point search, warm tuning curve, one settled cycle for the tank's common mode, divider latency and filter, into the same sampled loop gain, without the noise, drift, preset and plant runs. At typical it gave the model bench's figures to the last digit (66.710 deg, 4.434 and 5.437 MHz) in 855 CPU-s (run `lg_typ`, schematic), and under the fault 49.517 deg in 753 CPU-s (run `c1_typ` on a copy with the patch applied), against about 2,000 to 2,700 CPU-s a corner for the whole `model` bench. In the clean-clone run of commit bfbedce it took 3,125 CPU-s in the rows and 2,404 CPU-s under the fault, against about 7,000 CPU-s for the `model` bench under the fault in the run of 1ac543f, and the faults took 983 s of wall time against 1,202 s.
+The planted C1 fault (`tests/faults/lpf_c1_third.patch`) is judged on `loop_gain_phase_margin`, a row of the project's own from the `loop_gain` bench (`benches/loop_gain.py`): the model bench's pump, PFD, lock-point search, a tuning curve (the warm ramp until the change below), one settled cycle for the tank's common mode, divider latency and filter, into the same sampled loop gain, without the noise, drift, preset and plant runs. At typical it gave the model bench's figures to the last digit (66.710 deg, 4.434 and 5.437 MHz) in 855 CPU-s (run `lg_typ`, schematic), and under the fault 49.517 deg in 753 CPU-s (run `c1_typ` on a copy with the patch applied), against about 2,000 to 2,700 CPU-s a corner for the whole `model` bench. In the clean-clone run of commit bfbedce it took 3,125 CPU-s in the rows and 2,404 CPU-s under the fault, against about 7,000 CPU-s for the `model` bench under the fault in the run of 1ac543f, and the faults took 983 s of wall time against 1,202 s.
+
+The bench now takes its tuning curve and the gain at the lock point from the 3 ns runs, as the `loop` bench does, in place of the warm ramp's two transients (`benches/loop_gain.py`; runs `lg_slow_3ns` and `lg_tf_3ns`, and `lg_slow_3ns_c1` and `lg_tf_3ns_c1` on a copy with the C1 patch applied, schematic, on a machine that other runs shared):
+
+| Corner | Phase margin, warm ramp (run of bfbedce) | Phase margin, 3 ns curve | Under the C1 fault, 3 ns curve | CPU-s, rows | CPU-s, under the fault |
+|---|---|---|---|---|---|
+| typical | 66.7 deg | 66.39 deg | 49.07 deg | 374 (892 before) | 378 (700 before) |
+| slow | 65.2 deg | 64.99 deg | 52.63 deg | 557 (1,079 before) | 555 (814 before) |
+| fast | 65.5 deg | 65.14 deg | 43.55 deg | 499 (1,154 before) | 490 (890 before) |
+
+The 3 ns curve moves the phase margin by at most 0.4 deg and picks icp code 16 at typical against 17 from the ramp, and the fault is still caught at every corner. The bench's bandwidth figures are no row, and the `model` bench still gives the bandwidth rows from the warm ramp.
