@@ -152,6 +152,12 @@ The clean-clone `.ci/run` of commit bfbedce (8 cores, empty HOME, under `/usr/bi
 
 Under the C1 fault the `loop_gain` bench took 700, 814 and 890 CPU-s and gave 49.5, 52.7 and 44.4 deg at typical, slow and fast. The longest wall times were the `osc` point at fast 125 C (42 minutes of its 60), the `loop` bench (27 to 32 of 45), the `model` bench (21 of 40) and `spur` (16 of 30). Over the 30 CPU-minutes that a CI bench may take at its corner are the `osc` point at fast 125 C (1,937 CPU-s, 1,739 alone in run `osc_f125`) and the `model` bench at slow and fast. The same benches took 37,690 CPU-s in the run of 1ac543f on a more loaded machine; the CPU time of a run grows with the load.
 
+## The oscillator bench at fast 125 C
+
+The point that takes the longest, run alone on the tree of commit 406098b (`signoff sim signoff/dulgyro.toml osc --corner fast --at temp=125`, run `osc_f125`, schematic, with three other simulations on the machine), took 1,723 CPU-s. By the wall time of each deck from its writing to the end of its log, the settled runs (anchors of bands 3, 12 and 13, the supplies, tails and end codes) took 680 s, the sixteen band runs 503 s, the short runs at the target, codes, tails and supplies 142 s, the stress runs 39 s and the supply sweeps 13 s. 17 of the 36 transients stopped early in the kit's HBT code and were repeated at 5 ps, and the stopped parts, which those figures leave out, make up most of the other 346 s. The lever on this point is therefore the settled runs and the repeats, not the band runs.
+
+In a copy of one stopped deck (band 6 at 0.35 VDDA, stopped at 4.656 ns, "trouble with xfcd.xqn" as the buffer's outputs crossed), the forwarded-clock fixture's collector loads at half their resistance took the fixture's input pair out of saturation but the run stopped at the same instant, and a 50 Ohm base resistor on each side of the pair let it run through (scratch decks `fcd/probe*`). With those base resistors in the fixture the bench still stopped 4 of its first 13 transients, as many as without them (run `osc_f125_rb`, stopped after band 10), so the fixture was left as it was.
+
 ## The C1 fault's short bench
 
 The planted C1 fault (`tests/faults/lpf_c1_third.patch`) is judged on `loop_gain_phase_margin`, a row of the project's own from the `loop_gain` bench (`benches/loop_gain.py`): the model bench's pump, PFD, lock-point search, a tuning curve (the warm ramp until the change below), one settled cycle for the tank's common mode, divider latency and filter, into the same sampled loop gain, without the noise, drift, preset and plant runs. At typical it gave the model bench's figures to the last digit (66.710 deg, 4.434 and 5.437 MHz) in 855 CPU-s (run `lg_typ`, schematic), and under the fault 49.517 deg in 753 CPU-s (run `c1_typ` on a copy with the patch applied), against about 2,000 to 2,700 CPU-s a corner for the whole `model` bench. In the clean-clone run of commit bfbedce it took 3,125 CPU-s in the rows and 2,404 CPU-s under the fault, against about 7,000 CPU-s for the `model` bench under the fault in the run of 1ac543f, and the faults took 983 s of wall time against 1,202 s.
