@@ -32,7 +32,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l11 lab=cbias}
 C {lab_pin.sym} 1520 0 0 1 {name=l12 lab=vss}
 T {replica of a data-pair Vbe} 1420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=QBIAS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 -30 0 1 {name=l13 lab=cbias}
+C {lab_pin.sym} 2020 -30 0 1 {name=l13 lab=col}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 2020 30 0 1 {name=l15 lab=ebias}
 C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=vss}
@@ -249,3 +249,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CRAIL model=cap_cmim w=40e-6 l=40
 C {lab_pin.sym} 2000 2070 0 0 {name=l143 lab=va}
 C {lab_pin.sym} 2000 2130 0 0 {name=l144 lab=vss}
 T {2.4 pF, 1.4 mV ripple at 3.2 GHz} 1920 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RCOL w=0.50e-6 l=28.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l145 lab=cbias}
+C {lab_pin.sym} 0 2430 0 0 {name=l146 lab=col}
+T {14 k collector drop, QBIAS under 1.6 V at 20 uA and 2.625 V, over 0.4 V at 40 uA and 2.375 V} -80 2470 0 0 0.2 0.2 {}

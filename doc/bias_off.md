@@ -195,7 +195,7 @@ On the blocks as they were before their switched rails, it stopped with a time s
 - When the buffer's bias falls while VDDA is up, its own bias network passes through partial-bias states in which QB1 and QH exceed their rating for 0.12 to 0.18 us (about 160% at the peak). A switched rail cannot remove this, because no release threshold separates partial from full bias at every corner (document "Output buffer with its bias off", section "Shutdown").
 - In `cml2cmos`, a bias current stepped on in 100 ns at 2.625 V puts 116.9% (fast -40 C) and 104.3% (typical 25 C) on the input pair while `va` passes about two Vbe, because the tail is biased before the pair's bases reach one Vbe; slowing the rail further did not remove it. With the bias falling over 100 ns, its HBTs stay above their rating for 0.65 to 0.99 us (121.5 to 137.9%) until the rail is down (block alone, schematic).
 - The enable run at fast -40 C (above) puts `xdiv3`'s QBIAS at 103.8% and `cml2cmos`'s QN at 101.2% after `bias_en` rises, and the kit logic cells at up to 102.2%.
-- With the bias on at VDDA 2.625 V, QBIAS of the divider instances with less than the 40 uA that RA was sized for exceeds 1.6 V: 100.5% in `xdiv3` (20 uA) at fast -40 C, 108.7% in `xdiv3` and 100.6% in `xdiv2` (30 uA) at slow 125 C (operating point of the block alone, schematic). This is older than the switched rails, and the row-judging benches run at the nominal supply.
+- With the bias on at VDDA 2.625 V, QBIAS of the divider instances with less than the 40 uA that RA was sized for exceeded 1.6 V: 100.5% in `xdiv3` (20 uA) at fast -40 C, 108.7% in `xdiv3` and 100.6% in `xdiv2` (30 uA) at slow 125 C (operating point of the block alone, schematic). A 14 kOhm resistor in its collector, RCOL, now takes the excess. At typical 25 C, slow 125 C and fast -40 C the 20 uA instance's QBIAS is at 86.0, 90.8 and 84.5% in the operating point and at 87.3, 91.9 and 85.9% with the stage clocked, and at 91.6% (slow) and 85.8% (fast) with its bias stepped on in 100 ns (block chain alone, schematic, runs `build/qb/after/op_*`, `clock_*` and `startclock_*`; failure note "cml_div2: bias sink over its Vce rating at the highest supply"). The enable run above predates the resistor.
 
 ## Bias cell at fast -40 C
 
