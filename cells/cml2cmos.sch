@@ -21,26 +21,14 @@ C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RREF w=1.00e-6 l=28.58e-6 model=rppd body
 C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=eref}
 C {lab_pin.sym} 500 30 0 0 {name=l6 lab=vss}
 T {0.15 V degeneration at 20 uA} 420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RA w=0.50e-6 l=28.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=va}
-C {lab_pin.sym} 1000 30 0 0 {name=l8 lab=rep}
-T {replica drop 0.3 V} 920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QREP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 -30 0 1 {name=l9 lab=rep}
-C {lab_pin.sym} 1480 0 0 0 {name=l10 lab=rep}
-C {lab_pin.sym} 1520 30 0 1 {name=l11 lab=cbias}
-C {lab_pin.sym} 1520 0 0 1 {name=l12 lab=vss}
-T {replica of a pair Vbe} 1420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=QBIAS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 -30 0 1 {name=l13 lab=cbias}
-C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=ib}
-C {lab_pin.sym} 2020 30 0 1 {name=l15 lab=ebias}
-C {lab_pin.sym} 2020 0 0 1 {name=l16 lab=vss}
-T {replica sink, 1 unit} 1920 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RBIAS w=1.00e-6 l=28.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 -30 0 0 {name=l17 lab=ebias}
-C {lab_pin.sym} 2500 30 0 0 {name=l18 lab=vss}
-T {same as RREF} 2420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RBT w=0.50e-6 l=52.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l7 lab=top}
+C {lab_pin.sym} 1000 30 0 0 {name=l8 lab=cbias}
+T {bases 0.56 V below top, so the off side keeps near one Vbe plus 0.56 V at any tail current, also while the bias or va moves} 920 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RBB w=0.50e-6 l=144.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l9 lab=cbias}
+C {lab_pin.sym} 1500 30 0 0 {name=l10 lab=vss}
+T {20 uA divider, cbias at 0.73 of top} 1420 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CCP model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 0 330 0 0 {name=l20 lab=bp}
@@ -79,10 +67,10 @@ C {lab_pin.sym} 480 600 0 0 {name=l38 lab=bn}
 C {lab_pin.sym} 520 630 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 520 600 0 1 {name=l40 lab=vss}
 T {input pair} 420 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RC w=1.00e-6 l=8.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RC w=1.00e-6 l=7.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=l41 lab=va}
 C {lab_pin.sym} 1000 630 0 0 {name=l42 lab=top}
-T {common drop of 0.55 V keeps the off-side Vce under 1.6 V} 920 670 0 0 0.2 0.2 {}
+T {common drop of 0.55 V at 0.27 mA sets the tail's headroom} 920 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RLP w=1.00e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 0 {name=l43 lab=top}
 C {lab_pin.sym} 1500 630 0 0 {name=l44 lab=ap}
