@@ -58,7 +58,7 @@ C {lab_pin.sym} 1000 270 0 0 {name=l27 lab=eb3}
 C {lab_pin.sym} 1000 330 0 0 {name=l28 lab=vss}
 T {0.4 V degeneration sets the tail ratios} 920 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 300 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=va}
+C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=hc}
 C {lab_pin.sym} 1480 300 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 1520 330 0 1 {name=l31 lab=nt}
 C {lab_pin.sym} 1520 300 0 1 {name=l32 lab=vss}
@@ -266,3 +266,22 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CVA model=cap_cmim w=40e-6 l=40e-
 C {lab_pin.sym} 2000 2070 0 0 {name=l135 lab=va}
 C {lab_pin.sym} 2000 2130 0 0 {name=l136 lab=vss}
 T {2.4 pF, 21 ohm at 3.2 GHz beside the header} 1920 2170 0 0 0.2 0.2 {}
+T {clamps for a partial bias} 0 2580 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 2700 0 0 {name=QHD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2670 0 1 {name=l153 lab=va}
+C {lab_pin.sym} -20 2700 0 0 {name=l154 lab=va}
+C {lab_pin.sym} 20 2730 0 1 {name=l155 lab=hc}
+C {lab_pin.sym} 20 2700 0 1 {name=l156 lab=vss}
+T {one Vbe off the helper collector keeps its Vce under 1.6 V while nt is low} -80 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 500 2700 0 0 {name=QCL model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 2670 0 1 {name=l157 lab=nbc}
+C {lab_pin.sym} 480 2700 0 0 {name=l158 lab=nbc}
+C {lab_pin.sym} 520 2730 0 1 {name=l159 lab=nt}
+C {lab_pin.sym} 520 2700 0 1 {name=l160 lab=vss}
+T {holds nbc one Vbe above nt, and its current props nt up} 420 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 2700 0 0 {name=QPC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 2670 0 1 {name=l161 lab=pd}
+C {lab_pin.sym} 980 2700 0 0 {name=l162 lab=pd}
+C {lab_pin.sym} 1020 2730 0 1 {name=l163 lab=nt}
+C {lab_pin.sym} 1020 2700 0 1 {name=l164 lab=vss}
+T {holds pd one Vbe above nt} 920 2770 0 0 0.2 0.2 {}
