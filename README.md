@@ -16,35 +16,35 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit bfbedce with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dbe933 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Lock, whole transistor loop from a 0.7 ns step (`lock_typical`, `make lock`) | at most 50 ps | 42.9 ps | | | `loop` whole run, 500 ns, schematic |
-| Lock, settling run (`lock_typical`, `lock_corners`) | at most 50 ps | 17.3 ps | 27.6 ps | 13.7 ps | `loop`, settling run |
-| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 701.2 ps | 699.1 ps | 700.1 ps | `loop`, ten transistor cycles |
-| Model against transistors (`model_agreement`) | at most 20% of the step | 11.9% | 19.7% | 15.4% | `loop`, ten transistor cycles and the model |
+| Lock, settling run (`lock_typical`, `lock_corners`) | at most 50 ps | 17.7 ps | 27.6 ps | 20.3 ps | `loop`, settling run |
+| Phase step at the first edge (`lock_from_step`) | at least 400 ps | 702.1 ps | 698.1 ps | 699.9 ps | `loop`, ten transistor cycles |
+| Model against transistors (`model_agreement`) | at most 20% of the step | 12.3% | 19.8% | 15.4% | `loop`, ten transistor cycles and the model |
 | Power, both supplies (`power`) | at most 40 mW | 33.9 mW | | | `loop`, ten transistor cycles |
 | Device stress in the loop (`stress_loop`) | at most 100% | 118.2% (not met) | 105.2% (not met) | 125.1% (not met) | `loop`, ten transistor cycles |
-| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.43 to 5.44 MHz | 4.90 to 5.98 MHz | 3.87 (not met) to 4.73 MHz | `model`, model from block benches, over the calibration window, pump code by the logic's own rule |
-| Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.2 deg | 65.5 deg | `model`; the same figures from the short `loop_gain` bench (`loop_gain_phase_margin`, a row of the project's own) |
-| Jitter, 100 kHz to 50 MHz, estimate with each device's flicker (`jitter`) | at most 5 ps rms | 5.70 ps (not met) | 6.91 ps (not met) | 6.65 ps (not met) | `model`, estimate |
+| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.43 to 5.43 MHz | 4.90 to 5.98 MHz | 3.87 (not met) to 4.73 MHz | `model`, model from block benches, over the calibration window, pump code by the logic's own rule |
+| Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.2 deg | 65.5 deg | `model`; the short `loop_gain` bench gives 66.2, 65.0 and 65.1 deg from the 3 ns tuning runs (`loop_gain_phase_margin`, a row of the project's own) |
+| Jitter, 100 kHz to 50 MHz, estimate with each device's flicker (`jitter`) | at most 5 ps rms | 5.72 ps (not met) | 7.03 ps (not met) | 6.77 ps (not met) | `model`, estimate |
 | Cold start to lock (`cold_start`) | at most 20 us | 17.92 us | 18.09 us | 17.89 us | `model`, the controller's Python reference around the cycle-level plant |
 | Lock lost over the -40 to 125 C ramp (`temp_ramp`) | none | 0 | 0 | 0 | `model`, ramp at 100 C/s and back |
 | Drift calibration steps over the ramp (`temp_ramp_calibrates`) | at least 1 | 5 | 11 | 6 | `model` |
-| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 56.3, 52.0, 57.9% | 61.2, 41.8, 49.5% | 56.6, 48.3, 52.9% | `osc` |
+| 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 56.3, 52.0, 57.9% | 61.2, 41.8, 49.5% | 56.6, 48.3, 53.2% | `osc` |
 | Band overlap (`band_overlap`) | at least 33.34% | 125.0, 111.4, 99.5% | 84.7, 76.1, 66.4% | 154.4, 139.9, 127.0% | `osc` |
 | Oscillator stress (`stress_oscillator`) | at most 100% | 80.8, 81.5, 83.6% | 82.3, 82.6, 84.1% | 84.1, 80.1, 82.5% | `osc`, vctrl at 0 and VDDA, and the bias off at 2.625 V (72.3% at every point) |
 | DAC range (`dac_range`) | at least 19.2% | 29.2, 29.0, 27.0% | 30.2, 30.3, 28.5% | 28.1, 27.8, 25.6% | `osc`, codes 0 and 63 |
-| Tail sensitivity (`tail_sensitivity`) | at most 3% | 1.00, 0.74, 0.12% | 1.07, 0.72, 0.13% | 1.02, 0.73, 0.31% | `osc`, cross-pair tail at 80 and 120% |
-| Supply pushing (`supply_pushing`) | at most 100 MHz/V | 64.1, 49.6, 56.2 MHz/V | 66.6, 48.2, 40.8 MHz/V | 59.9, 47.5, 72.9 MHz/V | `osc`, VDDA at 95 and 105% |
-| KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 344, 316, 294 MHz/V | 363, 307, 253 MHz/V | 327, 286, 272 MHz/V | `osc` |
-| Band plan margin for a further 5% extraction loss (printed by `osc`, no row) | top band at 0.65 VDDA at slow 125 C at least 3.37 GHz; bottom band at 0.35 VDDA at fast -40 C under 3.2 GHz by half a step | | 3.4367 GHz (2.03% over) | 104.6 MHz beyond the half step | `osc` |
+| Tail sensitivity (`tail_sensitivity`) | at most 3% | 1.00, 0.74, 0.12% | 1.07, 0.72, 0.13% | 1.02, 0.74, 0.36% | `osc`, cross-pair tail at 80 and 120% |
+| Supply pushing (`supply_pushing`) | at most 100 MHz/V | 64.2, 49.7, 56.2 MHz/V | 67.1, 47.8, 40.7 MHz/V | 59.9, 48.9, 71.2 MHz/V | `osc`, VDDA at 95 and 105% |
+| KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 344, 316, 294 MHz/V | 363, 307, 253 MHz/V | 327, 285, 272 MHz/V | `osc` |
+| Band plan margin for a further 5% extraction loss (printed by `osc`, no row) | top band at 0.65 VDDA at slow 125 C at least 3.37 GHz; bottom band at 0.35 VDDA at fast -40 C under 3.2 GHz by half a step | | 3.4368 GHz (2.03% over) | 104.6 MHz beyond the half step | `osc` |
 | DAC step error (`dac_monotonic`) | at most 0.5 LSB | 0.0031, 0.0026, 0.0032 LSB | 0.0037, 0.0032, 0.0047 LSB | 0.0026, 0.0022, 0.0024 LSB | `dac`, 64-code DC sweep |
-| Static phase offset (`static_offset`) | at most 25 ps | 3.4 ps | 7.4 ps | 12.3 ps | `spur`, icp codes 0 and 31 |
-| Reference spur (`ref_spur`) | at most -35 dBc | -56.7 dBc | -50.8 dBc | -59.6 dBc | `spur`, icp codes 0 and 31 |
+| Static phase offset (`static_offset`) | at most 25 ps | 3.0 ps | 7.4 ps | 12.3 ps | `spur`, icp codes 0 and 31 |
+| Reference spur (`ref_spur`) | at most -35 dBc | -55.9 dBc | -50.8 dBc | -59.6 dBc | `spur`, icp codes 0 and 31 |
 | Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` |
-| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.11 to 50.82% | | | `buffer`, 30 seeds |
+| Duty cycle with mismatch (`duty_cycle_mismatch`) | 47 to 53% | 49.08 to 50.77% | | | `buffer`, 30 seeds |
 | Divider count (`divider_count`) | exactly 32 | 32 | 32 | 32 | `divider` |
 | First divider stage (`div2_count`) | exactly 32 | 32 | 32 | 32 | `div2`, 0.16 V tank swing at 3.2 GHz |
 | First divider stage, highest band (`div2_count_fast`) | exactly 32 | 32 | 32 | 32 | `div2`, 0.16 V at 5.2 GHz |
@@ -59,7 +59,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Calibration that cannot succeed (`logic_cal_fail`) | alarm raised | 1 | | | `logic` |
 | Unknown outputs after reset (`logic_reset`) | none | 0 | | | `logic`, Icarus |
 
-The same run took 84.1 minutes on 8 cores and 550 CPU-minutes, against the 45 minutes that CI must keep to and the 200 CPU-minutes that a 2-core machine needs (the run-time record, section "Clean-clone run of commit bfbedce"). It ended SIGNOFF OPEN, with its three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 5.98 MHz at slow, just within its 6 MHz, and 3.87 MHz at fast, under its 4 MHz (design review, finding L4; the presets from a copy of `ib_cp` through an rppd string, finding V5, are the planned fix). The jitter estimate, 5.70, 6.91 and 6.65 ps, takes each device's flicker through its own effective ISF (finding V3), and bias-network flicker sets it at every corner. The planted C1 fault is judged on the short `loop_gain` bench, which gives the model bench's bandwidth and phase margin from a quarter of its runs.
+The same run took 71.9 minutes on 8 cores and 478 CPU-minutes, against the 45 minutes that CI must keep to and the 200 CPU-minutes that a 2-core machine needs (the run-time record, section "Clean-clone run of commit 6dbe933"). It ended SIGNOFF OPEN, with its three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 5.975 MHz at slow, just within its 6 MHz, and 3.87 MHz at fast, under its 4 MHz (design review, finding L4; the presets from a copy of `ib_cp` through an rppd string, finding V5, are the planned fix). The jitter estimate, 5.72, 7.03 and 6.77 ps, takes each device's flicker through its own effective ISF (finding V3), and bias-network flicker sets it at every corner. The planted C1 fault is judged on the short `loop_gain` bench, which gives the model bench's phase margin within 0.5 deg from its lock-point search and 3 ns tuning runs, without the warm ramp, the noise and the temperature runs.
 
 The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The core clamps itself whenever its own bias current is absent: two current comparators hold the rail at ground and the pass device off until `ib_neg` flows, so no logic level and no VDDD is needed for it. The output buffer, the dividers and the CML-to-CMOS converter run from local rails that their own bias current switches on in the same way, and the bias cell from a rail that `en` ramps up (the record "Oscillator core with its bias off", which also gives the top level with `bias_en` low from `make biasoff`). The gyrator's internal nodes `yp`/`yn` and its emitter nodes carry wire loads sized from the planned layout (8 fF and 2.5 fF a node), and the `osc` bench prints the band plan's margins for a further 5% loss of frequency in extraction (`top_margin_pct` at slow 125 C, `bottom_margin_mhz` at fast -40 C). The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 

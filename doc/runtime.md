@@ -171,3 +171,20 @@ The bench now takes its tuning curve and the gain at the lock point from the 3 n
 | fast | 65.5 deg | 65.14 deg | 43.55 deg | 499 (1,154 before) | 490 (890 before) |
 
 The 3 ns curve moves the phase margin by at most 0.4 deg and picks icp code 16 at typical against 17 from the ramp, and the fault is still caught at every corner. The bench's bandwidth figures are no row, and the `model` bench still gives the bandwidth rows from the warm ramp.
+
+## Clean-clone run of commit 6dbe933
+
+The clean-clone `.ci/run` of commit 6dbe933 (8 cores, empty HOME, under `/usr/bin/time -v`; the `make biasoff` enable run at nice 19 shared the machine) took 71.9 minutes (07:04:56 to 08:16:46): exit 0, SIGNOFF OPEN, the rows 3,571 s and the three planted faults 714 s, each one caught. `/usr/bin/time` gave 28,581 s of user and 111 s of system time, 478 CPU-minutes. CPU time of each command bench as it printed it:
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| `osc` at -40, 25 and 125 C | 955, 1,196, 1,228 s | 790, 1,188, 1,157 s | 1,012, 1,453, 1,697 s |
+| `model` | 2,038 s | 1,910 s | 2,007 s |
+| `loop` (two-run method) | 1,329 s | 1,290 s | 1,245 s |
+| `loop_gain` | 481 s | 501 s | 356 s |
+| `spur` | 596 s | 589 s | 731 s |
+| `dac` at -40, 25 and 125 C | 219, 403, 218 s | 262, 213, 27 s | 184, 131, 155 s |
+| `logic` (no corner) | 122 s | | |
+
+Under the C1 fault the `loop_gain` bench took 489, 503 and 355 CPU-s and gave 49.3, 52.6 and 43.5 deg at typical, slow and fast. Against the run of bfbedce the `loop_gain` bench took 1,338 CPU-s in the rows against 3,125 and 1,347 under the fault against 2,404, and the whole run 72 CPU-minutes less. Over the 30 CPU-minutes that a CI bench may take at its corner are the `model` bench at every corner (1,910 to 2,038 CPU-s); the `osc` point at fast 125 C took 1,697 CPU-s.
+
