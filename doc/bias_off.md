@@ -194,7 +194,7 @@ On the blocks as they were before their switched rails, it stopped with a time s
 - In the core, QB2 exceeds 1.6 V during the 1 us supply ramps (129.0% at fast -40 C, 154.6% at slow 125 C), before the tap reference has started. CB (3 pF from `bc1` to VDDA) lifts `bc1` with the supply, so the reference starts only near 2.0 to 2.2 V. On the 10 us ramp of the bias cell's start-up it stays at 87.2 and 80.1%, and in the DC sweep of the `osc` bench under 72.3%. Three attempts are recorded and none is kept (failure notes "aivco_core: tap reference start-up loses the operating point" and "aivco_core: tap reference held off by CB during a fast supply ramp").
 - When the buffer's bias falls while VDDA is up, its own bias network passes through partial-bias states in which QB1 and QH exceed their rating for 0.12 to 0.18 us (about 160% at the peak). A switched rail cannot remove this, because no release threshold separates partial from full bias at every corner (document "Output buffer with its bias off", section "Shutdown").
 - In `cml2cmos`, a bias current stepped on in 100 ns at 2.625 V put 116.9% (fast -40 C) and 104.3% (typical 25 C) on the input pair while `va` passed about two Vbe, and with the bias falling over 100 ns its HBTs stayed above their rating for 0.65 to 0.99 us (121.5 to 137.9%) until the rail was down (block alone, schematic). The pair's bases now come from a divider off the collectors' common node instead of a replica hung from `va`, and QBIAS is gone. With the bias stepped on in 100 ns or 1 us and then falling over 100 ns, no HBT of the block passes 93.8% at fast -40 C, typical 25 C and slow 125 C (runs `build/c2c/a_*`, schematic; 104.7% on QP and 123.9% on QBIAS at fast -40 C before, `build/c2c/b_fast100`). The failure note "cml2cmos: HBTs over their rating while the bias starts and stops" gives the figures.
-- The enable run at fast -40 C (above) put `xdiv3`'s QBIAS at 103.8% and `cml2cmos`'s QN at 101.2% after `bias_en` rose, and the kit logic cells at up to 102.2%. Both blocks have changed since (the converter's bias above, and the divider's collector resistor below), and the run has not been repeated on them yet.
+- The enable run at fast -40 C (above) put `xdiv3`'s QBIAS at 103.8% and `cml2cmos`'s QN at 101.2% after `bias_en` rose, and the kit logic cells at up to 102.2%. Repeated on commit 503f2b6, with the divider's collector resistor (below) but the converter and buffer as they were before their changes above, it gave `cml_div2` 95.8% at most (`xdiv3`'s follower sink QSP), and every other block as before: the core 129.0% (QB2, during the supply ramp), `cml2cmos` 101.2% (QN), `cml_buf` 96.6% (QB3) and the kit cells 100.3 to 102.2% (`DULGYRO_BIASOFF_RUNS=enable signoff sim benches/biasoff.toml bias_off --corner fast`, run `biasoff_enable2`, schematic, 6,349 CPU-s, 352,026 time points, at nice 19 beside a CI run). The run has not been repeated on the converter's and the buffer's changes.
 - With the bias on at VDDA 2.625 V, QBIAS of the divider instances with less than the 40 uA that RA was sized for exceeded 1.6 V: 100.5% in `xdiv3` (20 uA) at fast -40 C, 108.7% in `xdiv3` and 100.6% in `xdiv2` (30 uA) at slow 125 C (operating point of the block alone, schematic). A 14 kOhm resistor in its collector, RCOL, now takes the excess. At typical 25 C, slow 125 C and fast -40 C the 20 uA instance's QBIAS is at 86.0, 90.8 and 84.5% in the operating point and at 87.3, 91.9 and 85.9% with the stage clocked, and at 91.6% (slow) and 85.8% (fast) with its bias stepped on in 100 ns (block chain alone, schematic, runs `build/qb/after/op_*`, `clock_*` and `startclock_*`; failure note "cml_div2: bias sink over its Vce rating at the highest supply"). The enable run above predates the resistor.
 
 ## Bias cell at fast -40 C
