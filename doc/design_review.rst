@@ -381,7 +381,7 @@ The project was read again at commit 4517d43, after the model and the controller
      - Run and what stands
    * - V1. The core over-stresses with its bias off.
      - With ``bias_en`` low and VDDA up nothing pulled ``pgate`` up, MPASS turned fully on, the rail reached VDDA, and with the bias cell disabled at 2.625 V QCP saw 164.0% of its Vce rating at typical 25 C and fast -40 C and 161.9% at slow 125 C (runs ``v1_scratch/osc_before_newcheck`` and ``offchk_b_*``).
-     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0. Its first runs found HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors floated to VDDA at 138 to 164% of the Vce rating with no current. Those four blocks now run from switched local rails (the CML blocks' released by their own bias current, the bias cell's by ``en`` through a slewed header), and every block but the core stays at or below 72.3% in both runs, the kit logic cells at 95.5% (runs ``biasoff/slow_hot_high`` and ``biasoff/fast``, doc ``Oscillator core with its bias off``, section "CML blocks with switched rails"). The core's QB2 still reaches 129 to 155% during a 1 us supply ramp before its tap reference starts, with three attempts recorded, and stands in ``signoff/pending`` under ``bias_off``. The ``bias_en`` transient, read with the loop bench's 6.25 ps step for 1 us after the edge at fast -40 C, finished on commit 1ac543f (run ``biasoff_enable``, 6,049 CPU-s): after the edge ``xdiv3``'s QBIAS reaches 103.8%, ``cml2cmos``'s QN 101.2% and the kit logic cells up to 102.2%, and no device of the core passes its rating; these stood under ``bias_off`` and ``div_qbias_high_supply`` in ``signoff/pending``. The dividers' QBIAS has since taken a 14 kOhm collector resistor and stays at or below 91.9% at 2.625 V with the bias on and 91.6% in a 100 ns bias step (block chain alone, schematic, runs ``qb/after/clock_*`` and ``qb/after/startclock_*``), so ``div_qbias_high_supply`` is closed (failure note "cml_div2: bias sink over its Vce rating at the highest supply"). The converter's pair now takes its bases from a divider off its collectors' common node instead of a replica hung from its rail, and no HBT of it passes 93.8% with its bias stepped on in 100 ns or 1 us and falling over 100 ns at fast -40 C, typical 25 C and slow 125 C (block alone, runs ``c2c/a_*``; 104.7% and 123.9% before, failure note "cml2cmos: HBTs over their rating while the bias starts and stops"). Three diode-connected clamps in the output buffer take its partial-bias stress at shutdown from about 160% to 106.4 and 108.3% on the follower tails at fast -40 C and slow 125 C, with its bench and the oscillator's frequency unchanged; this stands under ``bias_off`` after three recorded attempts (runs ``pb/tran_b_*``, failure note "cml_buf: partial bias above the Vce limit"). The top-level enable run has not been repeated on these blocks. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
+     - The core now clamps itself while its own bias current is absent: two current comparators (MCLN against MCLH, MCLP against MCLL) release the rail clamp MCLR, the ``pcy`` and ``bc1`` clamps and the pass-gate pull-up MCLG at 5 to 16% of ``ib_neg`` at every corner (doc ``Oscillator core with its bias off``). No logic level takes part. The ``osc`` bench's ``stress_oscillator`` now includes a DC sweep to 2.625 V with the bias cell disabled: 72.3% at every point it ran (runs ``v2_osc3_*``, ``v2_osc2_*``, ``v1_osc_*``), against 80.1 to 84.2% with the bias on. The enabled core moved by under 0.5% (runs ``v1_scratch/osc_before`` and ``osc_after5``). ``make biasoff`` runs the top level with ``bias_en`` low at slow 125 C and fast -40 C, 2.625 V, and VDDA rising with VDDD at 0. Its first runs found HBTs of ``bias_dvbe``, ``cml_buf``, ``cml2cmos`` and ``cml_div2`` whose collectors floated to VDDA at 138 to 164% of the Vce rating with no current. Those four blocks now run from switched local rails (the CML blocks' released by their own bias current, the bias cell's by ``en`` through a slewed header), and every block but the core stays at or below 72.3% in both runs, the kit logic cells at 95.5% (runs ``biasoff/slow_hot_high`` and ``biasoff/fast``, doc ``Oscillator core with its bias off``, section "CML blocks with switched rails"). The core's QB2 still reaches 129 to 155% during a 1 us supply ramp before its tap reference starts, with three attempts recorded, and stands in ``signoff/pending`` under ``bias_off``. The ``bias_en`` transient, read with the loop bench's 6.25 ps step for 1 us after the edge at fast -40 C, finished on commit 1ac543f (run ``biasoff_enable``, 6,049 CPU-s): after the edge ``xdiv3``'s QBIAS reaches 103.8%, ``cml2cmos``'s QN 101.2% and the kit logic cells up to 102.2%, and no device of the core passes its rating; these stood under ``bias_off`` and ``div_qbias_high_supply`` in ``signoff/pending``. The dividers' QBIAS has since taken a 14 kOhm collector resistor and stays at or below 91.9% at 2.625 V with the bias on and 91.6% in a 100 ns bias step (block chain alone, schematic, runs ``qb/after/clock_*`` and ``qb/after/startclock_*``), so ``div_qbias_high_supply`` is closed (failure note "cml_div2: bias sink over its Vce rating at the highest supply"). The converter's pair now takes its bases from a divider off its collectors' common node instead of a replica hung from its rail, and no HBT of it passes 93.8% with its bias stepped on in 100 ns or 1 us and falling over 100 ns at fast -40 C, typical 25 C and slow 125 C (block alone, runs ``c2c/a_*``; 104.7% and 123.9% before, failure note "cml2cmos: HBTs over their rating while the bias starts and stops"). Three diode-connected clamps in the output buffer take its partial-bias stress at shutdown from about 160% to 106.4 and 108.3% on the follower tails at fast -40 C and slow 125 C, with its bench and the oscillator's frequency unchanged; this stands under ``bias_off`` after three recorded attempts (runs ``pb/tran_b_*``, failure note "cml_buf: partial bias above the Vce limit"). Repeated with the divider's collector resistor but the earlier converter and buffer, the top-level enable run gave ``cml_div2`` 95.8% at most after the edge (run ``biasoff_enable2``); it has not been repeated on the converter's and the buffer's changes. The bias cell's missing operating point at fast -40 C is the solver's start with every node held by fA leakage (failure note "bias_dvbe: no operating point while disabled at fast -40 C").
    * - V2. The gyrator's internal node had no wire load.
      - 8 fF on ``yp``/``yn`` (about 65 um at 0.12 fF/um) and 2.5 fF on each emitter node lowered the top band at 0.65 VDDA at slow 125 C from 3.6407 to 3.3761 GHz and the bottom band at 0.35 VDDA at fast -40 C from 3.1287 to 3.0061 GHz (runs ``v2_osc1_*``).
      - The loads are in the schematic with their lengths, and 3% less degeneration in both transconductors re-centres the plan without a wider bank. The ``osc`` bench prints both extraction margins: the top band at slow 125 C is 3.4363 GHz, 2.02% over 3.2 GHz after a further 5% loss, and the bottom band at fast -40 C is 104.3 MHz under 3.2 GHz beyond the half step. Every ``osc`` row holds at all nine points (runs ``v2_osc2_*`` and ``v2_osc3_*``, failure note "aivco_core: the gyrator's internal node had no wire load"). No cap_cmim was put on ``y``: 10 fF there would cost about 7% of f in the top band.
