@@ -3,9 +3,9 @@
 
 The model bench's sampled loop gain, from the runs that it takes for the gain: the pump currents
 at the measured codes, the PFD's clock-to-UP time, the lock-point search, the tuning curve from 3 ns
-runs in place of the warm ramp (as the loop bench takes it), one settled cycle of the core at the lock point for the tank's common mode, the divider chain's
-latency at that swing and common mode, and the loop filter read from the netlist with the vctrl load
-at the lock point. The pump code comes from the logic's own rule at the presets, as in the model bench.
+runs in place of the warm ramp (as the loop bench takes it), one settled cycle of the core at the
+lock point for the tank's common mode, the divider chain's latency at that swing and common mode,
+and the loop filter read from the netlist with the vctrl load at the lock point. The pump code comes from the logic's own rule at the presets, as in the model bench.
 
     loop gain  T(s) = Icp Kvco Z(s) e^(-s t_d) / (N s),  sampled at the 100 MHz reference
 
