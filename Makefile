@@ -5,7 +5,7 @@ LEAVES := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices biasoff plant clean
+.PHONY: all netlists test pytest signoff pending lock noiseplot crossings warmcheck loopslices biasoff plant startup clean
 
 all: netlists
 
@@ -70,6 +70,11 @@ biasoff: netlists
 	DULGYRO_BIASOFF_RUNS=dc signoff sim benches/biasoff.toml bias_off --corner slow_hot_high --out build/biasoff/slow_hot_high & \
 	DULGYRO_BIASOFF_RUNS=enable,supply signoff sim benches/biasoff.toml bias_off --corner fast --out build/biasoff/fast; \
 	fast=$$?; wait $$!; slow=$$?; test $$fast -eq 0 -a $$slow -eq 0
+
+# the oscillator's start after bias_en at each corner's lock point alone, outside CI (the model bench runs
+# the same transient after its own lock-point search)
+startup: netlists
+	signoff sim benches/startup.toml startup --corner typical,slow,fast -j 3 --out build/startup
 
 # the logic bench's plant sets from one model bench run at each corner, outside CI
 # signoff sim exits 1 on any missed row, so a run that wrote no plant.json is caught by plant_cases instead.

@@ -98,8 +98,10 @@ PUMP_NODES = re.compile(r"^(cp_en|code_cp_en|xdut\.cp_en_hb?|xdut\.xlvl_cp_en\..
 # The pre-run holds dac_fast high, as the start-up sequence does, so that the gyrator bias settles
 # through the bypassed DAC filter: behind the 0.43 us filter the bias of the loop deck, which
 # differs from the oscillator bench's by a fraction of a millivolt, drifted through the whole lock
-# run. The runs started from it release it, and solve its path afresh.
-FAST_NODES = re.compile(r"^(dac_fast|xdut\.dac_fast_hb?|xdut\.xlvl_dac_fast\..*|xdut\.xdac\.fast_b)$")
+# run. The runs started from it release it, and solve its path afresh, the DAC's start kick and bypass
+# hold with it, so that their filter is in as it is after the first band count.
+FAST_NODES = re.compile(r"^(dac_fast|xdut\.dac_fast_hb?|xdut\.xlvl_dac_fast\..*|"
+                        r"xdut\.xdac\.(fast_b|hs|hold|hold_b|ks|kt|kn|bf))$")
 
 # The bench's own sources, which every run sets for itself
 SOURCE_NODES = re.compile(r"^(vddd|vfcd|sub!|code_.*|reset_source|ref_source)$")

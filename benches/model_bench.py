@@ -21,6 +21,7 @@ import filter_values  # noqa: E402
 import loop_blocks  # noqa: E402
 import osc  # noqa: E402
 import oscnoise  # noqa: E402
+import startup  # noqa: E402
 import tuning  # noqa: E402
 
 DIVIDE = 32
@@ -415,6 +416,20 @@ def perr_figures(corner):
                 **found)
 
 
+def oscillator_start(corner, environment, band, share):
+    """The start transient at the lock point, against a settled run at the same codes and vctrl."""
+    try:
+        reference = osc.fixed_runs(environment, "startref", band, tuning.DAC_CODE, [share])[0]["frequency"]
+    except osc.BenchError as error:
+        raise BenchError(f"start reference: {error}") from None
+    folder = corner["directory"] / "start"
+    env = tuning.oscillator_environment(corner["header"], corner["netlist"], folder, corner["vdda"], corner["temp"])
+    try:
+        return startup.measure(env, band, share, reference, osc.nearest_anchor(environment, band)["path"])
+    except (startup.StartError, osc.BenchError) as error:
+        raise BenchError(str(error)) from None
+
+
 def report_cold_start(start):
     if not start.locked:
         say(f"cold start: no lock in {start.cycles} reference cycles; cold_start_us is the length of the run")
@@ -500,8 +515,10 @@ def measure_and_report(corner, pool):
     except tuning.TuningError as error:
         raise BenchError(str(error)) from None
 
-    # From the lock point: the warm curve, the oscillator's noise, the other temperatures and the filter,
-    # each in a folder of its own
+    # From the lock point: the start after bias_en, the warm curve, the oscillator's noise, the other
+    # temperatures and the filter, each in a folder of its own
+    say("block run: oscillator start from bias_en at the lock point, Start step's drive (schematic)")
+    start_job = pool.submit(oscillator_start, corner, environment, band, share)
     curve_job = pool.submit(tuning.curve_at, environment, band, share, kvco_fixed)
     noise_environment = dict(environment, SIGNOFF_DIR=str(corner["directory"] / "noise"))
     Path(noise_environment["SIGNOFF_DIR"]).mkdir(parents=True, exist_ok=True)
@@ -599,13 +616,18 @@ def measure_and_report(corner, pool):
     phase_noise.write_phase_noise_csv(corner["directory"] / "phase_noise.csv", NOISE_OFFSETS_HZ, sources)
     write_free_running_csv(corner["directory"] / "oscillator_free.csv", oscillator)
 
-    # Plant parameters, the cold start and the temperature ramp
+    # The oscillator's start, then the plant parameters, the cold start and the temperature ramp
+    start = start_job.result()
+    startup.report(start, tell=say)
     parameters = plant_parameters.from_measurements(corner, tuned, environment.get("band_middle_hz") or {}, drift,
-                                                    pump, pfd, divider, filters, dac_filter, preset_ohms, perr)
+                                                    pump, pfd, divider, filters, dac_filter, preset_ohms, perr,
+                                                    start=startup.plant_start(start))
     parameters.write(corner["directory"] / "plant.json",
                      dict(generator="benches/model_bench.py", corner=corner["name"], folder=str(corner["directory"]),
                           figures="schematic"))
-    say("cycle-level plant with the logic reference: cold start at the corner's temperature (model)")
+    say("cycle-level plant with the logic reference: cold start at the corner's temperature, the oscillator at "
+        f"{100 * start['share']:.2f}% of its settled frequency from the bias_en edge, as the start transient "
+        "reads it at the first count (model)")
     report_cold_start(ramp.cold_start(parameters))
     say(f"temperature ramp {ramp.RAMP_LOW_C:g} to {ramp.RAMP_HIGH_C:g} C and back at "
         f"{ramp.RAMP_RATE_C_PER_S:g} C/s, quasi-static between calibration events (model)")

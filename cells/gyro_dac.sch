@@ -22,18 +22,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_ref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {10 units take the 20 uA of ib_ref} -80 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNO model=sg13_hv_nmos w=2u l=8u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNO model=sg13_hv_nmos w=2u l=8u ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ib_ref}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {one unit, 2 uA, 8 um long to hold 10:1 with 1 V more drain} 420 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPR model=sg13_hv_pmos w=8u l=5u ng=2 m=10 spiceprefix=X}
+T {two units, 4 uA, 8 um long to hold 5:1 with 1 V more drain} 420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPR model=sg13_hv_pmos w=8u l=5u ng=2 m=20 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} 1020 -30 0 1 {name=l11 lab=vdda}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vdda}
-T {ten DAC units at 0.2 uA each} 920 70 0 0 0.2 0.2 {}
+T {twenty DAC units at 0.2 uA each, twice the gm of ten, so pb settles within 0.1 us once the kick stops} 920 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RD w=1e-6 l=108.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l13 lab=gyr_raw}
 C {lab_pin.sym} 1500 30 0 0 {name=l14 lab=gref}
@@ -55,22 +55,22 @@ C {lab_pin.sym} 520 330 0 1 {name=l21 lab=fast_b}
 C {lab_pin.sym} 480 300 0 0 {name=l22 lab=fast}
 C {lab_pin.sym} 520 270 0 1 {name=l23 lab=vdda}
 C {lab_pin.sym} 520 300 0 1 {name=l24 lab=vdda}
-T {inverter for the bypass, minimum} 420 370 0 0 0.2 0.2 {}
+T {inverter of dac_fast, minimum} 420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=MFN model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l25 lab=fast_b}
 C {lab_pin.sym} 980 300 0 0 {name=l26 lab=fast}
 C {lab_pin.sym} 1020 330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 300 0 1 {name=l28 lab=vss}
-T {inverter for the bypass, minimum} 920 370 0 0 0.2 0.2 {}
+T {inverter of dac_fast, minimum} 920 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 300 0 0 {name=MTN model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l29 lab=gyr_raw}
-C {lab_pin.sym} 1480 300 0 0 {name=l30 lab=fast}
+C {lab_pin.sym} 1480 300 0 0 {name=l30 lab=hold}
 C {lab_pin.sym} 1520 330 0 1 {name=l31 lab=gyr}
 C {lab_pin.sym} 1520 300 0 1 {name=l32 lab=vss}
-T {bypass of RF, a few kOhm against RD} 1420 370 0 0 0.2 0.2 {}
+T {bypass of RF while dac_fast is high and for the hold after it, a few kOhm against RD} 1420 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MTP model=sg13_hv_pmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 1 {name=l33 lab=gyr}
-C {lab_pin.sym} 1980 300 0 0 {name=l34 lab=fast_b}
+C {lab_pin.sym} 1980 300 0 0 {name=l34 lab=hold_b}
 C {lab_pin.sym} 2020 270 0 1 {name=l35 lab=gyr_raw}
 C {lab_pin.sym} 2020 300 0 1 {name=l36 lab=vdda}
 T {bypass of RF, carries gyr near 2 V} 1920 370 0 0 0.2 0.2 {}
@@ -254,3 +254,105 @@ C {lab_pin.sym} 1980 2100 0 0 {name=l154 lab=code5}
 C {lab_pin.sym} 2020 2130 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l156 lab=vss}
 T {bit inverter, minimum} 1920 2170 0 0 0.2 0.2 {}
+T {start kick, on only while dac_fast is high} 0 2380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2500 0 0 {name=MSS model=sg13_hv_pmos w=64u l=2u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 1 {name=l157 lab=ks}
+C {lab_pin.sym} -20 2500 0 0 {name=l158 lab=pb}
+C {lab_pin.sym} 20 2470 0 1 {name=l159 lab=vdda}
+C {lab_pin.sym} 20 2500 0 1 {name=l160 lab=vdda}
+T {senses the units, 1.07 to 1.16 times MST's 4 uA at the working pb (W/L of 20 units, 2 um long)} -80 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MSF model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 2470 0 1 {name=l161 lab=ks}
+C {lab_pin.sym} 480 2500 0 0 {name=l162 lab=fast}
+C {lab_pin.sym} 520 2530 0 1 {name=l163 lab=kt}
+C {lab_pin.sym} 520 2500 0 1 {name=l164 lab=vss}
+T {threshold only while dac_fast is high} 420 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2500 0 0 {name=MST model=sg13_hv_nmos w=2u l=8u ng=1 m=2 spiceprefix=X}
+C {lab_pin.sym} 1020 2470 0 1 {name=l165 lab=kt}
+C {lab_pin.sym} 980 2500 0 0 {name=l166 lab=ib_ref}
+C {lab_pin.sym} 1020 2530 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1020 2500 0 1 {name=l168 lab=vss}
+T {threshold, two units, 4 uA, so the kick ends near 90% of the unit current} 920 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2500 0 0 {name=MKP model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2530 0 1 {name=l169 lab=ks}
+C {lab_pin.sym} 1480 2500 0 0 {name=l170 lab=ks}
+C {lab_pin.sym} 1520 2470 0 1 {name=l171 lab=vdda}
+C {lab_pin.sym} 1520 2500 0 1 {name=l172 lab=vdda}
+T {carries the sense's shortfall} 1420 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2500 0 0 {name=MKM model=sg13_hv_pmos w=4u l=1u ng=1 m=10 spiceprefix=X}
+C {lab_pin.sym} 2020 2530 0 1 {name=l173 lab=kn}
+C {lab_pin.sym} 1980 2500 0 0 {name=l174 lab=ks}
+C {lab_pin.sym} 2020 2470 0 1 {name=l175 lab=vdda}
+C {lab_pin.sym} 2020 2500 0 1 {name=l176 lab=vdda}
+T {ten times the shortfall, up to 40 uA} 1920 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 2500 0 0 {name=MKN model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 2470 0 1 {name=l177 lab=kn}
+C {lab_pin.sym} 2480 2500 0 0 {name=l178 lab=kn}
+C {lab_pin.sym} 2520 2530 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 2520 2500 0 1 {name=l180 lab=vss}
+T {diode of the kick} 2420 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=MKO model=sg13_hv_nmos w=2u l=1u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l181 lab=pb}
+C {lab_pin.sym} -20 2800 0 0 {name=l182 lab=kn}
+C {lab_pin.sym} 20 2830 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 20 2800 0 1 {name=l184 lab=vss}
+T {kick, pulls pb down ten times faster than MNO alone until the units conduct} -80 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2800 0 0 {name=MKB model=sg13_hv_pmos w=4u l=1u ng=1 m=10 spiceprefix=X}
+C {lab_pin.sym} 520 2830 0 1 {name=l185 lab=bf}
+C {lab_pin.sym} 480 2800 0 0 {name=l186 lab=ks}
+C {lab_pin.sym} 520 2770 0 1 {name=l187 lab=vdda}
+C {lab_pin.sym} 520 2800 0 1 {name=l188 lab=vdda}
+T {precharge of gref and gyr_raw, ten times the shortfall} 420 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2800 0 0 {name=MCL model=sg13_hv_nmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 2770 0 1 {name=l189 lab=bf}
+C {lab_pin.sym} 980 2800 0 0 {name=l190 lab=pb}
+C {lab_pin.sym} 1020 2830 0 1 {name=l191 lab=gref}
+C {lab_pin.sym} 1020 2800 0 1 {name=l192 lab=vss}
+T {follower, lifts gref no higher than pb less a Vgs, 0.2 to 0.4 V under its working level} 920 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2800 0 0 {name=MCG model=sg13_hv_nmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2770 0 1 {name=l193 lab=bf}
+C {lab_pin.sym} 1480 2800 0 0 {name=l194 lab=pb}
+C {lab_pin.sym} 1520 2830 0 1 {name=l195 lab=gyr_raw}
+C {lab_pin.sym} 1520 2800 0 1 {name=l196 lab=vss}
+T {follower, the same for gyr_raw and through the bypass CF} 1420 2870 0 0 0.2 0.2 {}
+T {bypass hold, 0.9 to 1.3 us after dac_fast falls} 0 3080 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MHP model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 1 {name=l197 lab=hs}
+C {lab_pin.sym} -20 3200 0 0 {name=l198 lab=fast_b}
+C {lab_pin.sym} 20 3170 0 1 {name=l199 lab=vdda}
+C {lab_pin.sym} 20 3200 0 1 {name=l200 lab=vdda}
+T {charges CH while dac_fast is high} -80 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3200 0 0 {name=MHN model=sg13_hv_nmos w=1u l=8u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 1 {name=l201 lab=hs}
+C {lab_pin.sym} 480 3200 0 0 {name=l202 lab=ib_ref}
+C {lab_pin.sym} 520 3230 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 520 3200 0 1 {name=l204 lab=vss}
+T {half a unit, about 1 uA, ramps CH down after dac_fast falls} 420 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3200 0 0 {name=CH model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3170 0 0 {name=l205 lab=hs}
+C {lab_pin.sym} 1000 3230 0 0 {name=l206 lab=vss}
+T {0.8 pF, holds the bypass through the first band count, while gyr_raw still follows the bias cell at slow} 920 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3200 0 0 {name=MHIP model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 3230 0 1 {name=l207 lab=hold_b}
+C {lab_pin.sym} 1480 3200 0 0 {name=l208 lab=hs}
+C {lab_pin.sym} 1520 3170 0 1 {name=l209 lab=vdda}
+C {lab_pin.sym} 1520 3200 0 1 {name=l210 lab=vdda}
+T {inverter of the hold, minimum} 1420 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3200 0 0 {name=MHIN model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 1 {name=l211 lab=hold_b}
+C {lab_pin.sym} 1980 3200 0 0 {name=l212 lab=hs}
+C {lab_pin.sym} 2020 3230 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 2020 3200 0 1 {name=l214 lab=vss}
+T {inverter of the hold, minimum} 1920 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3500 0 0 {name=MHOP model=sg13_hv_pmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 3530 0 1 {name=l215 lab=hold}
+C {lab_pin.sym} -20 3500 0 0 {name=l216 lab=hold_b}
+C {lab_pin.sym} 20 3470 0 1 {name=l217 lab=vdda}
+C {lab_pin.sym} 20 3500 0 1 {name=l218 lab=vdda}
+T {second inverter, minimum} -80 3570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3500 0 0 {name=MHON model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3470 0 1 {name=l219 lab=hold}
+C {lab_pin.sym} 480 3500 0 0 {name=l220 lab=hold_b}
+C {lab_pin.sym} 520 3530 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 520 3500 0 1 {name=l222 lab=vss}
+T {second inverter, minimum} 420 3570 0 0 0.2 0.2 {}

@@ -400,3 +400,6 @@ The project was read again at commit 4517d43, after the model and the controller
    * - V8. CI on two cores.
      - The clean-clone run of commit 321a570 took 461 CPU-minutes, against 200.
      - The run-time record gives every bench and fault a share of the 200 CPU-minutes with the lever that is to bring it there (section "Budget for two cores"). The first lever is built: the planted C1 fault is judged on ``loop_gain_phase_margin`` from the short ``loop_gain`` bench, which gives the model bench's bandwidth and phase margin to the last digit at typical in 855 CPU-s and 49.5 deg under the fault in 753 CPU-s (runs ``lg_typ`` and ``c1_typ``). Benches that run decks side by side size their workers to their CPU affinity. The clean-clone run of commit 1ac543f took 95.1 minutes and 628 CPU-minutes and ended in an error, the ``osc`` bench at fast 125 C past its 45-minute wall-clock time-out with up to 17 ngspice runs on 8 cores, though it takes 1,739 CPU-s alone (run ``osc_f125``; failure note "CI: a row's bench ran past its wall-clock time-out"); the ``osc``, ``model`` and ``spur`` time-outs are now 60, 40 and 30 minutes. The clean-clone run of commit bfbedce then passed (SIGNOFF OPEN) in 84.1 minutes and 550 CPU-minutes, the faults in 983 s, the C1 fault caught at every corner (49.5, 52.7 and 44.4 deg). The ``loop_gain`` bench now takes the 3 ns curve in place of the warm ramp, which halves its CPU time (374, 557 and 499 CPU-s in the rows and 378, 555 and 490 under the fault, at typical, slow and fast) and catches the fault at 49.1, 52.6 and 43.6 deg (runs ``lg_slow_3ns``, ``lg_tf_3ns`` and their ``_c1`` copies). At fast 125 C the ``osc`` bench spends 40% of its CPU time in settled runs and 20% in transients stopped in the kit's HBT code and repeated (run ``osc_f125``, run-time record section "The oscillator bench at fast 125 C"). ``ci_two_cores`` and ``ci_runtime`` stay in ``signoff/pending``.
+   * - V10. The DAC started microseconds after ``bias_en``.
+     - Over the first band count the tank ran 31 to 33% low.
+     - A start kick, precharge and bypass hold in ``gyro_dac`` (failure note "gyro_dac: the DAC started microseconds after bias_en"), row ``start_frequency``.

@@ -4,7 +4,7 @@ import heapq
 import itertools
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -89,6 +89,10 @@ class PlantParameters:
     perr_threshold_s: float
     perr_threshold_measured: bool
     divider_delay_s: float
+    # Oscillator start after bias_en rises: the tank's f as a share of its settled f in windows that end at
+    # start_times_s after the edge, 0 where it does not run, the last share held. None starts it settled.
+    start_times_s: list = None
+    start_share: list = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -137,6 +141,16 @@ class PlantParameters:
             table = [_series(row, name, size=len(self.pump_vctrl_v), positive=True) for row in rows]
             setattr(self, name, table)
 
+        # Oscillator start
+        if (self.start_times_s is None) != (self.start_share is None):
+            raise ModelError("the oscillator start needs both start_times_s and start_share, or neither")
+        if self.start_times_s is not None:
+            self.start_times_s = _series(self.start_times_s, "start_times_s", least=2, increasing=True,
+                                         positive=True)
+            self.start_share = _series(self.start_share, "start_share", size=len(self.start_times_s))
+            if min(self.start_share) < 0 or self.start_share[-1] <= 0:
+                raise ModelError("the start shares must not be negative, and the last must be positive")
+
     def to_json(self):
         return json.dumps(asdict(self), indent=1, sort_keys=True)
 
@@ -149,7 +163,8 @@ class PlantParameters:
         if not isinstance(content, dict):
             raise ModelError("the plant parameters must be a JSON object")
         names = {field.name for field in fields(cls)}
-        missing = sorted(names - set(content))
+        required = {field.name for field in fields(cls) if field.default is MISSING}
+        missing = sorted(required - set(content))
         unknown = sorted(set(content) - names)
         if missing or unknown:
             raise ModelError(f"plant parameters: missing {missing or 'none'}, unknown {unknown or 'none'}")
@@ -241,6 +256,7 @@ class Plant:
         vctrl_v = _number(vctrl_v, "initial vctrl")
         self._vctrl = self._c1 = vctrl_v
         self._dac_effective = float(DAC_MIDDLE)
+        self._enabled_s = None
         self.controls = dict(CONTROL_RESET)
         self.levels = dict.fromkeys(SIGNALS, 0)
 
@@ -356,11 +372,20 @@ class Plant:
                 self.set_temperature(saved)
 
     def frequency_hz(self):
-        """f at the present vctrl, DAC filter state and temperature."""
+        """f at the present vctrl, DAC filter state, temperature and time since bias_en."""
         if not self.controls["bias_en"]:
             return 0.0
         curve = float(np.interp(self._vctrl, self.curve_v, self.curve_hz))
-        return self._factor(self.controls["band"], self._dac_effective) * self._shape(curve)
+        return (self._factor(self.controls["band"], self._dac_effective) * self._shape(curve)
+                * self.start_share(self.time_s))
+
+    def start_share(self, time_s):
+        """The oscillator's f as a share of its settled f at time_s, from the start profile."""
+        p = self.parameters
+        if p.start_times_s is None or self._enabled_s is None:
+            return 1.0
+        index = int(np.searchsorted(p.start_times_s, time_s - self._enabled_s))
+        return p.start_share[min(index, len(p.start_share) - 1)]
 
     def kvco_hz_per_v(self, vctrl_v=None):
         """Chord slope of the settled f over vctrl +-2% of VDDA."""
@@ -419,6 +444,10 @@ class Plant:
             self._push(self.time_s, _EDGE, "divider", (RESET_STATE, self._divider_generation, False))
         if new["div_rst_n"] and not old["div_rst_n"]:
             self._cycles_to_step = float(CYCLES_PER_STATE)
+        if new["bias_en"] and not old["bias_en"]:
+            self._enabled_s = self.time_s
+        if not new["bias_en"]:
+            self._enabled_s = None
         if new["dac_fast"]:
             self._dac_effective = float(new["dac"])
         if any(old[name] != new[name] for name in ("win_en", "bias_en")):
@@ -614,7 +643,7 @@ class Plant:
             counting = self.controls["bias_en"] and self.controls["div_rst_n"]
             crossed = False
             if self.controls["bias_en"]:
-                factor = self._factor(self.controls["band"], dac_middle)
+                factor = self._factor(self.controls["band"], dac_middle) * self.start_share(self.time_s + 0.5 * dt)
                 cycles = self._cycles(loop, icp, dt, preset_v, factor)
                 if counting and cycles >= self._cycles_to_step:
                     dt = self._crossing(loop, icp, dt, preset_v, factor, self._cycles_to_step, cycles)

@@ -52,11 +52,13 @@ def settle_time_s(time_s, vctrl_v, start_v, target_v, share=SETTLED_SHARE):
     return float(time_s[last + 1])
 
 
-def from_measurements(corner, tuned, bands, drift, pump, pfd, divider, filters, dac_filter, preset_r_ohm, perr):
+def from_measurements(corner, tuned, bands, drift, pump, pfd, divider, filters, dac_filter, preset_r_ohm, perr,
+                      start=None):
     """PlantParameters from the bench's figures.
 
     bands maps band codes to f at 0.5 VDDA; drift maps temperatures to dicts with middle_hz, chord_hz and
-    dac_step_hz, the corner's own included; perr holds threshold_s and measured."""
+    dac_step_hz, the corner's own included; perr holds threshold_s and measured; start, where given, holds
+    the start transient's times_s and share."""
     temperatures = sorted(drift)
     rows = [drift[t] for t in temperatures]
     codes = sorted(bands)
@@ -77,4 +79,6 @@ def from_measurements(corner, tuned, bands, drift, pump, pfd, divider, filters, 
         vctrl_load_f=float(filters["load_f"]), preset_r_ohm=float(preset_r_ohm),
         pfd_clock_to_out_s=float(0.5 * (pfd["clock_to_up_s"] + pfd["clock_to_dn_s"])),
         pfd_reset_s=float(pfd["reset_overlap_s"]), perr_threshold_s=float(perr["threshold_s"]),
-        perr_threshold_measured=bool(perr["measured"]), divider_delay_s=float(divider["latency_s"]))
+        perr_threshold_measured=bool(perr["measured"]), divider_delay_s=float(divider["latency_s"]),
+        start_times_s=None if start is None else [float(t) for t in start["times_s"]],
+        start_share=None if start is None else [float(share) for share in start["share"]])

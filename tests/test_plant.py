@@ -314,6 +314,52 @@ def test_missing_or_garbled_parameter_files_fail(tmp_path):
         PlantParameters.from_json(json.dumps(content))
 
 
+def test_oscillator_start_holds_f_at_its_share_from_the_bias_en_edge():
+    print("start profile: stopped to 1 us after bias_en, then 90% of f")
+    plant = Plant(made_up(start_times_s=[1e-6, 2e-6], start_share=[0.0, 0.9]), vctrl_v=0.5 * VDDA)
+    plant.set_controls(band=9)
+    transitions(plant, 0.5e-6)
+    plant.set_controls(bias_en=True, div_rst_n=True)
+    enabled_s = plant.time_s
+    assert plant.frequency_hz() == 0.0
+    transitions(plant, enabled_s + 0.9e-6)
+    assert plant.state_steps == 0
+    transitions(plant, enabled_s + 3e-6)
+    assert plant.frequency_hz() == pytest.approx(0.9 * 3.2e9, rel=1e-9)
+    rises = [time_s for time_s, changes in transitions(plant, enabled_s + 4e-6) if changes.get("fb") == 1]
+    assert np.diff(rises) == pytest.approx(plant_module.DIVIDE / (0.9 * 3.2e9), rel=1e-6)
+
+
+def test_oscillator_start_restarts_with_bias_en():
+    print("bias_en low, then high again: the profile starts afresh")
+    plant = held(0.5 * VDDA, start_times_s=[1e-6, 2e-6], start_share=[0.5, 1.0])
+    transitions(plant, 3e-6)
+    assert plant.frequency_hz() == pytest.approx(3.2e9, rel=1e-9)
+    plant.set_controls(bias_en=False)
+    assert plant.frequency_hz() == 0.0
+    plant.set_controls(bias_en=True)
+    assert plant.frequency_hz() == pytest.approx(1.6e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("times, shares", [
+    ([1e-6, 2e-6], None), (None, [0.5, 1.0]), ([2e-6, 1e-6], [0.5, 1.0]), ([1e-6, 2e-6], [0.5]),
+    ([1e-6, 2e-6], [-0.1, 1.0]), ([1e-6, 2e-6], [1.0, 0.0]), ([0.0, 1e-6], [0.5, 1.0])])
+def test_start_profiles_that_cannot_hold_fail(times, shares):
+    print(f"start profile {times} {shares}")
+    with pytest.raises(ModelError):
+        made_up(start_times_s=times, start_share=shares)
+
+
+def test_parameter_files_without_a_start_profile_start_settled():
+    print("a parameter file of the fields before the start profile")
+    content = json.loads(made_up().to_json())
+    del content["start_times_s"], content["start_share"]
+    parameters = PlantParameters.from_json(json.dumps(content))
+    assert parameters.start_times_s is None and parameters.start_share is None
+    plant = held(0.5 * VDDA)
+    assert plant.frequency_hz() == pytest.approx(3.2e9, rel=1e-9)
+
+
 # Measurements behind the parameters
 
 def bench_module(name):

@@ -39,7 +39,7 @@ After reset (or when `enable` is written to 1) the sequencer runs these steps. T
 | Release | pre 10 for 32, then pre 00 and cp_en high | 32 |
 | Acquire | `locked` after LOCKCFG (64) consecutive cycles without perr | 64 or more |
 
-Every automatic search, the first and every relock, enters at Start, so the DAC is back at code 32 with its filter bypassed for 100 cycles before the first count.
+Every automatic search, the first and every relock, enters at Start, so the DAC is back at code 32 with its filter bypassed before the first count. The DAC holds the bypass for 0.9 to 1.3 us after `dac_fast` falls, through the first count.
 
 ### Frequency count
 
