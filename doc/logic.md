@@ -29,7 +29,7 @@
 
 ## Start-up sequence
 
-After reset (or when `enable` is written to 1) the sequencer runs these steps. The figures are the ones that the cold-start run meets (20 us limit).
+After reset (or when `enable` is written to 1) the sequencer runs these steps. Release `rst_n`, or write `enable`, only once VDDA and VDDD are both up. The figures are the ones that the cold-start run meets (20 us limit).
 
 | Step | Outputs | Cycles |
 |---|---|---|
