@@ -627,7 +627,7 @@ def measure_and_report(corner, pool):
                           figures="schematic"))
     say("cycle-level plant with the logic reference: cold start at the corner's temperature, the oscillator at "
         f"{100 * start['share']:.2f}% of its settled frequency from the bias_en edge, as the start transient "
-        "reads it at the first count (model)")
+        "reads over the first count (model)")
     report_cold_start(ramp.cold_start(parameters))
     say(f"temperature ramp {ramp.RAMP_LOW_C:g} to {ramp.RAMP_HIGH_C:g} C and back at "
         f"{ramp.RAMP_RATE_C_PER_S:g} C/s, quasi-static between calibration events (model)")
