@@ -616,18 +616,27 @@ def measure_and_report(corner, pool):
     phase_noise.write_phase_noise_csv(corner["directory"] / "phase_noise.csv", NOISE_OFFSETS_HZ, sources)
     write_free_running_csv(corner["directory"] / "oscillator_free.csv", oscillator)
 
-    # The oscillator's start, then the plant parameters, the cold start and the temperature ramp
-    start = start_job.result()
-    startup.report(start, tell=say)
+    # The oscillator's start, then the plant parameters, the cold start and the temperature ramp. A start
+    # transient that stops in the kit's HBT code leaves start_frequency without a figure, and the cold start
+    # then takes the oscillator at its settled frequency from the bias_en edge, as the log says.
+    try:
+        start = start_job.result()
+    except BenchError as error:
+        start = None
+        say(f"start transient FAILED: {error}; start_frequency has no figure at this corner, and the cold start "
+            "below takes the oscillator at its settled frequency from the bias_en edge")
+    if start is not None:
+        startup.report(start, tell=say)
     parameters = plant_parameters.from_measurements(corner, tuned, environment.get("band_middle_hz") or {}, drift,
                                                     pump, pfd, divider, filters, dac_filter, preset_ohms, perr,
-                                                    start=startup.plant_start(start))
+                                                    start=None if start is None else startup.plant_start(start))
     parameters.write(corner["directory"] / "plant.json",
                      dict(generator="benches/model_bench.py", corner=corner["name"], folder=str(corner["directory"]),
                           figures="schematic"))
-    say("cycle-level plant with the logic reference: cold start at the corner's temperature, the oscillator at "
-        f"{100 * start['share']:.2f}% of its settled frequency from the bias_en edge, as the start transient "
-        "reads over the first count (model)")
+    if start is not None:
+        say("cycle-level plant with the logic reference: cold start at the corner's temperature, the oscillator "
+            f"at {100 * start['share']:.2f}% of its settled frequency from the bias_en edge, as the start transient "
+            "reads over the first count (model)")
     report_cold_start(ramp.cold_start(parameters))
     say(f"temperature ramp {ramp.RAMP_LOW_C:g} to {ramp.RAMP_HIGH_C:g} C and back at "
         f"{ramp.RAMP_RATE_C_PER_S:g} C/s, quasi-static between calibration events (model)")

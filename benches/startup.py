@@ -28,9 +28,10 @@ FIRST_COUNT = 1.32e-6
 # core runs cooler than a running one, so the restart takes the HBTs' thermal nodes from a settled run of
 # the same band and code, as a tank that had run since the bias came up would have them.
 DAMPING = 100.0
-# Largest step and method of the damped run, tried in turn: some runs stop with "timestep too small" in an
-# HBT of the bias cell as its current comes up, and pass with a finer step.
-COARSE_TRIES = ((100e-12, "gear"), (100e-12, "trap"), (25e-12, "gear"), (10e-12, "trap"))
+# Largest step and options of the damped run, tried in turn: some runs stop with "timestep too small" in an
+# HBT of the bias cell as its current comes up, and some of those pass with another method or a finer step.
+COARSE_TRIES = ((100e-12, "method=gear"), (100e-12, "method=trap"), (25e-12, "method=gear"),
+                (10e-12, "method=trap"))
 RESTART = 70e-9
 COUNT_LENGTH = 640e-9
 READ_START = 30e-9
@@ -78,12 +79,12 @@ def sources(env, band, share, code, settled):
     return lines + [f"Ven en 0 {pulse(supply, ENABLE_AT)}", f"Vfast fast 0 {pulse(supply, ENABLE_AT, FAST_LENGTH)}"]
 
 
-def coarse_deck(env, name, band, share, code, step, method):
+def coarse_deck(env, name, band, share, code, step, options):
     """From VDDA at 0 with no initial condition to the restart, tank damped."""
     stop = ENABLE_AT + FIRST_COUNT - RESTART
     lines = osc.header(env, "oscillator start after bias_en, tank damped") + sources(env, band, share, code, False)
     lines += osc.circuit(env) + [f"Rdamp outp outn {DAMPING:g}"]
-    lines += [f".tran {step:g} {stop:g} 0 {step:g}", f".options method={method}",
+    lines += [f".tran {step:g} {stop:g} 0 {step:g}", f".options {options}",
               ".save " + " ".join(COARSE_NODES), ".control", "set num_threads=1", "run",
               f"wrdata {name}.dat " + " ".join(COARSE_NODES), f"wrnodev {name}.ic", ".endc", ".end"]
     return lines
@@ -116,6 +117,10 @@ def run(env, name, lines, vectors, stop):
         error.cpu_s = result.cpu_s
         raise error
     table = np.loadtxt(data, ndmin=2)
+    if not np.all(np.isfinite(table)):
+        error = StartError(f"the {name} run holds values that are not finite")
+        error.cpu_s = result.cpu_s
+        raise error
     if table.shape[1] != 2 * len(vectors) or table[-1, 0] < 0.999 * stop:
         raise StartError(f"the {name} run ended at {table[-1, 0]:g} s with {table.shape[1]} columns")
     waves = {vector: table[:, 2 * k + 1] for k, vector in enumerate(vectors)}
@@ -155,16 +160,16 @@ def measure(env, band, share, reference_hz, warm_path, code=DAC_CODE):
     """Start transient at the lock point: the tank's f at the first count against reference_hz. warm_path
     is the snapshot of a settled run of the band and code."""
     coarse, coarse_cpu = None, 0.0
-    for attempt, (step, method) in enumerate(COARSE_TRIES):
+    for attempt, (step, options) in enumerate(COARSE_TRIES):
         name = f"coarse{attempt}"
         try:
-            coarse, cpu_s = run(env, name, coarse_deck(env, name, band, share, code, step, method), COARSE_NODES,
+            coarse, cpu_s = run(env, name, coarse_deck(env, name, band, share, code, step, options), COARSE_NODES,
                                 ENABLE_AT + FIRST_COUNT - RESTART)
             coarse_cpu += cpu_s
             break
         except StartError as error:
             coarse_cpu += getattr(error, "cpu_s", 0.0)
-            print(f"  {error} with a {step * 1e12:g} ps step and {method}", flush=True)
+            print(f"  {error} with a {step * 1e12:g} ps step and {options}", flush=True)
     if coarse is None:
         raise StartError("the damped run failed at every step tried")
     snapshot = restart_lines(open(os.path.join(env["SIGNOFF_DIR"], f"{name}.ic")).read(), open(warm_path).read())
