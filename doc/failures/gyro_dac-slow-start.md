@@ -8,7 +8,7 @@ The mirror gate `pb` of the 63 unit sources and MPR, about 2,900 um2 of thick-ox
 
 ## Fix
 
-While `dac_fast` is high, a start kick compares a sense device on `pb` (MSS) with two reference units (MST). Ten times the sense's shortfall pulls `pb` down (MKO) and precharges `gref` and `gyr_raw` through followers held a Vgs under `pb` (MKB, MCL, MCG). The kick fades at about 90% of the unit current, and MPR and MNO, now twice as large at the same ratio, take `pb` the rest of the way twice as fast. A hold (MHP, MHN, CH) keeps RF bypassed until about 1.9 to 2.3 us after `bias_en`, so `gyr` follows the DAC and the bias cell through the first count instead of lagging behind the 0.43 us filter. With `dac_fast` low no added device carries current, and the `dac` bench at typical gives 0.0031, 0.0026 and 0.0032 LSB as before (run dac_typ).
+While `dac_fast` is high, a start kick compares a sense device on `pb` (MSS) with two reference units (MST). Ten times the sense's shortfall pulls `pb` down (MKO) and precharges `gref` and `gyr_raw` through followers held a Vgs under `pb` (MKB, MCL, MCG). The kick fades at about 90% of the unit current, and MPR and MNO, now twice as large at the same ratio, take `pb` the rest of the way twice as fast. A hold (MHP, MHN, CH) keeps RF bypassed until about 1.9 to 2.3 us after `bias_en`, so `gyr` follows the DAC and the bias cell through the first count instead of lagging behind the 0.43 us filter. With `dac_fast` low no added device is meant to carry current, and the `dac` bench gives the step errors it gave before at every point but fast 125 C, where it rose from 0.0024 to 0.0262 LSB (clean-clone CI run of commit 6772150); leakage of the precharge path into `gref` and `gyr_raw` is a likely cause and has not been checked.
 
 Over the first count the tank is then 0.062% low at typical, 0.284% low at slow and 0.013% high at fast, against the 0.39% of one count (runs fin_typical, fin_slow and fin_fast, schematic); over the count's first 30 ns it is 0.148, 1.002 and 0.065% low. With the hold ending about 0.5 us sooner the slow figure was 0.443% low (run m2_slow). A transient of the whole 1.55 us with the tank running throughout (5 ps step, about 28 CPU-minutes) gave 3.1953 GHz at typical over 1.32 to 1.35 us, against 3.1952 GHz from the bench's damped run and restart with a 5 ps step (runs full_mend_typical and m2_typical). The damped run and restart also reproduce the figures of the DAC as it was above.
 
