@@ -190,3 +190,7 @@ The clean-clone `.ci/run` of commit 6dbe933 (8 cores, empty HOME, under `/usr/bi
 
 Under the C1 fault the `loop_gain` bench took 489, 503 and 355 CPU-s and gave 49.3, 52.6 and 43.5 deg at typical, slow and fast. Against the run of bfbedce the `loop_gain` bench took 1,338 CPU-s in the rows against 3,125 and 1,347 under the fault against 2,404, and the whole run 72 CPU-minutes less. Over the 30 CPU-minutes that a CI bench may take at its corner are the `model` bench at every corner (1,910 to 2,038 CPU-s); the `osc` point at fast 125 C took 1,697 CPU-s.
 
+
+## Clean-clone run of commit 6772150
+
+The clean-clone `.ci/run` of commit 6772150, the first with the DAC's start kick and the `model` bench's start transient (8 cores, empty HOME, under `/usr/bin/time -v`; for its first 12 minutes a `loop` bench at typical, and later a `model` bench at fast at nice 19 and three short damped decks, shared the machine), took 88.0 minutes and 566.6 CPU-minutes (33,868 s user and 126 s system). It ended SIGNOFF FAIL: the rows took 4,332 s, and the `model` bench at fast stopped when every damped start run stopped in the bias cell's HBT code, which left every `model` row at fast without a figure. The three planted faults were caught in 922 s. The `model` bench took 3,029 and 2,825 CPU-s at typical and slow, against 2,038 and 1,910 s in the run of 6dbe933; its start transient took 1,052 and 856 of them. Since commit 9072692 the bench goes on without the start figure when that happens; run alone on that commit at fast, nice 19, it took 2,520 CPU-s and gave every other `model` row (`signoff sim`, run `model_fast`). No clean-clone run of the final commit was made.
