@@ -137,11 +137,10 @@ def profile(time_s, differential, window=WINDOW):
         inside = (time_s >= end - window) & (time_s <= end)
         if np.count_nonzero(inside) < 10 or np.ptp(differential[inside]) < 2 * LEAST_SWING:
             continue
-        index = np.nonzero((differential[:-1] < 0) & (differential[1:] >= 0) & inside[:-1] & inside[1:])[0]
-        if index.size < 3:
+        try:
+            crossings = osc.crossing_times(time_s[inside], differential[inside])
+        except osc.BenchError:
             continue
-        fraction = -differential[index] / (differential[index + 1] - differential[index])
-        crossings = time_s[index] + fraction * (time_s[index + 1] - time_s[index])
         frequency[k] = (crossings.size - 1) / (crossings[-1] - crossings[0])
     return ends, frequency
 
@@ -156,35 +155,30 @@ def restart_lines(coarse_text, warm_text):
     return electrical + warm
 
 
+def first_that_runs(env, tries, vectors, stop):
+    """Run the decks of tries, (name, lines, label) each, until one passes; its waves, name and the CPU
+    seconds of every deck run."""
+    cpu_s = 0.0
+    for name, lines, label in tries:
+        try:
+            waves, used = run(env, name, lines, vectors, stop)
+            return waves, name, cpu_s + used
+        except StartError as error:
+            cpu_s += getattr(error, "cpu_s", 0.0)
+            print(f"  {error} with {label}", flush=True)
+    raise StartError(f"the {name.rstrip('0123456789')} run failed at every step tried")
+
+
 def measure(env, band, share, reference_hz, warm_path, code=DAC_CODE):
     """Start transient at the lock point: the tank's f at the first count against reference_hz. warm_path
     is the snapshot of a settled run of the band and code."""
-    coarse, coarse_cpu = None, 0.0
-    for attempt, (step, options) in enumerate(COARSE_TRIES):
-        name = f"coarse{attempt}"
-        try:
-            coarse, cpu_s = run(env, name, coarse_deck(env, name, band, share, code, step, options), COARSE_NODES,
-                                ENABLE_AT + FIRST_COUNT - RESTART)
-            coarse_cpu += cpu_s
-            break
-        except StartError as error:
-            coarse_cpu += getattr(error, "cpu_s", 0.0)
-            print(f"  {error} with a {step * 1e12:g} ps step and {options}", flush=True)
-    if coarse is None:
-        raise StartError("the damped run failed at every step tried")
+    tries = [(f"coarse{k}", coarse_deck(env, f"coarse{k}", band, share, code, step, options),
+              f"a {step * 1e12:g} ps step and {options}") for k, (step, options) in enumerate(COARSE_TRIES)]
+    coarse, name, coarse_cpu = first_that_runs(env, tries, COARSE_NODES, ENABLE_AT + FIRST_COUNT - RESTART)
     snapshot = restart_lines(open(os.path.join(env["SIGNOFF_DIR"], f"{name}.ic")).read(), open(warm_path).read())
-    fine, fine_cpu = None, 0.0
-    for step in FINE_STEPS:
-        try:
-            fine, cpu_s = run(env, "fine", fine_deck(env, band, share, code, snapshot, step), FINE_NODES,
-                              RESTART + COUNT_LENGTH)
-            fine_cpu += cpu_s
-            break
-        except StartError as error:
-            fine_cpu += getattr(error, "cpu_s", 0.0)
-            print(f"  {error} with a {step * 1e12:g} ps step", flush=True)
-    if fine is None:
-        raise StartError("the undamped run failed at every step tried")
+    tries = [("fine", fine_deck(env, band, share, code, snapshot, step), f"a {step * 1e12:g} ps step")
+             for step in FINE_STEPS]
+    fine, _, fine_cpu = first_that_runs(env, tries, FINE_NODES, RESTART + COUNT_LENGTH)
 
     # times from the bias_en edge
     coarse_time = coarse["time"] - ENABLE_AT
@@ -194,8 +188,8 @@ def measure(env, band, share, reference_hz, warm_path, code=DAC_CODE):
         count = osc.mean_frequency(fine_time, differential, FIRST_COUNT)
         opening = osc.mean_frequency(*(array[fine_time <= FIRST_COUNT + READ_START]
                                        for array in (fine_time, differential)), FIRST_COUNT)
-    except osc.BenchError:
-        count = opening = 0.0
+    except osc.BenchError as error:
+        raise StartError(f"the tank did not run through the first count: {error}") from None
     ends, frequency = profile(fine_time - fine_time[0], differential)
     slow = {vector.strip("v()").split(".")[-1]: float(np.interp(FAST_LENGTH, coarse_time, coarse[vector]))
             for vector in COARSE_NODES}
