@@ -79,11 +79,29 @@ def sources(env, band, share, code, settled):
     return lines + [f"Ven en 0 {pulse(supply, ENABLE_AT)}", f"Vfast fast 0 {pulse(supply, ENABLE_AT, FAST_LENGTH)}"]
 
 
+def damped_circuit(env):
+    """The oscillator bench's circuit with the tank damped, and each divider replaced by the load that it puts
+    on its bias output. With the tank stopped, the dividers' inputs sit balanced and each divider runs free as
+    a ring of two latches, and ngspice's solution turns to NaN as a latch resolves (runs at fast, band 15)."""
+    loads = dict(osc.BIAS_LOADS)
+    lines = []
+    for line in osc.circuit(env):
+        if line.startswith("Xdiv1 "):
+            line = loads["ibdiv1"]
+        elif line.startswith("Xdiv2 "):
+            line = loads["ibdiv2"]
+        elif line.startswith(("XCdiv1", "XCdiv2")):
+            continue
+        lines.append(line)
+    return lines + [f"Rdamp outp outn {DAMPING:g}"]
+
+
 def coarse_deck(env, name, band, share, code, step, options):
-    """From VDDA at 0 with no initial condition to the restart, tank damped."""
+    """From VDDA at 0 with no initial condition to the restart, tank damped and dividers replaced by their
+    bias loads."""
     stop = ENABLE_AT + FIRST_COUNT - RESTART
     lines = osc.header(env, "oscillator start after bias_en, tank damped") + sources(env, band, share, code, False)
-    lines += osc.circuit(env) + [f"Rdamp outp outn {DAMPING:g}"]
+    lines += damped_circuit(env)
     lines += [f".tran {step:g} {stop:g} 0 {step:g}", f".options {options}",
               ".save " + " ".join(COARSE_NODES), ".control", "set num_threads=1", "run",
               f"wrdata {name}.dat " + " ".join(COARSE_NODES), f"wrnodev {name}.ic", ".endc", ".end"]
@@ -148,7 +166,7 @@ def profile(time_s, differential, window=WINDOW):
 def restart_lines(coarse_text, warm_text):
     """.ic lines of the coarse run's last state, with the thermal nodes of the settled run."""
     thermal = re.compile(r"^.*\.t$")
-    electrical = osc.snapshot_lines(coarse_text, [thermal])
+    electrical = osc.snapshot_lines(coarse_text, [thermal, re.compile(r"^(.*\.)?xldiv")])
     warm = [line for line in osc.snapshot_lines(warm_text, ()) if thermal.match(line[len(".ic v("):line.index(")")])]
     if not warm:
         raise StartError("the settled run holds no thermal nodes")

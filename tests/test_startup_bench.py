@@ -50,3 +50,25 @@ def test_restart_takes_thermal_nodes_from_the_settled_run():
     assert not any("vdda" in line for line in lines)
     with pytest.raises(startup.StartError):
         startup.restart_lines(coarse, "\n".join(electrical))
+
+
+def test_damped_run_has_the_dividers_bias_loads_in_their_place():
+    print("no divider in the damped run, the load of its bias output instead")
+    cells = dict(startup.osc.NETS, cml_div2={}, cml_buf={})
+    netlist = "\n".join(f".subckt {cell} {' '.join(nets)}\n.ends" for cell, nets in cells.items())
+    lines = startup.damped_circuit(dict(netlist_text=netlist))
+    assert not any(line.startswith(("Xdiv1 ", "Xdiv2 ", "XCdiv")) for line in lines)
+    loads = dict(startup.osc.BIAS_LOADS)
+    assert loads["ibdiv1"] in lines and loads["ibdiv2"] in lines
+    assert any(line.startswith("Xbuf ") for line in lines)
+    assert any(line.startswith("Rdamp outp outn") for line in lines)
+
+
+def test_restart_leaves_out_the_divider_loads():
+    print("the restart solves the dividers afresh, so the loads' nodes stay out of it")
+    electrical = [f".ic v(xcore.n{k}) = {k * 0.1:.1f}" for k in range(12)]
+    coarse = "\n".join(electrical + [".ic v(xldiv1.s1) = 0.8", ".ic v(q.xldiv2.qnpn13g2#collci) = 0.9"])
+    warm = "\n".join([f".ic v(xcore.n{k}) = 9" for k in range(12)] + [".ic v(xcore.xq1.t) = 2.6"])
+    lines = startup.restart_lines(coarse, warm)
+    assert not any("xldiv" in line for line in lines)
+    assert ".ic v(xcore.n3)=0.3" in lines

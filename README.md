@@ -16,7 +16,7 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dbe933 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The DAC's start kick and bypass hold came after that run: the rows `start_frequency`, `cold_start` and `dac_monotonic` name their own runs, and the other rows keep the figures of the run of 6dbe933. The clean-clone CI run of commit 6772150, which carried the kick, ended in an error because the `model` bench stopped at fast in the start transient (now caught, see `start_frequency` in `signoff/pending`); its other figures were read only for the rows named here, the loop rows at slow and the dividers, and were not copied into this table. The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dbe933 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The DAC's start kick and bypass hold came after that run: the rows `start_frequency`, `cold_start` and `dac_monotonic` name their own runs, and the other rows keep the figures of the run of 6dbe933. The clean-clone CI run of commit 6772150, which carried the kick, ended in an error because the `model` bench stopped at fast in the start transient (failure note "CI: the start transient stopped at fast, and the model bench with it"); its other figures were read only for the rows named here, the loop rows at slow and the dividers, and were not copied into this table. The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.43 to 5.43 MHz | 4.90 to 5.98 MHz | 3.87 (not met) to 4.73 MHz | `model`, model from block benches, over the calibration window, pump code by the logic's own rule |
 | Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.2 deg | 65.5 deg | `model`; the short `loop_gain` bench gives 66.2, 65.0 and 65.1 deg from the 3 ns tuning runs (`loop_gain_phase_margin`, a row of the project's own) |
 | Jitter, 100 kHz to 50 MHz, estimate with each device's flicker (`jitter`) | at most 5 ps rms | 5.72 ps (not met) | 7.03 ps (not met) | 6.77 ps (not met) | `model`, estimate |
-| Tank frequency over the band search's first count, from `bias_en` with VDDA up (`start_frequency`, a row of the project's own) | within 0.39% of settled (one count) | -0.064% | -0.290% | no figure (not met, see `signoff/pending`); +0.013% in band 14 | `model`'s start transient at the lock point (clean-clone CI run of commit 6772150; at fast, band 14, `make startup` on commit 4f2702b), schematic |
+| Tank frequency over the band search's first count, from `bias_en` with VDDA up (`start_frequency`, a row of the project's own) | within 0.39% of settled (one count) | -0.064% | -0.284% | -0.099% (band 15); +0.010% in band 14 | `make startup` at the lock points of the clean-clone CI run of commit 6772150 (band 7 at 0.511 VDDA, band 1 at 0.487, band 15 at 0.5397; and band 14 at 0.456, where fast's lock point fell in an earlier run), runs `nd_typical`, `nd_slow`, `nd_fast15` and `nd_fast14` on the working tree that became commit CHANGE, schematic |
 | Cold start to lock (`cold_start`) | at most 20 us | 17.83 us | 18.91 us | 17.89 us | `model`, the controller's Python reference around the cycle-level plant, the oscillator at the share of its settled frequency that the start transient reads (settled at fast, where the transient has no figure); typical and slow from the clean-clone CI run of commit 6772150, fast from `signoff sim` of the model bench on commit 9072692 |
 | Lock lost over the -40 to 125 C ramp (`temp_ramp`) | none | 0 | 0 | 0 | `model`, ramp at 100 C/s and back |
 | Drift calibration steps over the ramp (`temp_ramp_calibrates`) | at least 1 | 5 | 11 | 6 | `model` |
@@ -62,7 +62,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 
 The same run took 71.9 minutes on 8 cores and 478 CPU-minutes, against the 45 minutes that CI must keep to and the 200 CPU-minutes that a 2-core machine needs (the run-time record, section "Clean-clone run of commit 6dbe933"). It ended SIGNOFF OPEN, with its three planted faults caught: every row that is not met stands, with its cause and best figure, in `signoff/pending`. The model picks the pump code by the logic's own rule, from counts at presets that are shares of VDDA, which the logic cannot know; that puts the bandwidth at 5.975 MHz at slow, just within its 6 MHz, and 3.87 MHz at fast, under its 4 MHz (design review, finding L4; the presets from a copy of `ib_cp` through an rppd string, finding V5, are the planned fix). The jitter estimate, 5.72, 7.03 and 6.77 ps, takes each device's flicker through its own effective ISF (finding V3), and bias-network flicker sets it at every corner. The planted C1 fault is judged on the short `loop_gain` bench, which gives the model bench's phase margin within 0.5 deg from its lock-point search and 3 ns tuning runs, without the warm ramp, the noise and the temperature runs.
 
-The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. While `dac_fast` is high, a start kick in the DAC pulls the units' mirror gate down and lifts `gref` and `gyr` until the units carry about 90% of their current, and the DAC keeps its filter bypassed for 0.9 to 1.3 us after `dac_fast` falls, through the band search's first count. The `model` bench checks this with a transient from `bias_en` at its lock point: the first 1.25 us run with the tank damped and a 100 ps step, then the tank starts undamped from that state, with its HBTs' thermal nodes from a settled run, and is read over the first count (`start_frequency`). The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The core clamps itself whenever its own bias current is absent: two current comparators hold the rail at ground and the pass device off until `ib_neg` flows, so no logic level and no VDDD is needed for it. The output buffer, the dividers and the CML-to-CMOS converter run from local rails that their own bias current switches on in the same way, and the bias cell from a rail that `en` ramps up (the record "Oscillator core with its bias off", which also gives the top level with `bias_en` low from `make biasoff`). The gyrator's internal nodes `yp`/`yn` and its emitter nodes carry wire loads sized from the planned layout (8 fF and 2.5 fF a node), and the `osc` bench prints the band plan's margins for a further 5% loss of frequency in extraction (`top_margin_pct` at slow 125 C, `bottom_margin_mhz` at fast -40 C). The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
+The oscillator is the common-mode-controlled core (design review, sections "Review of the common-mode-controlled core" and "Review of the drawn core"). One loop sets the core's rail from the tank's common mode against a reference that tracks Vbe, the gyrator's tails and the cross pair carry PTAT currents, and the 6-bit DAC of unit devices adds its code times a step to a replica of the gyrator's emitter common mode (`gref`), which the core provides. While `dac_fast` is high, a start kick in the DAC pulls the units' mirror gate down and lifts `gref` and `gyr` until the units carry about 90% of their current, and the DAC keeps its filter bypassed for 0.9 to 1.3 us after `dac_fast` falls, through the band search's first count. The `model` bench checks this with a transient from `bias_en` at its lock point: the first 1.25 us run with the tank damped, the dividers replaced by the loads on their bias outputs, and a 100 ps step, then the tank starts undamped from that state, with its HBTs' thermal nodes from a settled run, and is read over the first count (`start_frequency`). The HBTs heat themselves, and the core's frequency settles for tens of nanoseconds after the oscillation starts. Every bench that reads the core's frequency or swing (`osc`, the `spur` bench's lock-point search and `loop`; the `dac` bench's row comes from a DC sweep) therefore starts each short deck from a snapshot of every node, electrical and thermal, taken at the end of a settled run in the same script (60 ns from a supply sweep, or 30 ns from the target band's settled run for the `osc` bench's end codes and tails), and the `osc` and `dac` benches take their bias from `bias_dvbe`, as the loop does. The core clamps itself whenever its own bias current is absent: two current comparators hold the rail at ground and the pass device off until `ib_neg` flows, so no logic level and no VDDD is needed for it. The output buffer, the dividers and the CML-to-CMOS converter run from local rails that their own bias current switches on in the same way, and the bias cell from a rail that `en` ramps up (the record "Oscillator core with its bias off", which also gives the top level with `bias_en` low from `make biasoff`). The gyrator's internal nodes `yp`/`yn` and its emitter nodes carry wire loads sized from the planned layout (8 fF and 2.5 fF a node), and the `osc` bench prints the band plan's margins for a further 5% loss of frequency in extraction (`top_margin_pct` at slow 125 C, `bottom_margin_mhz` at fast -40 C). The trials behind the core, the DAC and the pump are recorded in the failure notes under `doc/failures/`.
 
 The kit's logic cells exceed the thin-oxide rating between their own inner nodes. The `kit_cells` bench runs them bare (`signoff sim signoff/dulgyro.toml kit_cells --corner typical`, no row uses it, so `signoff run` leaves it out). It gives 110.3, 103.2 and 116.9% for nand2_1 and 120.1, 113.6 and 124.9% for dfrbp_1 with a toggling reset at typical, slow and fast (schematic).
 
