@@ -8,4 +8,4 @@ The damped run stops the tank, so the two dividers' clock inputs sit balanced, a
 
 ## Fix
 
-The damped run replaces each divider by the load that it puts on its bias output (the diode load of the oscillator bench's bias sweep). The dividers' state is not carried into the restart, whose operating point solves it with the tank running. With that, the damped run passes at the first try (100 ps, gear) in band 15 and band 14 at fast, at typical and at slow (runs `nd_fast15`, `nd_fast14`, `nd_typical`, `nd_slow`, `make startup` with the lock points given, working tree that became commit CHANGE). The model bench still goes on, without the start figure and with the oscillator settled for the cold start, if every damped run fails.
+The damped run replaces each divider by the load that it puts on its bias output (the diode load of the oscillator bench's bias sweep). The dividers' state is not carried into the restart, whose operating point solves it with the tank running. With that, the damped run passes at the first try (100 ps, gear) in band 15 and band 14 at fast, at typical and at slow (runs `nd_fast15`, `nd_fast14`, `nd_typical`, `nd_slow`, `make startup` with the lock points given, working tree that became commit e70df0e). The model bench still goes on, without the start figure and with the oscillator settled for the cold start, if every damped run fails.
