@@ -37,7 +37,7 @@ The `model` bench measures at its corner the lock point and a warm tuning curve 
 
 Since commit 6cdbdd2 the bench runs its independent parts side by side, at most three runs beside the lock-point search, each one ngspice thread in a folder of its own: the pump, PFD, preset-drive, perr and DAC-filter runs start at once, and once the lock point is found the warm ramp, the oscillator's noise runs, the two other temperatures and the filter share the three. At typical it took 7.7 minutes from start to end against 13.9 before, with every printed figure the same to the last digit (`signoff sim ... model --corner typical`, runs `model_base` on commit 646fdec and `model_new` on the working tree that became 6cdbdd2, schematic; 949 and 1,104 CPU-s, the second with an oscillator bench and `make warmcheck` running beside it). At fast it took 9.8 minutes and 1,309 CPU-s (run `model_fast`, the same working tree). Since commit 96d6b17 the warm ramp's two passes run as two transients side by side, each with its own run-in of 0.2 VDDA from the anchor (420 ns of simulated time in all against 350, but 210 ns from end to end), and the oscillator noise's frequency-modulation decks run beside the kick run and its twelve bias points three at a time. At typical the bench then took 6.2 minutes and 1,157 CPU-s (run `model_new2`, working tree that became 96d6b17, schematic): the oscillator noise runs printed the same figures as before, and the ramp's curve moved by at most 0.14 MHz (3.24975 against 3.24983 GHz at 1.55 V), KVCO at the lock point from 305.76 to 305.32 MHz/V, the bandwidth to 4.4151 to 5.3907 MHz and the jitter estimate to 3.6727 ps.
 
-The start transient runs beside the others once the lock point is found: 1.25 us with the tank damped at a 100 ps largest step, then the first count with the tank running at 6 ps. Alone it took 900, 745 and 978 CPU-s at typical, slow and fast, most of it in the 710 ns with the tank running (runs `fin_typical`, `fin_slow` and `fin_fast`, `make startup` on the working tree of commit 4f2702b). It is then the bench's last run: the whole bench at typical took 2,777 CPU-s and 20 minutes on the shared machine (run `model_typ`). A transient of the whole 1.55 us with the tank running at 5 ps took about 28 CPU-minutes at typical (run `full_mend_typical`).
+The start transient runs beside the others once the lock point is found: 1.25 us with the tank damped at a 100 ps largest step, then the first count with the tank running at 6 ps. Alone it took 900, 745 and 978 CPU-s at typical, slow and fast, most of it in the 710 ns with the tank running (runs `fin_typical`, `fin_slow` and `fin_fast`, `make startup` on the working tree of commit 4f2702b). It is then the bench's last run: the whole bench at typical took 2,777 CPU-s and 20 minutes on the shared machine (run `model_typ`). A transient of the whole 1.55 us with the tank running at 5 ps took about 28 CPU-minutes at typical (run `full_mend_typical`). With the dividers replaced by their bias loads in the damped run (commit e70df0e), the transient took 827, 685 and 941 CPU-s at typical, slow and fast in band 15, and 908 CPU-s at fast in band 14 (runs `nd_typical`, `nd_slow`, `nd_fast15` and `nd_fast14`, `make startup` with the lock points given).
 
 ## The oscillator bench's derived settings
 
