@@ -30,7 +30,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.2 deg | 65.5 deg | `model`; the short `loop_gain` bench gives 66.2, 65.0 and 65.1 deg from the 3 ns tuning runs (`loop_gain_phase_margin`, a row of the project's own) |
 | Jitter, 100 kHz to 50 MHz, estimate with each device's flicker (`jitter`) | at most 5 ps rms | 5.72 ps (not met) | 7.03 ps (not met) | 6.77 ps (not met) | `model`, estimate |
 | Tank frequency over the band search's first count, from `bias_en` with VDDA up (`start_frequency`, a row of the project's own) | within 0.39% of settled (one count) | -0.064% | -0.284% | -0.099% (band 15); +0.010% in band 14 | `make startup` at the lock points of the clean-clone CI run of commit 6772150 (band 7 at 0.511 VDDA, band 1 at 0.487, band 15 at 0.5397; and band 14 at 0.456, where fast's lock point fell in an earlier run), runs `nd_typical`, `nd_slow`, `nd_fast15` and `nd_fast14` on the working tree that became commit e70df0e, schematic |
-| Cold start to lock (`cold_start`) | at most 20 us | 17.83 us | 18.91 us | 17.89 us | `model`, the controller's Python reference around the cycle-level plant, the oscillator at the share of its settled frequency that the start transient reads (settled at fast, where the transient has no figure); typical and slow from the clean-clone CI run of commit 6772150, fast from `signoff sim` of the model bench on commit 9072692 |
+| Cold start to lock (`cold_start`) | at most 20 us | 17.83 us | 18.90 us | 18.31 us | `model`, the controller's Python reference around the cycle-level plant, the oscillator at the share of its settled frequency that the start transient reads over the first count (99.93, 99.71 and 99.90%); the three `model` benches of `make plant` on commit c781ef3 (fast's lock point in band 15, its cold start locked in band 14) |
 | Lock lost over the -40 to 125 C ramp (`temp_ramp`) | none | 0 | 0 | 0 | `model`, ramp at 100 C/s and back |
 | Drift calibration steps over the ramp (`temp_ramp_calibrates`) | at least 1 | 5 | 11 | 6 | `model` |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 56.3, 52.0, 57.9% | 61.2, 41.8, 49.5% | 56.6, 48.3, 53.2% | `osc` |
@@ -56,7 +56,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | PFD reset overlap (`pfd_overlap`) | at most 0.6 ns | 0.43 ns | 0.59 ns | 0.33 ns | `pump` |
 | perr threshold (`perr_threshold`) | 250 to 400 ps | 300 ps | 420 ps (not met) | 220 ps (not met) | `pump` |
 | Disabled pump holds vctrl (`pump_hold`) | at most 1 mV | 0.021 mV | 0.076 mV | 0.005 mV | `hold`, 1 us with the pump disabled |
-| Controller bench (`logic_bench`) | no failed case | 2 of 14 fail (not met) | | | `logic`, cocotb in Icarus around the model's plant at every corner's parameters |
+| Controller bench (`logic_bench`) | no failed case | 2 of 14 fail (not met) | | | `logic`, cocotb in Icarus around the model's plant at every corner's parameters, the plant sets written by `make plant` on commit c781ef3 with the oscillator's start from the start transient (run `v7_logic`) |
 | Calibration that cannot succeed (`logic_cal_fail`) | alarm raised | 1 | | | `logic` |
 | Unknown outputs after reset (`logic_reset`) | none | 0 | | | `logic`, Icarus |
 

@@ -57,7 +57,7 @@ Every figure lies within 0.111% of its 100 ns run, against the check's 0.3%; wit
 
 ## The logic bench
 
-The `logic` bench runs once, with no corner: the reset test, then fourteen cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s; with the gain calibration's 2 us preset waits it took 84.1 CPU-s (`signoff sim signoff/dulgyro.toml logic`, working tree that became 6cdbdd2). With the three cases of the falling-edge pump stop, and the harness reading both `fb` edges, it took 106.1 and 124.1 CPU-s in two runs of the same tree on a shared machine, against 89.8 CPU-s before (runs `v6_logic` and `v6_logic_before`). The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`).
+The `logic` bench runs once, with no corner: the reset test, then fourteen cocotb cases of `dulgyro_ctrl` in Icarus around the model's plant. Run by hand on the working tree of commit 5f17b91 (`build/logic`) it took about 65 CPU-s, and with the reversed drift-step fault applied to a copy, 65.3 CPU-s; with the gain calibration's 2 us preset waits it took 84.1 CPU-s (`signoff sim signoff/dulgyro.toml logic`, working tree that became 6cdbdd2). With the three cases of the falling-edge pump stop, and the harness reading both `fb` edges, it took 106.1 and 124.1 CPU-s in two runs of the same tree on a shared machine, against 89.8 CPU-s before (runs `v6_logic` and `v6_logic_before`). The model bench's cold start and temperature ramp add about 10 to 20 CPU-s of Python, and its oscillator runs at the two other temperatures about 200 to 300 CPU-s: the bench took 1,208, 1,127 and 1,504 CPU-s at typical, slow and fast (runs `logic_model_typical`, `plant_t1` and `plant_t3`), and the loop bench 1,425 CPU-s at fast with its PFD and pump decks beside the tuning runs (run `loop_t6`). With the start transient in it, `make plant` on commit c781ef3 ran the `model` bench at the three corners side by side on the 8 cores in 36 minutes, at 3,027, 2,688 and 3,285 CPU-s (fast in band 15), and the `logic` bench on the plant sets that it wrote took 110.7 CPU-s (run `v7_logic`).
 
 ## Every bench at every point
 
