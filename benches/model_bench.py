@@ -617,7 +617,7 @@ def measure_and_report(corner, pool):
     write_free_running_csv(corner["directory"] / "oscillator_free.csv", oscillator)
 
     # The oscillator's start, then the plant parameters, the cold start and the temperature ramp. A start
-    # transient that stops in the kit's HBT code leaves start_frequency without a figure, and the cold start
+    # transient that stops at every step tried leaves start_frequency without a figure, and the cold start
     # then takes the oscillator at its settled frequency from the bias_en edge, as the log says.
     try:
         start = start_job.result()

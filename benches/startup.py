@@ -28,8 +28,7 @@ FIRST_COUNT = 1.32e-6
 # core runs cooler than a running one, so the restart takes the HBTs' thermal nodes from a settled run of
 # the same band and code, as a tank that had run since the bias came up would have them.
 DAMPING = 100.0
-# Largest step and options of the damped run, tried in turn: some runs stop with "timestep too small" in an
-# HBT of the bias cell as its current comes up, and some of those pass with another method or a finer step.
+# Largest step and options of the damped run, tried in turn should one stop with "timestep too small"
 COARSE_TRIES = ((100e-12, "method=gear"), (100e-12, "method=trap"), (25e-12, "method=gear"),
                 (10e-12, "method=trap"))
 RESTART = 70e-9

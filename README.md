@@ -16,7 +16,7 @@ dulgyro is an integer-N charge-pump clock multiplier in IHP SG13G2. It multiplie
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dbe933 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The DAC's start kick and bypass hold came after that run: the rows `start_frequency`, `cold_start` and `dac_monotonic` name their own runs, and the other rows keep the figures of the run of 6dbe933. The clean-clone CI run of commit 6772150, which carried the kick, ended in an error because the `model` bench stopped at fast in the start transient (failure note "CI: the start transient stopped at fast, and the model bench with it"); its other figures were read only for the rows named here, the loop rows at slow and the dividers, and were not copied into this table. The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
+Every figure below is from the schematic: the xschem netlists simulated in ngspice with the kit's models, the kit's junction areas and estimated wire loads. The layout is not built yet, so no figure comes from an extracted layout; the rows of the `model` bench are estimates of the loop model, fed by the block benches at each corner. Every figure comes from one run, `signoff run signoff/dulgyro.toml` (through `.ci/run`) on a clean clone of commit 6dbe933 with an empty HOME, except the whole transistor lock run, which comes from `make lock` (run `lock`, on the working tree that became commit 70bd921; it has not been rerun since, and both the core, which now has its bias-off clamp and the gyrator's wire loads, and the bench code that it shares with the oscillator and model benches have changed since). The DAC's start kick and bypass hold came after that run: the rows `start_frequency`, `cold_start` and `dac_monotonic` come from the clean-clone CI run of commit 7f4ea6c (exit 0, SIGNOFF OPEN; the run-time record, section "Clean-clone run of commit 7f4ea6c"), and the other rows keep the figures of the run of 6dbe933. The lock rows at every corner come from the two-run method: `lock_error_ps` from the settling run (behavioural oscillator and dividers fitted at the corner, every other block on transistors), and the other loop figures from ten reference cycles of the whole transistor deck. Where a cell of an oscillator or DAC row lists three figures they are at -40, 25 and 125 C.
 
 | Row | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 6 MHz | 4.43 to 5.43 MHz | 4.90 to 5.98 MHz | 3.87 (not met) to 4.73 MHz | `model`, model from block benches, over the calibration window, pump code by the logic's own rule |
 | Phase margin (`phase_margin`) | at least 55 deg | 66.7 deg | 65.2 deg | 65.5 deg | `model`; the short `loop_gain` bench gives 66.2, 65.0 and 65.1 deg from the 3 ns tuning runs (`loop_gain_phase_margin`, a row of the project's own) |
 | Jitter, 100 kHz to 50 MHz, estimate with each device's flicker (`jitter`) | at most 5 ps rms | 5.72 ps (not met) | 7.03 ps (not met) | 6.77 ps (not met) | `model`, estimate |
-| Tank frequency over the band search's first count, from `bias_en` with VDDA up (`start_frequency`, a row of the project's own) | within 0.39% of settled (one count) | -0.064% | -0.284% | -0.099% (band 15); +0.010% in band 14 | `make startup` at the lock points of the clean-clone CI run of commit 6772150 (band 7 at 0.511 VDDA, band 1 at 0.487, band 15 at 0.5397; and band 14 at 0.456, where fast's lock point fell in an earlier run), runs `nd_typical`, `nd_slow`, `nd_fast15` and `nd_fast14` on the working tree that became commit e70df0e, schematic |
-| Cold start to lock (`cold_start`) | at most 20 us | 17.83 us | 18.90 us | 18.31 us | `model`, the controller's Python reference around the cycle-level plant, the oscillator at the share of its settled frequency that the start transient reads over the first count (99.93, 99.71 and 99.90%); the three `model` benches of `make plant` on commit c781ef3 (fast's lock point in band 15, its cold start locked in band 14) |
+| Tank frequency over the band search's first count, from `bias_en` with VDDA up (`start_frequency`, a row of the project's own) | within 0.39% of settled (one count) | -0.066% | -0.291% | -0.099% (band 15) | `model`'s start transient at its lock point (clean-clone CI run of commit 7f4ea6c: band 7 at 0.512 VDDA, band 1 and band 15); +0.010% at fast in band 14 (`make startup`, run `nd_fast14`, commit e70df0e), schematic |
+| Cold start to lock (`cold_start`) | at most 20 us | 17.83 us | 18.90 us | 18.31 us | `model`, the controller's Python reference around the cycle-level plant, the oscillator at the share of its settled frequency that the start transient reads over the first count; clean-clone CI run of commit 7f4ea6c (fast's lock point in band 15, its cold start locked in band 14) |
 | Lock lost over the -40 to 125 C ramp (`temp_ramp`) | none | 0 | 0 | 0 | `model`, ramp at 100 C/s and back |
 | Drift calibration steps over the ramp (`temp_ramp_calibrates`) | at least 1 | 5 | 11 | 6 | `model` |
 | 3.2 GHz within the window (`reach_3g2`) | 25 to 75% | 56.3, 52.0, 57.9% | 61.2, 41.8, 49.5% | 56.6, 48.3, 53.2% | `osc` |
@@ -41,7 +41,7 @@ Every figure below is from the schematic: the xschem netlists simulated in ngspi
 | Supply pushing (`supply_pushing`) | at most 100 MHz/V | 64.2, 49.7, 56.2 MHz/V | 67.1, 47.8, 40.7 MHz/V | 59.9, 48.9, 71.2 MHz/V | `osc`, VDDA at 95 and 105% |
 | KVCO at 3.2 GHz (`kvco_at_target`) | 220 to 550 MHz/V | 344, 316, 294 MHz/V | 363, 307, 253 MHz/V | 327, 285, 272 MHz/V | `osc` |
 | Band plan margin for a further 5% extraction loss (printed by `osc`, no row) | top band at 0.65 VDDA at slow 125 C at least 3.37 GHz; bottom band at 0.35 VDDA at fast -40 C under 3.2 GHz by half a step | | 3.4368 GHz (2.03% over) | 104.6 MHz beyond the half step | `osc` |
-| DAC step error (`dac_monotonic`) | at most 0.5 LSB | 0.0031, 0.0026, 0.0032 LSB | 0.0037, 0.0032, 0.0047 LSB | 0.0026, 0.0022, 0.0262 LSB | `dac`, 64-code DC sweep (clean-clone CI run of commit 6772150, with the DAC's start kick) |
+| DAC step error (`dac_monotonic`) | at most 0.5 LSB | 0.0031, 0.0026, 0.0032 LSB | 0.0037, 0.0032, 0.0047 LSB | 0.0026, 0.0022, 0.0262 LSB | `dac`, 64-code DC sweep (clean-clone CI run of commit 7f4ea6c) |
 | Static phase offset (`static_offset`) | at most 25 ps | 3.0 ps | 7.4 ps | 12.3 ps | `spur`, icp codes 0 and 31 |
 | Reference spur (`ref_spur`) | at most -35 dBc | -55.9 dBc | -50.8 dBc | -59.6 dBc | `spur`, icp codes 0 and 31 |
 | Output duty cycle (`duty_cycle`) | 47 to 53% | 49.97% | 49.94% | 49.97% | `buffer` |

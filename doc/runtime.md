@@ -193,4 +193,8 @@ Under the C1 fault the `loop_gain` bench took 489, 503 and 355 CPU-s and gave 49
 
 ## Clean-clone run of commit 6772150
 
-The clean-clone `.ci/run` of commit 6772150, the first with the DAC's start kick and the `model` bench's start transient (8 cores, empty HOME, under `/usr/bin/time -v`; for its first 12 minutes a `loop` bench at typical, and later a `model` bench at fast at nice 19 and three short damped decks, shared the machine), took 88.0 minutes and 566.6 CPU-minutes (33,868 s user and 126 s system). It ended SIGNOFF FAIL: the rows took 4,332 s, and the `model` bench at fast stopped when every damped start run stopped in the bias cell's HBT code, which left every `model` row at fast without a figure. The three planted faults were caught in 922 s. The `model` bench took 3,029 and 2,825 CPU-s at typical and slow, against 2,038 and 1,910 s in the run of 6dbe933; its start transient took 1,052 and 856 of them. Since commit 9072692 the bench goes on without the start figure when that happens; run alone on that commit at fast, nice 19, it took 2,520 CPU-s and gave every other `model` row (`signoff sim`, run `model_fast`). No clean-clone run of the final commit was made.
+The clean-clone `.ci/run` of commit 6772150, the first with the DAC's start kick and the `model` bench's start transient (8 cores, empty HOME, under `/usr/bin/time -v`; for its first 12 minutes a `loop` bench at typical, and later a `model` bench at fast at nice 19 and three short damped decks, shared the machine), took 88.0 minutes and 566.6 CPU-minutes (33,868 s user and 126 s system). It ended SIGNOFF FAIL: the rows took 4,332 s, and the `model` bench at fast stopped when every damped start run stopped with "timestep too small" (failure note "CI: the start transient stopped at fast, and the model bench with it"), which left every `model` row at fast without a figure. The three planted faults were caught in 922 s. The `model` bench took 3,029 and 2,825 CPU-s at typical and slow, against 2,038 and 1,910 s in the run of 6dbe933; its start transient took 1,052 and 856 of them. Since commit 9072692 the bench goes on without the start figure when that happens; run alone on that commit at fast, nice 19, it took 2,520 CPU-s and gave every other `model` row (`signoff sim`, run `model_fast`).
+
+## Clean-clone run of commit 7f4ea6c
+
+The clean-clone `.ci/run` of commit 7f4ea6c, whose start transient's damped run has the dividers replaced by their bias loads (8 cores, empty HOME, under `/usr/bin/time -v`, nothing else running), took 95.8 minutes (1:35:46) and 629.7 CPU-minutes (37,648 s user and 136 s system). It ended exit 0, SIGNOFF OPEN: the rows took 4,750 s and the three planted faults were caught in 970 s. The damped start run passed at its first setting at every corner, fast's lock point in band 15 again. The `model` bench took 3,273, 3,265 and 3,923 CPU-s at typical, slow and fast, its start transient 1,128, 960 and 1,226 of them; the `loop` bench 1,858, 1,736 and 2,032 CPU-s.
