@@ -83,15 +83,14 @@ def damped_circuit(env):
     on its bias output. With the tank stopped, the dividers' inputs sit balanced and each divider runs free as
     a ring of two latches, and ngspice's solution turns to NaN as a latch resolves (runs at fast, band 15)."""
     loads = dict(osc.BIAS_LOADS)
+    swaps = {"Xdiv1 ": loads["ibdiv1"], "Xdiv2 ": loads["ibdiv2"]}
     lines = []
     for line in osc.circuit(env):
-        if line.startswith("Xdiv1 "):
-            line = loads["ibdiv1"]
-        elif line.startswith("Xdiv2 "):
-            line = loads["ibdiv2"]
-        elif line.startswith(("XCdiv1", "XCdiv2")):
+        if line.startswith(("XCdiv1", "XCdiv2")):
             continue
-        lines.append(line)
+        lines.append(next((load for prefix, load in swaps.items() if line.startswith(prefix)), line))
+    if not all(load in lines for load in swaps.values()):
+        raise StartError("the oscillator bench's circuit has no Xdiv1 or Xdiv2 to replace")
     return lines + [f"Rdamp outp outn {DAMPING:g}"]
 
 

@@ -13,6 +13,17 @@ startup = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(startup)
 
 
+def snapshot(values, extra=()):
+    """wrnodev text of twelve core nodes at values(k), and extra lines."""
+    return "\n".join([f".ic v(xcore.n{k}) = {values(k)}" for k in range(12)] + list(extra))
+
+
+def empty_cells():
+    """A netlist of the bench's cells with their ports and nothing inside."""
+    cells = dict(startup.osc.NETS, cml_div2={}, cml_buf={})
+    return "\n".join(f".subckt {cell} {' '.join(nets)}\n.ends" for cell, nets in cells.items())
+
+
 def test_windows_read_zero_until_the_tank_runs():
     print("flat for 25 ns, then 3.2 GHz at 0.2 V")
     time_s = np.arange(0, 60e-9, 5e-12)
@@ -40,23 +51,20 @@ def test_the_read_follows_the_start_step():
 
 def test_restart_takes_thermal_nodes_from_the_settled_run():
     print("electrical nodes of the coarse run, thermal nodes of the settled run")
-    electrical = [f".ic v(xcore.n{k}) = {k * 0.1:.1f}" for k in range(12)]
-    coarse = "\n".join(electrical + [".ic v(xcore.xq1.t) = 1.0", ".ic v(vdda) = 2.5"])
-    warm = "\n".join([f".ic v(xcore.n{k}) = 9" for k in range(12)] + [".ic v(xcore.xq1.t) = 2.6"])
+    coarse = snapshot(lambda k: f"{k * 0.1:.1f}", [".ic v(xcore.xq1.t) = 1.0", ".ic v(vdda) = 2.5"])
+    warm = snapshot(lambda k: 9, [".ic v(xcore.xq1.t) = 2.6"])
     lines = startup.restart_lines(coarse, warm)
     assert ".ic v(xcore.xq1.t)=2.6" in lines
     assert ".ic v(xcore.xq1.t)=1.0" not in lines
     assert ".ic v(xcore.n3)=0.3" in lines
     assert not any("vdda" in line for line in lines)
     with pytest.raises(startup.StartError):
-        startup.restart_lines(coarse, "\n".join(electrical))
+        startup.restart_lines(coarse, snapshot(lambda k: f"{k * 0.1:.1f}"))
 
 
 def test_damped_run_has_the_dividers_bias_loads_in_their_place():
     print("no divider in the damped run, the load of its bias output instead")
-    cells = dict(startup.osc.NETS, cml_div2={}, cml_buf={})
-    netlist = "\n".join(f".subckt {cell} {' '.join(nets)}\n.ends" for cell, nets in cells.items())
-    lines = startup.damped_circuit(dict(netlist_text=netlist))
+    lines = startup.damped_circuit(dict(netlist_text=empty_cells()))
     assert not any(line.startswith(("Xdiv1 ", "Xdiv2 ", "XCdiv")) for line in lines)
     loads = dict(startup.osc.BIAS_LOADS)
     assert loads["ibdiv1"] in lines and loads["ibdiv2"] in lines
@@ -66,9 +74,19 @@ def test_damped_run_has_the_dividers_bias_loads_in_their_place():
 
 def test_restart_leaves_out_the_divider_loads():
     print("the restart solves the dividers afresh, so the loads' nodes stay out of it")
-    electrical = [f".ic v(xcore.n{k}) = {k * 0.1:.1f}" for k in range(12)]
-    coarse = "\n".join(electrical + [".ic v(xldiv1.s1) = 0.8", ".ic v(q.xldiv2.qnpn13g2#collci) = 0.9"])
-    warm = "\n".join([f".ic v(xcore.n{k}) = 9" for k in range(12)] + [".ic v(xcore.xq1.t) = 2.6"])
+    coarse = snapshot(lambda k: f"{k * 0.1:.1f}", [".ic v(xldiv1.s1) = 0.8", ".ic v(q.xldiv2.qnpn13g2#collci) = 0.9"])
+    warm = snapshot(lambda k: 9, [".ic v(xcore.xq1.t) = 2.6"])
     lines = startup.restart_lines(coarse, warm)
     assert not any("xldiv" in line for line in lines)
     assert ".ic v(xcore.n3)=0.3" in lines
+
+
+def test_damped_run_stops_without_dividers_to_replace():
+    print("a circuit without the dividers is an error, not a damped run with them left in")
+    circuit = startup.osc.circuit
+    startup.osc.circuit = lambda env: [line for line in circuit(env) if not line.startswith("Xdiv2 ")]
+    try:
+        with pytest.raises(startup.StartError):
+            startup.damped_circuit(dict(netlist_text=empty_cells()))
+    finally:
+        startup.osc.circuit = circuit
